@@ -7,8 +7,8 @@ Rref vdd ibias 100Meg
 
 * bias, control voltage and the gain stage's DC path as in the core
 XBIAS vdd 0 ibias vcm ib_ota ib_gain ib_gen hazel_bias
-XGEN vdd 0 vcm ib_gen vc vc hazel_mrcgen
-XMRG gon gsp gop gsn vc 0 hazel_mrc_gain
+XGEN vdd 0 vcm ib_gen vc vc bm bm hazel_mrcgen
+XMRG gtn gsp gtp gsn vc 0 hazel_mrc_gain
 Rota ib_ota vdd 1Meg
 
 * differential drive on the charge amplifier's output common mode, 1 kohm a side
@@ -17,12 +17,12 @@ Vsrcn srcn vcm DC 0 AC 0.5 180
 Rsrcp srcp csp 1k
 Rsrcn srcn csn 1k
 
-XGAIN vdd 0 csp csn gsp gsn gsp gsn gop gon vcm ib_gain cmg cmg hazel_gain
+XGAIN vdd 0 csp csn gsp gsn gsp gsn gop gon gtp gtn vcm ib_gain cmg cmg hazel_gain
 Vclk clk_src 0 {vdd}
 Rclk clk_src clk 1k
 XDEM vdd 0 clk gon gop dmp dmn hazel_demod
 XLPF dmp dmn outp outn 0 hazel_lpf
-XWIRE 0 0 0 csp csn gsp gsn gop gon vc vcm hazel_wires
+XWIRE 0 0 0 csp csn gsp gsn gop gon gtp gtn vc vcm hazel_wires
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

@@ -10,12 +10,12 @@ HAZEL loop gains by Tian's two injections at each break
 * a voltage source from the driving net x to the driven net y and a current
 * source into x. Both are zero at DC, so the operating point is the real one.
 XBIAS vdd 0 ibias vcm ib_ota ib_gain ib_gen hazel_bias
-XCORE vdd 0 inp inn cgp cgn csp csn gsp gsn gop gon vcm ib_ota ib_gen vc vca hazel_core
+XCORE vdd 0 inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg hazel_core
 XTRIM vdd 0 inp csn inn csp trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel_trimcap
-XGAIN vdd 0 csp csn gsp gsn ggp ggn gop gon vcm ib_gain cmo cmi hazel_gain
-XDEM vdd 0 clk gop gon dmp dmn hazel_demod
+XGAIN vdd 0 csp csn gsp gsn ggp ggn gop gon gtp gtn vcm ib_gain cmo cmi hazel_gain
+XDEM vdd 0 clk gon gop dmp dmn hazel_demod
 XLPF dmp dmn outp outn 0 hazel_lpf
-XWIRE 0 inp inn csp csn gsp gsn gop gon vc vcm hazel_wires
+XWIRE 0 inp inn csp csn gsp gsn gop gon gtp gtn vc vcm hazel_wires
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
@@ -38,6 +38,10 @@ Ipgc 0 cmo DC 0 AC 0
 * control generator amplifier output to the control line
 Vpvc vc vca DC 0 AC 0
 Ipvc 0 vca DC 0 AC 0
+
+* generator's vcm buffer, string tap to its feedback input
+Vpbm bmg bm DC 0 AC 0
+Ipbm 0 bm DC 0 AC 0
 
 .control
 set num_threads=1
@@ -124,5 +128,18 @@ alter @ipvc[acmag] = 1
 ac dec 20 0.01 100Meg
 let ip = i(vpvc)
 wrdata loop_gen_i.dat ip
+alter @ipvc[acmag] = 0
+
+* generator's vcm buffer
+alter @vpbm[acmag] = 1
+ac dec 20 0.01 100Meg
+let vx = v(bm)
+let vy = v(bmg)
+wrdata loop_gen_buf_v.dat vx vy
+alter @vpbm[acmag] = 0
+alter @ipbm[acmag] = 1
+ac dec 20 0.01 100Meg
+let ip = i(vpbm)
+wrdata loop_gen_buf_i.dat ip
 .endc
 .end

@@ -1,7 +1,9 @@
 * Gyroscope sense element and input pads, included by every chain-level bench
-* Node names inp, inn, vdd are the bench's. Parameters: rate (deg/s), sens (aF per deg/s).
+* Node names inp, inn, vdd are the bench's. Parameters: rate (deg/s), sens (aF per deg/s),
+* quad_af (quadrature amplitude in aF, 0 unless the bench sets it).
 
 .param sens = 2.08
+.param quad_af = 0
 .param vcm_nom = 0.75
 .param vb_bias = 5.0
 .param f_drive = 10k
@@ -35,11 +37,31 @@ Ryl sens_y 0 1e15
 Rul sens_u 0 1e15
 .ic v(sens_y)=1 v(sens_u)=0
 
-* Dynamic capacitance, +dC/2 on inp and -dC/2 on inn, C(inp)-C(inn) = sens*rate*y.
+* quadrature resonator, the same element driven a quarter period later
+* The drive displacement rather than its velocity moves it, so yq = sin(w t).
+Bforceq sens_fq 0 V = f_cos*sin(6.283185307179586*f_drive*time) + f_sin*cos(6.283185307179586*f_drive*time)
+Cyq sens_yq 0 {1/w_sense}
+Byq 0 sens_yq I = v(sens_uq)
+Cuq sens_uq 0 {1/w_sense}
+Buq 0 sens_uq I = v(sens_fq) - v(sens_yq) - v(sens_uq)/q_sense
+Ryql sens_yq 0 1e15
+Ruql sens_uq 0 1e15
+.ic v(sens_yq)=0 v(sens_uq)={ratio_f}
+
+* Dynamic capacitance, +dC/2 on inp and -dC/2 on inn,
+* C(inp)-C(inn) = env*(sens*rate*y + quad_af*yq).
+* The operating point holds no signal charge, so dC is brought in by the
+* envelope env, a raised cosine over the first drive period. Without it the
+* charge amplifier starts a whole peak away from its steady state and the step
+* decays through both high-pass poles (2 mV at the gain stage after 2.5 ms).
 * The current is d(dC V)/dt with dy/dt = w_sense u; the dC dV/dt part is left
 * out because the summing nodes move by microvolts against 5 V.
-Bdp sens_pm inp I = 0.5e-18*sens*rate*w_sense*v(sens_u)*(v(sens_pm)-v(inp))
-Bdn sens_pm inn I = -0.5e-18*sens*rate*w_sense*v(sens_u)*(v(sens_pm)-v(inn))
+.param sensor_ramp = 100u
+Benv sens_env 0 V = 0.5*(1-cos(3.141592653589793*min(time,sensor_ramp)/sensor_ramp))
+Benvd sens_envd 0 V = 1.5707963267948966/sensor_ramp*sin(3.141592653589793*min(time,sensor_ramp)/sensor_ramp)
+Bdc sens_dc 0 V = (sens*rate*(w_sense*v(sens_u)*v(sens_env) + v(sens_y)*v(sens_envd)) + quad_af*(w_sense*v(sens_uq)*v(sens_env) + v(sens_yq)*v(sens_envd)))
+Bdp sens_pm inp I = 0.5e-18*v(sens_dc)*(v(sens_pm)-v(inp))
+Bdn sens_pm inn I = -0.5e-18*v(sens_dc)*(v(sens_pm)-v(inn))
 
 * Bond pads: 1.5 pF and ESD junctions a side. Each junction is the 20 um2
 * drain of a kit MOSFET with a minimum, long, tied-off channel, so the kit's

@@ -18,6 +18,7 @@ WINDOW_S = 0.5e-3
 CLOCK_PERIOD_S = 0.1e-3
 DRIVE_HZ = 10e3
 INJECTION_F = 1e-15
+SENSOR_RAMP_S = 100e-6
 
 
 def run_dir():
@@ -33,6 +34,17 @@ def chain(folder):
     if len(means) < 2:
         raise SpiceDataError("chain run shorter than two windows")
     print(f"vout_mv = {means[-1] * 1e3:.5g}")
+    print(f"# windows_mv: {' '.join(f'{m * 1e3:.4f}' for m in means)}")
+
+
+def quadrature(folder):
+    time, (vout, vgain) = read_wrdata(folder / "quadrature.dat", 2)
+    means = measure.window_means(time, vout, WINDOW_S)
+    if len(means) < 2:
+        raise SpiceDataError("quadrature run shorter than two windows")
+    gain_dc = measure.window_means(time, vgain, WINDOW_S)[-1]
+    print(f"quad_leak_mv = {means[-1] * 1e3:.5g}")
+    print(f"gain_dc_mv = {gain_dc * 1e3:.5g}")
     print(f"# windows_mv: {' '.join(f'{m * 1e3:.4f}' for m in means)}")
 
 
@@ -96,7 +108,8 @@ def startup(folder):
 def sensor(folder):
     time, (current,) = read_wrdata(folder / "sensor.dat", 1)
     stop = float(time[-1])
-    first = measure.demodulated(time, current, DRIVE_HZ, 0.0, WINDOW_S, quadrature=True)
+    first = measure.demodulated(time, current, DRIVE_HZ, SENSOR_RAMP_S, SENSOR_RAMP_S + WINDOW_S,
+                                quadrature=True)
     last = measure.demodulated(time, current, DRIVE_HZ, stop - WINDOW_S, stop, quadrature=True)
     if first == 0:
         raise SpiceDataError("no demodulated sensor current")
@@ -105,7 +118,7 @@ def sensor(folder):
 
 def main(argv=None):
     benches = {"chain": chain, "idd": idd, "phase": phase, "loops": loops, "noise": noise,
-               "startup": startup, "sensor": sensor}
+               "startup": startup, "sensor": sensor, "quadrature": quadrature}
     parser = argparse.ArgumentParser(description="Figures of a HAZEL bench run")
     parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)

@@ -1,16 +1,16 @@
 * HAZEL amplifier core: the drawn part of the charge amplifier
 
-.subckt hazel_core vdd vss inp inn cgp cgn csp csn gsp gsn gop gon vcm ib_ota ib_gen vc vca
+.subckt hazel_core vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg
 
 * charge amplifier, fed back from csn to inp and from csp to inn
 XOTA vdd vss cgp cgn csp csn vcm ib_ota hazel_ota
 XCF0 inp csn inn csp hazel_cf0
 XMRC csn inp csp inn vc vss hazel_mrc
 
-* DC path of the gain stage, from its outputs to its summing nodes
-XMRG gon gsp gop gsn vc vss hazel_mrc_gain
+* DC path of the gain stage, from its output taps to its summing nodes
+XMRG gtn gsp gtp gsn vc vss hazel_mrc_gain
 
 * control voltage for both pairs
-XGEN vdd vss vcm ib_gen vc vca hazel_mrcgen
+XGEN vdd vss vcm ib_gen vc vca bm bmg hazel_mrcgen
 
 .ends hazel_core

@@ -1,6 +1,6 @@
 * hazel_gain: AC-coupled gain stage, G = 52
 
-.subckt hazel_gain vdd vss ip in sp sn gp gn op on vcm ib cmo cmi
+.subckt hazel_gain vdd vss ip in sp sn gp gn op on tp tn vcm ib cmo cmi
 
 * input capacitors
 * 52 unit cells a side, drawn apart so that C1/C2 is a count of equal cells
@@ -139,39 +139,46 @@ XM3c x1 vcm k1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20
 XM4c x2 vcm k2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output stage
-* 4 uA class-A driver, short so that x1 stays light for the zero resistor
-XM5 op x1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* 4 uA class-A driver, short so that x2 stays light for the zero resistor
-XM6 on x2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* 4 uA source
-XM7 op ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* 4 uA source
-XM8 on ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* 6 uA class-A driver, short so that x1 stays light for the zero resistor
+XM5 op x1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+* 6 uA class-A driver, short so that x2 stays light for the zero resistor
+XM6 on x2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+* 6 uA source, for loop gain into the divider and low-pass legs
+XM7 op ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+* 6 uA source, as XM7
+XM8 on ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
 
 * Miller compensation
 * The common-mode loop crosses near 9 MHz, close to the output pole that the demodulator
 * and low-pass legs set, so each Miller capacitor has a series resistor of about 4/gm5.
 * That moves the Miller zero into the left half plane, where it gives back the phase.
-* 50 kohm, 4/gm5 at 4 uA
-XRzp x1 zp vss sky130_fd_pr__res_high_po W=0.35 L=50
-* 50 kohm, 4/gm5 at 4 uA
-XRzn x2 zn vss sky130_fd_pr__res_high_po W=0.35 L=50
+* 33 kohm, 4/gm5 at 6 uA
+XRzp x1 zp vss sky130_fd_pr__res_high_po W=0.35 L=33
+* 33 kohm, 4/gm5 at 6 uA
+XRzn x2 zn vss sky130_fd_pr__res_high_po W=0.35 L=33
 * sets GBW = gm1/Cc near 25 MHz
 XCcp zp op sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 * sets GBW = gm1/Cc near 25 MHz
 XCcn zn on sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 
 * common-mode feedback
+* The loop senses tc, the centre of the output divider, which stays at the
+* output common mode however far the outputs swing apart. Pairs driven from op
+* and on each saturate beyond about 70 mV, read balanced whatever the common
+* mode, and let a mismatch sample settle with both outputs high and the MRC off.
+* one unit cell a side carries the sense node past the divider's pole
+XCsp op tc sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XCsn on tc sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 * 1 uA tail
 XMct1 ct1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 uA tail
 XMct2 ct2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.5 uA sense device, low gm for CM loop margin
-XMc1 cmo op ct1 ct1 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMc1 cmo tc ct1 ct1 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.5 uA reference device
 XMc2 cref vcm ct1 ct1 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.5 uA sense device, low gm for CM loop margin
-XMc3 cmo on ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMc3 cmo tc ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.5 uA reference device
 XMc4 cref vcm ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Both diodes sit under a cascode like XM3 so that the mirror holds at equal VDS.
@@ -183,5 +190,19 @@ XMcd kd cmo vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58
 XMcrc cref vcm kr vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 uA, matches XMcd
 XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output divider for the DC path
+* The MRC in the core runs from tp and tn, which carry a tenth of the output
+* swing, so that it stays near zero VDS at ten times full-scale quadrature.
+* The feedback resistance is ten times the MRC's. The centre sits at the
+* output common mode and carries no DC.
+* 1.8 Mohm, nine units of 200 kohm
+XRd1p op tp vss sky130_fd_pr__res_high_po W=0.35 L=1940
+* one unit
+XRd2p tp tc vss sky130_fd_pr__res_high_po W=0.35 L=216
+* one unit
+XRd2n tc tn vss sky130_fd_pr__res_high_po W=0.35 L=216
+* as XRd1p
+XRd1n on tn vss sky130_fd_pr__res_high_po W=0.35 L=1940
 
 .ends hazel_gain

@@ -1,5 +1,5 @@
 * MRC control generator
-.subckt hazel_mrcgen vdd vss vcm ib vc vca
+.subckt hazel_mrcgen vdd vss vcm ib vc vca bm bmg
 
 * bias from ib
 xp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten units take the 1 uA
@@ -20,10 +20,11 @@ xn6 nbs nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=32 ad=0.58 as=0.58 pd=4.58
 xn7 nref nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 units, string
 xn8 n nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, replica
 
-* vcm buffer, holds mid at vcm
+* vcm buffer, holds bm at vcm
+* Its feedback input bmg comes out apart from bm for the loop-gain bench.
 * It has the loop amplifier's two-stage form. A millivolt of offset here moves
 * the replica off vcm and its resistance by about 4 %.
-xn9 dmb mid tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 um2 for a small random offset
+xn9 dmb bmg tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 um2 for a small random offset
 xn10 xb vcm tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xn9
 xp4 dmb dmb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 um2 for a small random offset
 xp5 xb dmb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xp4
@@ -34,8 +35,8 @@ xr0 pz p vss sky130_fd_pr__res_high_po w=0.35 l=700 $ 700 kohm moves the Miller 
 * reference string
 * The string current alone sets p - vcm and vcm - nref, so the replica sits
 * symmetric about vcm and its V/I stays within 3 % of its small-signal resistance.
-xr1 p mid vss sky130_fd_pr__res_high_po w=0.35 l=359 $ 358 kohm
-xr2 mid nref vss sky130_fd_pr__res_high_po w=0.35 l=359 $ matches xr1
+xr1 p bm vss sky130_fd_pr__res_high_po w=0.35 l=359 $ 358 kohm
+xr2 bm nref vss sky130_fd_pr__res_high_po w=0.35 l=359 $ matches xr1
 
 * replica, p to n
 xrep1 n vc p vss sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ twelve CSA units, 25 Mohm, drains on n as on the summing nodes

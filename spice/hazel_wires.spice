@@ -1,6 +1,6 @@
 * Estimated wire loads of the top-level nets, until the layout is extracted
 
-.subckt hazel_wires vss inp inn csp csn gsp gsn gop gon vc vcm
+.subckt hazel_wires vss inp inn csp csn gsp gsn gop gon gtp gtn vc vcm
 
 * summing nodes, pad to core and the trim array's top plates
 CWIP inp vss 60f
@@ -16,6 +16,10 @@ CWGSP gsp vss 20f
 CWGSN gsn vss 20f
 CWGOP gop vss 50f
 CWGON gon vss 50f
+
+* divider taps, gain stage to core
+CWGTP gtp vss 20f
+CWGTN gtn vss 20f
 
 * control voltage and common-mode reference, routed across the core
 CWVC vc vss 30f

@@ -43,6 +43,26 @@ gate voltage was close to their source. The MRC resistance rises exponentially w
 diode's own unit and strips (m = 11), and lvt sinks to lower the gate voltage; the offset is now 2.4,
 0.4 and 5.3 mV at tt, ss_cold and ff_hot.
 
+**Quadrature current in the operating point.** The quadrature velocity peaks at t = 0, so the first
+quadrature deck put a 33 pA DC current through the CSA's MRC in the operating point, and the step that
+followed drove the gain stage's output 0.3 V off for milliseconds. `u(time)` in the B-source did not
+help, because the operating point was still solved with the current on. Fix: the sensor's capacitance
+change is brought in over the first drive period by a raised-cosine envelope (below).
+
+**Signal-dependent offset at the gain stage.** At +100 deg/s the gain stage's outputs carried a
+differential DC of -2.65 mV (mean over 2.5 to 3 ms, tt), and none at zero rate, so the demodulator's
+input showed alternating peaks. With ideal resistors in both MRC pairs it was still -1.79 mV, so the
+MRC was not the cause. Cause: the sensor model starts at its peak displacement, while the operating
+point holds no signal charge, so the charge amplifier started a whole peak (0.6 mV) away from its
+steady state, and the step decayed through the 300 Hz and 29 Hz high-pass poles. Fix: C(inp) - C(inn)
+is multiplied by a raised-cosine envelope over the first 0.1 ms and the current is the exact derivative
+of that product. The gain stage's DC at +100 deg/s is now -0.005 mV and the chain's window means agree
+to 0.001 mV from the third window on.
+
+**Loop bench out of step with the top level.** benches/loops.spice fed the demodulator gop and gon
+uncrossed, unlike spice/hazel.spice. Found by tests/test_loops_wiring.py, which now compares every
+instance of the bench with the top level apart from the probed breaks.
+
 ## Charge amplifier OTA and bias
 
 **Input common mode stuck at 1.05 V.** The sinks (W = 0.5, L = 6) needed 0.42 V of saturation voltage,
@@ -102,3 +122,27 @@ crosses near 8 MHz, next to the cmo pole, the output pole and the Miller right-h
 50 kohm poly resistor in series with each Miller capacitor and shorter output drivers; 67.7 deg at tt.
 Splitting the load between cmi and cref was tried and dropped, because it formed a positive inner loop,
 and so was shrinking the load mirror, which doubled the gain stage's flicker noise.
+
+**Quadrature turned into rate output.** With ten times full-scale quadrature (2080 aF, 315 mV
+differential peak at the gain stage's outputs) and no rate, the chain gave +8.2 mV at tt with the
+three-device MRC from each output to the summing node (quadrature bench, clean start). Each device
+carried up to 105 mV, and the one whose source is the output end turned on exponentially at the
+negative peaks, so its current held a large third harmonic that C2 integrated into the demodulator's
+phase. Fix: the MRC runs from a tap that carries a tenth of the output swing (a 1.8 + 0.2 Mohm poly
+divider a side, centre at the output common mode), and is one W = 3.3, L = 0.25 device of 5.5 Gohm, so
+the feedback is 55 Gohm and the pole stays at 29 Hz. The leak is now -1.77 mV at tt and -0.18 to
+-2.25 mV over the three corners. Ideal resistors in both MRC pairs give -2.02 mV at tt, so what is left
+is the linear phase error times the quadrature. The charge amplifier's MRC was checked the same way
+(it sees 6 mV peak): an ideal 0.30 Gohm pair in its place moved the leak from -1.79 to -1.34 mV.
+
+**Gain lost to the divider.** A 0.5 Mohm divider a side cut the loaded gain to 51.18. Fix: 2 Mohm a
+side and 6 uA in each output stage instead of 4 (Miller zero resistors 33 kohm); 51.60 to 51.70 over
+the three corners, and the supply current rose to 50.4 uA at tt.
+
+**A mismatch sample settled with both outputs high.** In mismatch sample 4 at tt the operating point had
+gop at 0.45 V and gon at 1.69 V, an output common mode of 1.07 V, the summing nodes at 0.96 V and the
+MRC off, so the gain stage stayed saturated for the whole run while the 0.5 ms window means of the
+output still looked sane. Cause: the CMFB sensed op and on with a pair each, and a pair saturates beyond
+about 70 mV, so both read balanced whatever the common mode. Fix: both sense devices take their gate
+from the divider's centre, with a 100 fF cell from each output to it. All five samples now start with
+the outputs within 54 mV of each other (the OTA's offset times the divider ratio of 10).
