@@ -1,4 +1,4 @@
-HAZEL gain stage loaded by the demodulator and low-pass: closed-loop gain at 10 kHz
+HAZEL gain stage loaded by the demodulator and low-pass: closed-loop gain at 10 kHz and high-pass corner
 .param code = 53
 
 VDD vdd 0 {vdd}
@@ -32,5 +32,12 @@ ac lin 1 10k 10k
 let gain_cl = (v(gop) - v(gon))/(v(csp) - v(csn))
 let mag = abs(gain_cl)
 echo "gain_cl = $&mag"
+
+* high-pass corner, where the gain is 3 dB below its value at 10 kHz
+let corner_gain = 0.70711*mag
+set corner_level = $&corner_gain
+ac dec 200 1 10k
+let sweep_mag = abs((v(gop) - v(gon))/(v(csp) - v(csn)))
+meas ac hp_pole_hz when sweep_mag=$corner_level rise=1
 .endc
 .end
