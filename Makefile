@@ -1,9 +1,10 @@
 # HAZEL build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps arrays demo test signoff check clean
+.PHONY: all deps arrays gds extract demo test signoff check clean
 
 all: arrays
 
@@ -17,13 +18,22 @@ deps:
 arrays:
 	$(PYTHON) tools/capgen.py --out spice
 
-demo: deps arrays
+demo: deps arrays extract
 	signoff sim signoff/hazel.toml chain --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps arrays
+# the core's GDS, from its layout script
+gds:
+	$(PYTHON_EXE) layout/core.py
+
+# Magic's netlist of the core, with its parallel fingers merged for the chain benches
+extract: gds
+	signoff extract signoff/core.toml hazel_core
+	$(PYTHON) tools/merge_parallel.py build/extracted/hazel_core.spice build/extracted/hazel_core_merged.spice
+
+signoff: deps arrays extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

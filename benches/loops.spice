@@ -15,7 +15,7 @@ XTRIM vdd 0 inp csn inn csp trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel_trim
 XGAIN vdd 0 csp csn gsp gsn ggp ggn gop gon gtp gtn vcm ib_gain cmo cmi hazel_gain
 XDEM vdd 0 clk gon gop dmp dmn hazel_demod
 XLPF dmp dmn outp outn 0 hazel_lpf
-XWIRE 0 inp inn csp csn gsp gsn gop gon gtp gtn vc vcm hazel_wires
+XWIRE 0 inp inn csp csn gsp gsn gop gon gtp gtn vcm hazel_wires
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

@@ -14,14 +14,15 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 op
-* one device a side in the charge amplifier's pair, two in the gain stage's
+* One device a side in the charge amplifier's pair. The gain stage's stacks are
+* taken whole, from the tap to the summing node, because their inner nodes are
+* not ports of the drawn core. Both devices of a stack carry junction leakage
+* of one sign, so the whole drop bounds each device's share.
 let csa_p = abs(v(xdut.csn) - v(inp))*1e3
 let csa_n = abs(v(xdut.csp) - v(inn))*1e3
-let gain_p1 = abs(v(xdut.gtn) - v(xdut.xcore.xmrg.m1))*1e3
-let gain_p2 = abs(v(xdut.xcore.xmrg.m1) - v(xdut.gsp))*1e3
-let gain_n1 = abs(v(xdut.gtp) - v(xdut.xcore.xmrg.m2))*1e3
-let gain_n2 = abs(v(xdut.xcore.xmrg.m2) - v(xdut.gsn))*1e3
-let worst = max(max(csa_p, csa_n), max(max(gain_p1, gain_p2), max(gain_n1, gain_n2)))
+let gain_p = abs(v(xdut.gtn) - v(xdut.gsp))*1e3
+let gain_n = abs(v(xdut.gtp) - v(xdut.gsn))*1e3
+let worst = max(max(csa_p, csa_n), max(gain_p, gain_n))
 let out_p = abs(v(xdut.gon) - v(xdut.gsp))*1e3
 let out_n = abs(v(xdut.gop) - v(xdut.gsn))*1e3
 
@@ -30,6 +31,6 @@ let in_cm = ((v(inp) + v(inn))/2 - v(xdut.vcm))*1e3
 echo "mrc_drop_mv = $&worst"
 echo "input_cm_mv = $&in_cm"
 echo "# charge amplifier devices $&csa_p $&csa_n mV"
-echo "# gain-stage devices $&gain_p1 $&gain_p2 / $&gain_n1 $&gain_n2 mV, output to summing node $&out_p $&out_n mV"
+echo "# gain-stage stacks $&gain_p $&gain_n mV, output to summing node $&out_p $&out_n mV"
 .endc
 .end

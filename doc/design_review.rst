@@ -66,3 +66,69 @@ covers it. Figures quoted from runs are schematic figures from the runs named in
      - minor
      - Keep the chain transient (T) at 40 s or less; keep the MRC devices few.
      - The bench table in the README (T measured) and the CI wall time in each closing record.
+
+Review of the gain stage's DC path
+==================================
+
+The gain stage's MRC was moved onto the taps of an output divider (a T-network), and its CMFB was
+made to sense the divider's centre, after quadrature of ten times full scale was found to leak into
+the output (see doc/failures.md). One reviewer who had no part in the change read it against the
+specification and the plan, worked the cases by hand and with decks of their own at tt, ss_cold and
+ff_hot, and did not run the sign-off. Each finding below has its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The single W = 3.3, L = 0.25 MRC device is 2.8 Gohm, not 5.5 Gohm, because per square it
+       conducts like the wide replica unit. The high-pass corner was 58, 60 and 79 Hz at tt, ss_cold
+       and ff_hot, and 16 of 40 mismatch samples at ff_hot lay above the specification's 100 Hz.
+     - serious
+     - Two W = 3.3, L = 0.25 devices in series a side; the corner is 29, 30 and 39 Hz.
+     - Row ``gain_pole`` (the ``gainstage`` bench prints the 3 dB corner; at most 100 Hz at every
+       corner over 10 mismatch samples).
+   * - RV-2
+     - The T-network multiplies the gain OTA's offset by 10: 26 mV rms and 74 mV worst at the outputs
+       over 40 samples at tt, against 3.6 mV rms before. The demodulator chops it into a 10 kHz
+       triangle of 4 to 35 mV peak to peak at the low-pass output; the DC mean is untouched.
+     - minor
+     - Kept. The zero-rate rows hold over mismatch (at most 0.005 mV), and the 10 times quadrature
+       swing keeps its headroom (about 157 + 41 mV a side).
+     - ``func_zero_tt`` over 5 samples; ``gain_dc_mv`` printed by the ``quadrature`` bench.
+   * - RV-3
+     - Comments and documents gave the old MRC value (5.5 Gohm, 29 Hz) and nine divider units where
+       the netlist has one strip.
+     - minor
+     - Text corrected with the two-device fix.
+     - Read again after the fix.
+   * - RV-4
+     - One ``quad_leak`` limit of 10.5 mV at 1 and at 10 times full scale is ten times loose at 1 times,
+       where 3 deg of phase is 1.05 mV.
+     - minor
+     - Two rows: ``quad_leak`` (10 times, 10.5 mV) and ``quad_leak_1x`` (1 times, 1.05 mV).
+     - Both rows at every corner.
+   * - RV-5
+     - The loaded gain has a thin margin over mismatch: 51.56 worst over 40 samples at ff_hot, against
+       the own 51.5.
+     - note
+     - Kept; the two-device MRC gives 51.63 to 51.76 over 10 samples at each corner.
+     - ``gain_stage_loaded``; the ``gainstage`` runs of ``gain_pole`` print the gain of every sample.
+   * - RV-6
+     - Overload recovery is now linear and slow: a 50 mV differential step saturates the outputs for
+       about 1 ms and settles with 2.8 ms, and a common-mode step upwards returns at about 1.8 mV/ms.
+       At ss_cold start-up the summing nodes sit above the input pair's range for about 0.5 ms.
+     - note
+     - Start-up still passes at every corner (0.82 to 1.75 ms, also in two ss_cold mismatch samples
+       of the reviewer's).
+     - ``startup`` at every corner.
+
+The reviewer also found the lock-up fix sound (the taps stay within about 0.1 V of vcm), the tap swing
+at ten times quadrature small (15.7 mV, 0.6 Ut), the leakage drop at 70 C lower than before (at most
+1.5 mV over 40 samples), and the added noise negligible (about 0.003 aF/rtHz). Loop margins, the
+noise, phase, trim and drift rows and anything extracted were left to the sign-off run.

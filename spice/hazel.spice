@@ -16,6 +16,6 @@ XGAIN vdd vss csp csn gsp gsn gsp gsn gop gon gtp gtn vcm ib_gain cmo cmo hazel_
 XDEM vdd vss clk gon gop dmp dmn hazel_demod
 XLPF dmp dmn outp outn vss hazel_lpf
 
-XWIRE vss inp inn csp csn gsp gsn gop gon gtp gtn vc vcm hazel_wires
+XWIRE vss inp inn csp csn gsp gsn gop gon gtp gtn vcm hazel_wires
 
 .ends hazel

@@ -1,0 +1,561 @@
+"""Layout of hazel_core on SKY130, written to build/gds/hazel_core.gds."""
+
+import os
+
+import klayout.db as db
+
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, NPC, LVTN, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13)
+LABEL = {M3: (70, 5)}
+
+PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg".split()
+
+SD = 0.29          # source/drain contact strip between gates
+BREAK = 0.40       # gap between diffusion islands in a row
+PITCH = 0.50       # M2 track pitch
+COLUMN = 0.80      # M3 column pitch
+CELL = 3.80        # Cf0 unit pitch along a row
+ROW = 4.30         # Cf0 row pitch, with room for the bottom-plate strip under each row
+UNIT = 2.30        # Cf0 unit side
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("hazel_core")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.Box(round(min(x1, x2) * 1000), round(min(y1, y2) * 1000),
+                 round(max(x1, x2) * 1000), round(max(y1, y2) * 1000))
+    top.shapes(layout.layer(*layer)).insert(box)
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    """Fill a box with a centred array of square cuts."""
+    step = size + space
+    nx = max(1, int((x2 - x1 - size) / step + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - size) / step + 1e-6) + 1)
+    x0 = snap((x1 + x2 - (nx - 1) * step - size) / 2)
+    y0 = snap((y1 + y2 - (ny - 1) * step - size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, x0 + i * step, y0 + j * step, x0 + i * step + size, y0 + j * step + size)
+
+
+def hwire(layer, x1, x2, y, width):
+    rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width):
+    rect(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+# vias centred on a point
+def via1(x, y):
+    rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(M2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(x, y):
+    rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(M2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    rect(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via3(x, y):
+    rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(M4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# devices
+def mos(x, y, w, l, seq):
+    """Fingers along x from tokens net, gate, net, gate, ..., net; '|' starts a new
+    diffusion island. Returns the contact strips as (side, x, net) and the right edge."""
+    pins, groups, group = [], [], []
+    for token in seq:
+        if token == "|":
+            groups.append(group)
+            group = []
+        else:
+            group.append(token)
+    groups.append(group)
+    cursor = x
+    for group in groups:
+        fingers = (len(group) - 1) // 2
+        end = cursor + (fingers + 1) * SD + fingers * l
+        rect(DIFF, cursor, y, end, y + w)
+        for index, net in enumerate(group):
+            left = cursor + (index // 2) * (SD + l) + (index % 2) * SD
+            if index % 2 == 0:
+                centre = left + SD / 2
+                cuts(LICON, centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06, 0.17, 0.17)
+                rect(LI, centre - 0.085, y - 0.02, centre + 0.085, y + w + 0.02)
+                cuts(MCON, centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06, 0.17, 0.19)
+                pins.append(("down", centre, net, y + w))
+            else:
+                centre = left + l / 2
+                head = max(l, 0.33)
+                rect(POLY, left, y - 0.13, left + l, y + w + 0.485)
+                rect(POLY, centre - head / 2, y + w + 0.155, centre + head / 2, y + w + 0.485)
+                rect(LICON, centre - 0.085, y + w + 0.235, centre + 0.085, y + w + 0.405)
+                rect(LI, centre - 0.165, y + w + 0.235, centre + 0.165, y + w + 0.405)
+                rect(MCON, centre - 0.085, y + w + 0.235, centre + 0.085, y + w + 0.405)
+                pins.append(("up", centre, net, y + w + 0.205))
+        cursor = end + BREAK
+    gates = [pin[1] for pin in pins if pin[0] == "up"]
+    rect(NPC, min(gates) - 0.2, y + w + 0.135, max(gates) + 0.2, y + w + 0.505)
+    return pins, cursor - BREAK
+
+
+def mos_width(segments):
+    total = 0
+    for w, l, seq in segments:
+        for group in " ".join(seq).split("|"):
+            fingers = (len(group.split()) - 1) // 2
+            total += (fingers + 1) * SD + fingers * l + BREAK
+    return total - BREAK
+
+
+def strips(x, y, lengths, nets):
+    """res_high_po strips of 0.35 um at 0.83 um pitch, bottoms aligned; nets are
+    (bottom, top). Nets with a leading '_' are joined head to head on M1."""
+    pins, joins = [], {}
+    for index, (length, (low, high)) in enumerate(zip(lengths, nets)):
+        xc = x + 0.175 + index * 0.83
+        top_y = y + length + 4.16
+        rect(POLY, xc - 0.175, y, xc + 0.175, top_y)
+        rect(POLYRES, xc - 0.175, y + 2.08, xc + 0.175, y + 2.08 + length)
+        rect(NPC, xc - 0.27, y - 0.095, xc + 0.27, top_y + 0.095)
+        for y0, net, side in ((y, low, "down"), (top_y - 2.16, high, "up")):
+            rect(LICON, xc - 0.095, y0 + 0.08, xc + 0.095, y0 + 2.08)
+            rect(LI, xc - 0.175, y0, xc + 0.175, y0 + 2.16)
+            cuts(MCON, xc - 0.085, y0 + 0.08, xc + 0.085, y0 + 2.08, 0.17, 0.19)
+            rect(M1, xc - 0.13, y0 + 0.03, xc + 0.13, y0 + 2.13)
+            if net.startswith("_"):
+                joins.setdefault(net, []).append((xc, y0))
+            else:
+                pins.append((side, xc, net, y0 + 1.08))
+    for heads in joins.values():
+        (xa, ya), (xb, _) = heads
+        rect(M1, xa, ya + 0.03, xb, ya + 2.13)
+    x_end = x + 0.35 + (len(nets) - 1) * 0.83
+    height = max(lengths) + 4.16
+    rect(RPM, x - 0.46, y - 0.2, x_end + 0.46, y + height + 0.2)
+    rect(PSDM, x - 0.11, y - 0.11, x_end + 0.11, y + height + 0.11)
+    return pins, x_end, height
+
+
+def ring(x1, y1, x2, y2, kind):
+    """Tap ring on the box's outline with li and M1 along it."""
+    bands = [(x1 - 0.085, y1 - 0.085, x2 + 0.085, y1 + 0.085),
+             (x1 - 0.085, y2 - 0.085, x2 + 0.085, y2 + 0.085),
+             (x1 - 0.085, y1 - 0.085, x1 + 0.085, y2 + 0.085),
+             (x2 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)]
+    for index, band in enumerate(bands):
+        rect(TAP, *band)
+        rect(LI, *band)
+        rect(PSDM if kind == "p" else NSDM, band[0] - 0.125, band[1] - 0.125, band[2] + 0.125, band[3] + 0.125)
+        inset = (0.3, 0) if index < 2 else (0, 0.3)
+        box = (band[0] + inset[0], band[1] + inset[1], band[2] - inset[0], band[3] - inset[1])
+        cuts(LICON, *box, 0.17, 0.17)
+        cuts(MCON, *box, 0.17, 0.19)
+        rect(M1, band[0] - 0.085, band[1] - 0.085, band[2] + 0.085, band[3] + 0.085)
+
+
+# routing
+tracks = {"left": {}, "right": {}, "m4": {}}   # stack -> net -> [(y, x1, x2)] on M2
+stubs = {}                                      # net -> [(y, x_from, width, channel)] on M4
+
+
+def track(side, net, y, x1, x2):
+    hwire(M2, x1, x2, y, 0.32)
+    tracks[side].setdefault(net, []).append((y, x1, x2))
+
+
+def connect(side, pins, y_low, y_high, below, above, pitch=PITCH):
+    """M1 strips from each pin to its net's M2 track, below or above the devices;
+    returns the top of the last track above."""
+    y_below = {net: y_low - 0.55 - i * pitch for i, net in enumerate(below)}
+    y_above = {net: y_high + 0.55 + i * pitch for i, net in enumerate(above)}
+    spans = {}
+    for direction, xc, net, y_pin in pins:
+        if net.startswith("_"):
+            # inner node of a series stack: its contact strip gets M1 and no track
+            vwire(M1, xc, y_low, y_pin, 0.26)
+            continue
+        if direction == "down":
+            y_track = y_below[net]
+            vwire(M1, xc, y_track - 0.16, y_pin, 0.26)
+        else:
+            y_track = y_above[net]
+            vwire(M1, xc, y_pin, y_track + 0.16, 0.29)
+        via1(xc, y_track)
+        spans.setdefault((net, y_track), []).append(xc)
+    for (net, y_track), xs in spans.items():
+        track(side, net, y_track, min(xs) - 0.2, max(xs) + 0.2)
+    return max(y_above.values(), default=y_high) + 0.5
+
+
+def block(y1, kind, body, rows, side, edge, channel=None, pitch=PITCH):
+    """Rows inside one guard ring, aligned to edge on the given side. Tracks go to the
+    channel of that side's stack, or to channel "m4" to be carried on by M4 stubs.
+    A row is ("mos", segments, below, above) with segments (w, l, tokens), or
+    ("res", lengths, nets, below, above). Returns the ring's top edge."""
+    cursor, spans, edges = y1, [], [y1]
+    for item in rows:
+        below, above = item[-2], item[-1]
+        y = cursor + 0.55 + len(below) * pitch
+        if item[0] == "mos":
+            segments = item[1]
+            width = mos_width(segments)
+            x = edge - width if side == "right" else edge
+            pins, cursor_x = [], x
+            for w, l, seq in segments:
+                found, end = mos(cursor_x, y, w, l, seq)
+                pins += found
+                cursor_x = end + BREAK
+            height = max(w for w, _, _ in segments)
+            rect(PSDM if kind[0] == "p" else NSDM, x - 0.125, y - 0.125, x + width + 0.125, y + height + 0.125)
+            if kind.endswith("lvt"):
+                rect(LVTN, x - 0.18, y - 0.18, x + width + 0.18, y + height + 0.18)
+            cursor = connect(channel or side, pins, y, y + height + 0.435, below, above, pitch)
+        else:
+            lengths, nets = item[1], item[2]
+            width = 0.35 + (len(nets) - 1) * 0.83
+            x = edge - width if side == "right" else edge
+            pins, _, height = strips(x, y, lengths, nets)
+            cursor = connect(channel or side, pins, y, y + height, below, above, pitch)
+        spans.append((x, x + width))
+        edges.append(cursor)
+    x1 = min(span[0] for span in spans) - 0.8
+    x2 = max(span[1] for span in spans) + 0.8
+    for y_low, y_high in zip(edges, edges[1:]):
+        ring(x1, y_low, x2, y_high, "p" if kind[0] in "nr" else "n")
+    if kind[0] == "p":
+        rect(NWELL, x1 - 0.4, y1 - 0.4, x2 + 0.4, cursor + 0.4)
+    x_tie = x2 - 0.5 if side == "right" else x1 + 0.5
+    via1(x_tie, y1)
+    track(channel or side, body, y1, x_tie - 0.2, x_tie + 0.2)
+    return cursor
+
+
+def cf0(x0, y0):
+    """Cf0: 90 units a side in ABBA rows, inside a ring of dummy units shorted to vss.
+    Its rows leave on M4 to the left."""
+    cols, rows = 17, 14
+    xs = [x0 + c * CELL for c in range(cols)]
+    ys = [y0 + r * ROW for r in range(rows)]
+    left, right = xs[0] - 1.14, xs[-1] + UNIT + 1.14
+    bottom, top_edge = ys[0] - 1.14, ys[-1] + UNIT + 1.14
+
+    # dummy ring plate
+    rect(M3, left, bottom, right, ys[0] + UNIT + 0.14)
+    rect(M3, left, ys[-1] - 0.14, right, top_edge)
+    rect(M3, left, bottom, xs[0] + UNIT + 0.14, top_edge)
+    rect(M3, xs[-1] - 0.14, bottom, right, top_edge)
+
+    for r, y in enumerate(ys):
+        for c, x in enumerate(xs):
+            rect(CAPM, x, y, x + UNIT, y + UNIT)
+            if 0 < r < rows - 1 and 0 < c < cols - 1:
+                continue
+            # dummy: top plate strapped to its own bottom plate
+            cuts(VIA3, x + 0.14, y + 1.92, x + UNIT - 0.14, y + 2.12, 0.2, 0.2)
+            rect(M4, x + 0.1, y + 1.85, x + UNIT - 0.1, y + 2.19)
+            if c == 0:
+                rect(M4, x - 0.9, y + 1.85, x + 0.1, y + 2.19)
+                via3(x - 0.6, y + 2.02)
+            elif c == cols - 1:
+                rect(M4, x + UNIT - 0.1, y + 1.85, x + 3.2, y + 2.19)
+                via3(x + 2.9, y + 2.02)
+            elif r == 0:
+                rect(M4, x + 0.95, y - 0.9, x + 1.35, y + 1.85)
+                via3(x + 1.15, y - 0.6)
+            else:
+                rect(M4, x + 0.95, y + 2.19, x + 1.35, y + 3.2)
+                via3(x + 1.15, y + 2.9)
+
+    # Active rows: each unit has its own bottom plate, reached by an M4 strip under the
+    # row, and the top plates are joined by a narrow M4 strip across the middle. M4 is
+    # kept off the bottom plates because its fringe there adds to Cf0.
+    for r in range(1, rows - 1):
+        y = ys[r]
+        top_net, bottom_net = ("inp", "csn") if (r - 1) % 4 in (0, 3) else ("inn", "csp")
+        for x in xs[1:-1]:
+            rect(M3, x - 0.14, y - 0.52, x + UNIT + 0.14, y + UNIT + 0.14)
+            cuts(VIA3, x + 0.14, y + 1.05, x + UNIT - 0.14, y + 1.25, 0.2, 0.2)
+            cuts(VIA3, x + 0.55, y - 0.44, x + UNIT - 0.55, y - 0.24, 0.2, 0.2)
+        stubs.setdefault(top_net, []).append((y + 1.15, xs[-2] + UNIT - 0.1, 0.4, 0))
+        stubs.setdefault(bottom_net, []).append((y - 0.34, xs[-2] + UNIT - 0.4, 0.4, 0))
+    stubs.setdefault("vss", []).append((ys[0] + 2.02, xs[0] - 0.6, 0.32, 0))
+    return right, top_edge
+
+
+def mim(x, y, size, top_net, bottom_net):
+    """One MIM capacitor; its top plate leaves on a tab, its bottom plate through a pad on the right."""
+    rect(CAPM, x, y, x + size, y + size)
+    rect(M3, x - 0.14, y - 0.14, x + size + 1.6, y + size + 0.14)
+    cuts(VIA3, x + 0.14, y + 0.14, x + size - 0.14, y + size - 0.14, 0.2, 1.0)
+    rect(M4, x, y, x + size, y + size)
+    rect(M4, x + size, y + size / 2, x + size + 1.6, y + size / 2 + 0.6)
+    cuts(VIA3, x + size + 0.6, y + 0.3, x + size + 1.3, y + size / 2 - 0.6, 0.2, 0.2)
+    rect(M4, x + size + 0.5, y + 0.2, x + size + 1.4, y + size / 2 - 0.5)
+    stubs.setdefault(top_net, []).append((y + size / 2 + 0.3, x + size, 0.6, 1))
+    stubs.setdefault(bottom_net, []).append((y + 0.6, x + size + 1.4, 0.6, 1))
+
+
+def lift(channel):
+    """Carry the M2 tracks of a block that lies between the channels on to M4."""
+    for net, found in tracks["m4"].items():
+        for y, _, x2 in found:
+            via2(x2 - 0.2, y)
+            via3(x2 - 0.2, y)
+            rect(M3, x2 - 0.45, y - 0.25, x2 + 0.05, y + 0.25)
+            stubs.setdefault(net, []).append((y, x2 - 0.2, 0.4, channel))
+    tracks["m4"].clear()
+
+
+def route(stacks, starts):
+    """M3 columns in one channel a stack, M4 bridges for nets in both, port labels.
+    The capacitors lie between the channels, so their nets take the inner columns."""
+    count = [{}, {}]
+    for index, stack in enumerate(stacks):
+        for net, found in tracks[stack].items():
+            count[index][net] = len(found)
+    for net, found in stubs.items():
+        for *_, index in found:
+            count[index][net] = count[index].get(net, 0) + 1
+    shared = sorted(set(count[0]) & set(count[1]))
+    columns, ends = [{}, {}], []
+    for index in (0, 1):
+        x = starts[index]
+        # the divider taps go last, away from the gain stage's summing nodes
+        nets = sorted(count[index], key=lambda net: (net in ("gtn", "gtp"), net))
+        inner = [net for net in nets if net in stubs]
+        order = [net for net in nets if net not in stubs]
+        order = order + inner if index == 0 else inner + order
+        for net in order:
+            if count[index][net] > 1 or net in PORTS or net in shared:
+                x += COLUMN
+                columns[index][net] = x
+        ends.append(x + COLUMN)
+    missing = [net for net in PORTS if net not in columns[0] and net not in columns[1]]
+    assert not missing, missing
+
+    spans = {}
+    for index, stack in enumerate(stacks):
+        for net, column in columns[index].items():
+            for y, x1, x2 in tracks[stack].get(net, []):
+                hwire(M2, min(x1, column - 0.2), max(x2, column + 0.2), y, 0.32)
+                via2(column, y)
+                spans.setdefault((index, net), []).append(y)
+    for net, found in stubs.items():
+        for y, x_from, width, index in found:
+            column = columns[index][net]
+            hwire(M4, min(x_from, column - 0.2), max(x_from, column + 0.2), y, width)
+            via3(column, y)
+            spans.setdefault((index, net), []).append(y)
+    y_low = min(y for found in spans.values() for y in found) - 2.0
+    for k, net in enumerate(shared):
+        y = y_low - k * 0.8
+        hwire(M4, columns[0][net] - 0.2, columns[1][net] + 0.2, y, 0.4)
+        for index in (0, 1):
+            via3(columns[index][net], y)
+            spans[(index, net)].append(y)
+    y_port = y_low - len(shared) * 0.8 - 1.0
+    for net in PORTS:
+        index = 0 if net in columns[0] else 1
+        spans[(index, net)].append(y_port)
+        top.shapes(layout.layer(*LABEL[M3])).insert(
+            db.Text(net, round(columns[index][net] * 1000), round((y_port + 0.3) * 1000)))
+    for (index, net), found in spans.items():
+        vwire(M3, columns[index][net], min(found) - 0.2, max(found) + 0.2, 0.4)
+    return ends
+
+
+def pairs(source, gate, drain, count):
+    """Fingers that share their drains in pairs."""
+    seq = [source]
+    for index in range(count):
+        seq += [gate, drain if index % 2 == 0 else source]
+    return seq
+
+
+def join(*parts):
+    """Abut diffusion token lists, sharing the end strip where the nets agree."""
+    seq = []
+    for part in parts:
+        if seq and seq[-1] == part[0]:
+            part = part[1:]
+        elif seq:
+            seq.append("|")
+        seq = seq + part
+    return seq
+
+
+def islands(*units):
+    seq = []
+    for unit in units:
+        seq += (["|"] if seq else []) + unit
+    return seq
+
+
+def chain(first, last, count, name, flip=False):
+    """Strips in series, joined head to head, as (bottom, top) pairs."""
+    nodes = [first] + [f"_{name}{k}" for k in range(1, count)] + [last]
+    return [(nodes[k], nodes[k + 1]) if (k % 2 == 0) != flip else (nodes[k + 1], nodes[k])
+            for k in range(count)]
+
+
+def ota_and_mrc():
+    """Left stack: MRC row, gain-stage MRC, OTA devices and the sink resistors."""
+    # CSA MRC pair between the generator's twelve replica units, all one unit
+    dummy, rep = ["vss"] * 5, ["p", "vc", "n", "vc", "p"]
+    mrc_l = 0.25
+    mrc_row = [(15, mrc_l, islands(dummy, *[rep] * 6)),
+               (15, mrc_l, islands(["csn", "vc", "inp", "vc", "csn"], ["csp", "vc", "inn", "vc", "csp"])),
+               (15, mrc_l, islands(*[rep] * 6, dummy))]
+    gain_row = join(["vss"] * 3, ["gtn", "vc", "_m1", "vc", "gsp"], ["gsn", "vc", "_m2", "vc", "gtp"], ["vss"] * 3)
+
+    pair_a = ["tail", "tail", "tail", "cgp", "foldn", "cgp", "tail", "cgn", "foldp", "cgn", "tail",
+              "cgn", "foldp", "cgn", "tail", "cgp", "foldn", "cgp", "tail", "tail", "tail"]
+    swap = {"cgp": "cgn", "cgn": "cgp", "foldn": "foldp", "foldp": "foldn"}
+    pair_b = [swap.get(token, token) for token in pair_a]
+
+    cmfb = ["cmtail", "cmtail", "cmtail",
+            "cgp", "cmsense", "cgn", "cmtail", "vcm", "cmfb", "vcm", "cmtail",
+            "csp", "cmsense", "csn", "cmtail", "vcm", "cmfb", "vcm", "cmtail",
+            "cgn", "cmsense", "cgp", "cmtail", "vcm", "cmfb", "vcm", "cmtail", "cmtail", "cmtail"]
+
+    tail_pair = pairs("vdd", "ib_ota", "tail", 2)
+    pmos_a = join(["vdd"] * 3, *[tail_pair] * 5, pairs("vdd", "ib_ota", "topn", 2),
+                  pairs("vdd", "ib_ota", "cmtail", 2), ["vdd"] * 3)
+    pmos_b = join(["vdd"] * 3, tail_pair, tail_pair, pairs("vdd", "ib_ota", "topp", 2), tail_pair,
+                  tail_pair, ["vdd", "ib_ota", "ib_ota"], ["vdd"] * 3)
+
+    unit = {"N": ["degn", "cmfb", "foldn"], "P": ["degp", "cmfb", "foldp"],
+            "D": ["degd", "cmfb", "cmdrain"], "X": ["vss"] * 3}
+    sinks_a = islands(*[unit[k] for k in "XNPNPNPNPNPNPX"])
+    sinks_b = islands(*[unit[k] for k in "XPNPNPDNPNPNX"])
+
+    resistors = []
+    for k in range(4):
+        for side in "npnpnpnpnpndpnpnpnpnpnp":
+            nodes = [f"deg{side}", f"r{side}1", f"r{side}2", f"r{side}3", "vss"]
+            low, high = nodes[k], nodes[k + 1]
+            resistors.append((low, high) if k % 2 == 0 else (high, low))
+    return [
+        ("nfet", "vss", [("mos", mrc_row, ["inp", "inn", "csn", "csp", "n", "p", "vss"], ["vc", "vss"])]),
+        ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], ["gsp", "gsn", "vss", "gtn", "gtp"], ["vc", "vss"])]),
+        ("pfet_lvt", "tail", [("mos", [(15, 2, pair_a)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"]),
+                              ("mos", [(15, 2, pair_b)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"])]),
+        ("pfet_lvt", "cmtail", [("mos", [(2, 1, cmfb)], ["cmtail", "cmsense", "cmfb"],
+                                 ["cgp", "cgn", "csp", "csn", "vcm", "cmtail"])]),
+        ("pfet", "vdd", [("mos", [(2, 4, pmos_a)], ["vdd", "tail", "topn", "cmtail"], ["ib_ota", "vdd"]),
+                         ("mos", [(2, 4, pmos_b)], ["vdd", "tail", "topp", "ib_ota"], ["ib_ota", "vdd"]),
+                         ("mos", [(1, 4, ["vdd", "ib_ota", "nbias"]), (0.42, 8, ["vdd", "pbias", "pbias"]),
+                                  (4, 0.5, ["topn", "pbias", "csn", "|", "csp", "pbias", "topp"])],
+                          ["vdd", "nbias", "pbias", "topn", "csn", "topp", "csp"], ["ib_ota", "pbias"])]),
+        ("nfet", "vss", [("mos", [(4, 0.5, ["foldn", "nbias", "csn", "|", "cmdrain", "nbias", "cmfb", "|",
+                                            "foldp", "nbias", "csp"]),
+                                  (0.42, 16, ["nbias", "nbias", "nstack", "|", "pbias", "nbias", "pstack"]),
+                                  (0.42, 8, ["nstack", "nbias", "vss", "nbias", "pstack"]),
+                                  (1, 4, ["cmsense", "cmsense", "vss"])],
+                          ["foldn", "csn", "cmdrain", "cmfb", "foldp", "csp", "nbias", "nstack", "pbias",
+                           "pstack", "vss", "cmsense"], ["nbias", "cmsense"])]),
+        ("nfet_lvt", "vss", [("mos", [(2, 4, sinks_a)], ["degn", "degp", "foldn", "foldp", "vss"], ["cmfb", "vss"]),
+                             ("mos", [(2, 4, sinks_b)], ["degn", "degp", "degd", "foldn", "foldp", "cmdrain", "vss"],
+                              ["cmfb", "vss"])]),
+        ("res", "vss", [("res", [60] * len(resistors), resistors,
+                         ["degn", "degp", "degd", "rn2", "rp2", "rd2", "vss"],
+                         ["rn1", "rp1", "rd1", "rn3", "rp3", "rd3"])]),
+    ]
+
+
+def generator():
+    """Right stack: the control generator's mirrors, amplifiers and reference string."""
+    nbt = [("nbt", 25), ("tail1", 12), ("p", 19), ("tail2", 1), ("vca", 2), ("nq", 5)]
+    lines_w1, line, size = [], [], 0
+    for drain, count in nbt:
+        while count:
+            take = min(count, 8 - size)
+            line.append((drain, take))
+            size, count = size + take, count - take
+            if size == 8:
+                lines_w1.append(line)
+                line, size = [], 0
+    lines_w1.append(line)
+
+    nbs = [[("nbs", 8)], [("nbs", 8)], [("nref", 8)], [("nref", 4), ("n", 1), ("nref", 4)],
+           [("nref", 8)], [("nref", 8)], [("nbs", 8)], [("nbs", 8)]]
+
+    def mirror(gate, width, line):
+        parts = [pairs("vss", gate, drain, count) for drain, count in line]
+        seq = join(["vss"] * 3, *parts, ["vss"] * 3)
+        drains = [drain for drain, _ in line]
+        below = ["vss"] + [d for k, d in enumerate(drains) if d not in drains[:k]]
+        return ("mos", [(width, 8, seq)], below, [gate, "vss"])
+
+    big = ["dmb", "bmg", "tail1", "vcm", "xb", "vcm", "tail1", "bmg", "dmb", "|",
+           "dm", "n", "tail2", "nref", "x", "nref", "tail2", "n", "dm"]
+    xp_a = ["vdd", "ib_gen", "ib_gen", "ib_gen", "vdd", "ib_gen", "ib_gen", "ib_gen", "vdd", "ib_gen", "nbt"]
+    xp_b = ["ib_gen", "ib_gen", "vdd", "ib_gen", "ib_gen", "ib_gen", "vdd", "ib_gen", "ib_gen", "ib_gen",
+            "vdd", "ib_gen", "ib_gen"]
+
+    strings = (chain("pz", "p", 10, "a") + chain("p", "bm", 5, "b") + chain("bm", "nref", 5, "c", flip=True))
+    return [
+        ("nfet", "vss", [("mos", [(10, 10, big)], ["dmb", "tail1", "xb", "dm", "tail2", "x"],
+                          ["bmg", "vcm", "n", "nref"])]),
+        ("nfet", "vss", [mirror("nbt", 1, line) for line in lines_w1]),
+        ("nfet", "vss", [mirror("nbs", 2, line) for line in nbs]),
+        ("pfet", "vdd", [("mos", [(2, 2, xp_a + ["|"] + xp_b), (2, 8, ["nq", "nq", "vdd"]),
+                                  (2.25, 8, ["vdd", "nq", "nbs"])],
+                          ["vdd", "ib_gen", "nbt", "nq", "nbs"], ["ib_gen", "nq"]),
+                         ("mos", [(8, 20, ["dmb", "dmb", "vdd", "dmb", "xb", "|", "dm", "dm", "vdd", "dm", "x"])],
+                          ["dmb", "xb", "dm", "x", "vdd"], ["dmb", "dm"]),
+                         ("mos", [(8, 20, pairs("vdd", "xb", "p", 4))], ["vdd", "p"], ["xb"]),
+                         ("mos", [(8, 20, pairs("vdd", "x", "vca", 4))], ["vdd", "vca"], ["x"])]),
+    ], ("res", "vss", [("res", [70] * 10 + [71.8] * 10, strings, ["pz", "p", "nref"], ["bm"])])
+
+
+def stack(blocks, side, edge, y=0.0):
+    for kind, body, rows in blocks:
+        y = block(y, kind, body, rows, side, edge) + 2.5
+    return y
+
+
+def build(channel_end, stack_start):
+    """Left stack, its channel, the capacitors, the right channel and stack."""
+    for layer in layout.layer_indexes():
+        top.shapes(layer).clear()
+    for side in tracks:
+        tracks[side].clear()
+    stubs.clear()
+
+    stack(ota_and_mrc(), "right", -0.8)
+    left = channel_end + 2.0
+    right, y = cf0(left + 1.14, 1.14)
+    mim(right - 51.74, y + 3.0, 50, "xb", "pz")
+    mim(left + 0.14, y + 56.0, 32, "x", "vca")
+    devices, string = generator()
+    block(y + 57.5, *string, "right", right - 0.8, channel="m4", pitch=0.8)
+    lift(1)
+    stack(devices, "left", stack_start + 0.8)
+    return route(["right", "left"], [1.0, right + 2.0])
+
+
+if __name__ == "__main__":
+    # The channel widths follow from the nets, so the floorplan is drawn three times:
+    # to count the columns, to place the right channel, then for good.
+    ends = build(100.0, 300.0)
+    ends = build(ends[0], ends[1] + 200.0)
+    ends = build(ends[0], ends[1] + 1.0)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/hazel_core.gds")

@@ -1,7 +1,7 @@
 # HAZEL
 
 HAZEL is a production-trimmed capacitive readout for the sense channel of a z-axis MEMS gyroscope, on
-SKY130 at about 85 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
+SKY130 at about 91 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
 demodulated differential DC voltage of 20.0 mV per 100 deg/s. A continuous-time charge amplifier (CSA)
 converts charge to voltage. Its gigaohm DC feedback is a MOS resistive circuit (MRC) whose gate voltage
 comes from a replica-biased generator, so the resistance tracks a res_high_po resistor and the CSA's
@@ -10,7 +10,7 @@ production, an AC-coupled gain stage of 52 follows, and a transmission-gate demo
 low-pass.
 
 ```
-          C(inp), C(inn)               Cf0 + trim, MRC          C1 = 52 Cu, C2 = Cu, MRC
+          C(inp), C(inn)               Cf0 + trim, MRC          C1 = 52 Cu, C2 = Cu, MRC from divider tap
  pm --||--+-- inp --+   +------------+                 +-------------+   +---------+   +-----+
           |         +-->| CSA OTA    |--- csp/csn ---->| gain stage  |-->| TG      |-->| RC  |--> outp
  pm --||--+-- inn --+   | folded     |                 | two-stage   |   | demod   |   | LPF |--> outn
@@ -28,18 +28,26 @@ low-pass.
 | hazel_cf0 | Cf0, 90 cells of 12 fF a side |
 | hazel_trimcap | 7-bit array a side, bit k is 2^k cells of 12 fF, transmission gates to the CSA output, off bits to vss |
 | hazel_mrc | CSA MRC pair, one NMOS a side on the substrate, 0.30 Gohm at vcm |
-| hazel_mrc_gain | gain-stage MRC pair, three NMOS in series a side, about 54 Gohm |
-| hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string, two-stage loop amplifier driving vc |
-| hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator |
-| hazel_gain | C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with CMFB and class-A output |
+| hazel_mrc_gain | gain-stage MRC pair, two NMOS in series a side from the output divider's tap, about 5.6 Gohm (56 Gohm of feedback) |
+| hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string held at vcm by a buffer, two-stage loop amplifier driving vc |
+| hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator; layout/core.py draws it |
+| hazel_gain | C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, 2 Mohm output divider a side whose tap feeds the MRC and whose centre the CMFB senses |
 | hazel_demod | clock buffer and four transmission gates |
 | hazel_lpf | 4 Mohm res_high_po legs and 9.6 pF of MIM across the outputs |
-| hazel_wires | estimated wire and bottom-plate loads of the top-level nets |
+| hazel_wires | estimated wire and bottom-plate loads of the top-level nets outside the core |
 | hazel | the chain, with the pins of the plan |
 
 The gain-stage MRC is its own cell, because the sign-off tool takes one subcircuit a file. The MRC
 devices are short (L = 0.25) and small in area, because the kit's BSIM4 charge model gives a large MRC
 a negative capacitance across its ends (doc/failures.md).
+
+The gain stage's MRC sits on a tap that carries a tenth of the output swing, so that the feedback
+resistance stays linear with ten times full-scale quadrature at the input (315 mV differential peak at
+the outputs). The feedback resistance is ten times the MRC's, which keeps the high-pass corner near
+30 Hz. The same divider's centre is the output common mode that the gain stage's CMFB senses. The
+price is that the gain OTA's offset appears ten times at its outputs (up to about 74 mV over mismatch),
+which the demodulator chops into a 10 kHz ripple at the low-pass output and which leaves the DC output
+alone.
 
 ## Results
 
@@ -82,6 +90,35 @@ does not see.
 
 Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high)
 and ff_hot (ff, 1.9 V, 70 C, res and cap low). What is not met or not built stands in `signoff/pending`.
+
+## Layout of the amplifier core
+
+![hazel_core layout](doc/core_layout.png)
+
+`layout/core.py` draws hazel_core with klayout.db into build/gds/hazel_core.gds (`make gds`; the GDS is
+not committed). It places rows of devices inside guard rings in two stacks, with the charge
+amplifier's OTA and both MRC pairs on the left, the control generator on the right and Cf0 with the
+generator's two MIM capacitors between them. Each row has its own M2 tracks, each stack a channel of M3
+columns, and every port is labelled on M3 at the bottom edge, which faces the pads. The core measures
+285 um by 224 um (63 899 um2). `signoff run signoff/core.toml` holds it to zero DRC errors in the
+kit's KLayout deck and Magic's rules, an LVS match with spice/hazel_core.spice and its five leaf cells,
+a capacitance-only extraction, and the core-alone noise row. `layout/plot.py` writes the picture.
+
+Matching follows the devices' roles. The input pair is split into 15 um fingers in ABBA and BAAB rows,
+which is common-centroid in both directions, with dummies tied to the tail at the row ends and its own
+guard ring. The twelve CMFB units alternate sense and reference, mirrored between the inp and inn
+sides, and the 22 sink units alternate between the two folds over two rows with the diode unit in the
+middle. The two CSA MRC devices sit in the middle of the generator's twelve replica units, all the same
+two-finger island, with a dummy at each end of the row, so the replica tracks the devices it copies.
+The gain-stage MRC stacks sit side by side between dummies. Cf0 is 12 rows of 15 cells in ABBA row
+order inside a full ring of dummy cells tied to vss.
+
+The chain benches simulate the extracted core. `make extract` takes Magic's netlist from `signoff
+extract signoff/core.toml hazel_core` and `tools/merge_parallel.py` merges the parallel fingers, strips
+and cells into instances with m = N (and the kit's mult = N, so each merged device draws its mismatch as
+N separate ones would on average), drops the shorted dummies and keeps every parasitic capacitor. The
+merged netlist gives the same chain output as Magic's own to five digits (19.278 mV at tt), and one
+chain transient takes a third of the time.
 
 ## Running it
 

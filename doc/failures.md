@@ -139,6 +139,12 @@ is the linear phase error times the quadrature. The charge amplifier's MRC was c
 side and 6 uA in each output stage instead of 4 (Miller zero resistors 33 kohm); 51.60 to 51.70 over
 the three corners, and the supply current rose to 50.4 uA at tt.
 
+**Gain-stage pole above 100 Hz over mismatch.** The single W = 3.3 MRC device of the first T-network was
+2.8 Gohm, not the 5.5 Gohm scaled from the three-device stack, because per square it conducts like the
+wide replica unit. The pole was 58 to 79 Hz and crossed 100 Hz in mismatch samples at ff_hot. Fix: two
+devices in series a side; 28 to 39 Hz nominal and at most 54 Hz over 10 samples at each corner (row
+gain_pole).
+
 **A mismatch sample settled with both outputs high.** In mismatch sample 4 at tt the operating point had
 gop at 0.45 V and gon at 1.69 V, an output common mode of 1.07 V, the summing nodes at 0.96 V and the
 MRC off, so the gain stage stayed saturated for the whole run while the 0.5 ms window means of the
@@ -146,3 +152,29 @@ output still looked sane. Cause: the CMFB sensed op and on with a pair each, and
 about 70 mV, so both read balanced whatever the common mode. Fix: both sense devices take their gate
 from the divider's centre, with a 100 fF cell from each output to it. All five samples now start with
 the outputs within 54 mV of each other (the OTA's offset times the divider ratio of 10).
+
+## Drawn core
+
+**Tap coupled to the summing node.** The first extraction of the two-device gain MRC gave 3 to 4.8 fF
+from gtn to gsp, which adds a tenth of itself to C2 and cut the loaded gain to 51.50 at ff_hot. The
+internal node of each stack first had a routing track of its own between them, and then the M3 columns
+of the channel, laid out in alphabetical order, put gsp next to gtn for 200 um. Fix: the stack's inner
+node gets no track, the summing-node tracks and the tap tracks are split by vss, and the tap columns go
+last in the channel; the coupling is now 0.07 fF and the gain 51.64 to 51.71.
+
+**Capacitance across Cf0 in the extraction.** Magic reports 63 fF from inp to csn and 70 fF from inn
+to csp, about 0.35 fF a unit cell, which a single bare cell shows as well. The kit's MIM model already
+widens each plate by its edge term, so this is probably counted twice. It is kept in the extracted
+netlist, which makes the chain's output 3.5 % lower than the schematic's at code 53 (19.23 against
+19.93 mV at tt); the trim takes it up.
+
+**Chain transient three times slower on the extracted core.** Magic lists every finger, strip and
+unit cell as its own device (336 MOSFETs against about 90 instances in the schematic), and one chain
+transient took 94 s of CPU against 30 s for the schematic on the same loaded machine. Fix:
+tools/merge_parallel.py merges parallel devices of one size into m = N instances before simulation;
+the transient takes 24 s and the output is unchanged to five digits.
+
+**Merged poly strips gave a dead OTA.** Magic names the strips res_high_po_0p35, a wrapper of the kit's
+res_high_po. With m = 11 on the wrapper the sink degeneration came out far too small and the fold
+nodes sat at the tail voltage; a bare deck with the same line stops with a formula error. Fix: the
+merged netlist writes the kit's res_high_po with w = 0.35, which takes m as it should.
