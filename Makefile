@@ -11,7 +11,8 @@ all: arrays
 # Python packages and the tools the benches call
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
-	@for tool in ngspice signoff; do \
+	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install --no-cache-dir -q klayout
+	@for tool in ngspice signoff magic netgen; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 
@@ -25,7 +26,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # the core's GDS, from its layout script
-gds:
+gds: deps
 	$(PYTHON_EXE) layout/core.py
 
 # Magic's netlist of the core, with its parallel fingers merged for the chain benches

@@ -46,8 +46,9 @@ covers it. Figures quoted from runs are schematic figures from the runs named in
        (leakage) and 1.8 V (gmin 1e-12) at ff_hot and move the gain-stage pole.
      - serious
      - At most four devices a side, scaled by W/L; bodies on the substrate; gmin = 1e-15 in every run.
-     - The ``mrc_drop`` bench (operating point of the whole chain, largest voltage across any one MRC
-       device, row ``mrc_drop``, at most 5 mV at every corner); the phase rows.
+     - The ``mrc_drop`` bench (operating point of the whole chain, largest voltage across a CSA MRC
+       device or a whole two-device gain-stage stack, which bounds each of its devices, row
+       ``mrc_drop``, at most 5 mV at every corner); the phase rows.
    * - DR-5
      - If the MRC conducts only its saturated current while the input climbs, the 11 pF input charges at
        Ut/R and takes about 75 ms.

@@ -196,11 +196,11 @@ XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.5
 * swing, so that it stays near zero VDS at ten times full-scale quadrature.
 * The feedback resistance is ten times the MRC's. The centre sits at the
 * output common mode and carries no DC.
-* 1.8 Mohm, nine units of 200 kohm
+* 1.8 Mohm, nine times the length of XRd2p, which sets the ratio of 10
 XRd1p op tp vss sky130_fd_pr__res_high_po W=0.35 L=1940
-* one unit
+* 0.2 Mohm; 2 Mohm a side keeps the loaded gain within 0.7 % of C1/C2
 XRd2p tp tc vss sky130_fd_pr__res_high_po W=0.35 L=216
-* one unit
+* as XRd2p
 XRd2n tc tn vss sky130_fd_pr__res_high_po W=0.35 L=216
 * as XRd1p
 XRd1n on tn vss sky130_fd_pr__res_high_po W=0.35 L=1940

@@ -51,45 +51,60 @@ alone.
 
 ## Results
 
-Figures of the first cut, from `signoff run signoff/hazel.toml` at commit 1f233d1 in a clean clone (the
-run that `.ci/run` makes), on the schematic: transistors, kit devices, junction areas and estimated
-wire loads, with no layout extracted yet. The model rows have no figure because the model is not
-built. Noise is input-referred from .noise at the charge amplifier's output, which is not clocked.
+Figures from `signoff run signoff/hazel.toml` at commit 1d577d6 in a clean clone (the run that
+`.ci/run` makes). The amplifier core is simulated from its extracted layout (Magic, capacitance only,
+parallel fingers merged); the bias, trim array, gain stage, demodulator and low-pass are schematics with
+junction areas and estimated wire loads. The Source column says which. The model rows have no figure
+because the model is not built. Noise is input-referred from .noise at the charge amplifier's output,
+which is not clocked.
 
 | Figure | Limit | Worst | Where | Range over runs | Source |
 |---|---|---|---|---|---|
-| DC output at +100 deg/s, code 53, tt | 18 to 22 mV | 20.003 mV | tt | | schematic |
-| DC output at 0 deg/s, 5 mismatch samples, tt | -0.2 to 0.2 mV | -0.00012 mV | tt sample 2 | | schematic |
-| DC output at +100 deg/s before trim | 14 to 26 mV | 24.04 mV | ff_hot | 16.80 to 24.04 | schematic |
-| DC output at 0 deg/s | -0.2 to 0.2 mV | -0.000004 mV | ss_cold | | schematic |
-| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | -0.33 % | ss_cold | -0.33 to 0.30 | schematic |
-| Trim for 1.66 and 2.50 aF per deg/s, 3 samples a corner | -1 to 1 % | -0.34 % | ss_cold, 1.66 | -0.34 to 0.33 | schematic |
-| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.55 % | ss_cold, 70 C, 1.9 V | -0.36 to 0.55 | schematic |
-| Phase at 10 kHz, CSA and gain stage, about typical | plus or minus 3 deg | +0.44 deg | ff_hot | -1.13 to -0.45 deg, tt -0.89 deg | schematic |
-| Input-referred noise at 10 kHz | 0.10 aF/rtHz (stretch 0.07) | 0.061 aF/rtHz | ff_hot | 0.050 to 0.061 | schematic, .noise |
-| Supply current, clock running, tt | 60 uA | 46.3 uA | tt | | schematic |
+| DC output at +100 deg/s, code 53, tt | 18 to 22 mV | 19.278 mV | tt | | extracted core |
+| DC output at 0 deg/s, 5 mismatch samples, tt | -0.2 to 0.2 mV | 0.0041 mV | tt sample 3 | | extracted core |
+| DC output at +100 deg/s before trim | 14 to 26 mV | 16.29 mV | ss_cold | 16.29 to 22.96 | extracted core |
+| DC output at 0 deg/s | -0.2 to 0.2 mV | 0.000001 mV | ff_hot | | extracted core |
+| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | 0.31 % | ss_cold | -0.23 to 0.31 | extracted core |
+| Trim for 1.66 and 2.50 aF per deg/s, 3 samples a corner | -1 to 1 % | -0.40 % | tt, 1.66 | -0.40 to 0.33 | extracted core |
+| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.55 % | ss_cold, 70 C, 1.9 V | -0.43 to 0.55 | extracted core |
+| Phase at 10 kHz, CSA and gain stage, about typical | plus or minus 3 deg | +0.36 deg | ff_hot | -1.06 to -0.49 deg, tt -0.85 deg | extracted core |
+| Input-referred noise at 10 kHz | 0.10 aF/rtHz (stretch 0.07) | 0.062 aF/rtHz | ff_hot | 0.051 to 0.062 | extracted core, .noise |
+| Supply current, clock running, tt | 60 uA | 50.4 uA | tt | | extracted core |
 | SNR in 40 Hz at 100 deg/s | 43 dB | not built | | | model |
 | Model against transistors | -2 to 2 % | not built | | | model |
-| Phase margin, CSA differential / common mode | 45 deg | 118.6 / 134.4 deg | ss_cold / ff_hot | | schematic |
-| Phase margin, gain stage differential / common mode | 45 deg | 121.7 / 59.9 deg | ff_hot | | schematic |
-| Phase margin, MRC generator | 45 deg | 60.2 deg | ss_cold | 60.2 to 69.4 | schematic |
-| Start-up from a supply ramp to within 1 % | 10 ms | 1.68 ms | ss_cold | 0.81 to 1.68 | schematic |
+| Phase margin, CSA differential / common mode | 45 deg | 117.6 / 135.0 deg | ss_cold / ff_hot | | extracted core |
+| Phase margin, gain stage differential / common mode | 45 deg | 120.2 / 70.2 deg | ff_hot | | extracted core |
+| Phase margin, MRC generator | 45 deg | 58.1 deg | ss_cold | | extracted core |
+| Start-up from a supply ramp to within 1 % | 10 ms | 1.72 ms | ss_cold | | extracted core |
 
-Own rows of the same run, which guard the plan's review findings (doc/design_review.rst) or add a view:
+Own rows of the same run, which guard the review findings (doc/design_review.rst) or add a view:
 
 | Figure | Limit | Worst | Source |
 |---|---|---|---|
-| Sensor model, demodulated amplitude, first against last 0.5 ms window | 0.05 % | 2e-7 % | bench model |
-| Gain stage loaded by the demodulator and low-pass, closed-loop gain at 10 kHz | 51.5 to 52.5 | 51.83 (ss_cold) | schematic |
-| Largest voltage across one MRC device at the operating point | 5 mV | 3.4 mV (ff_hot) | schematic |
-| Input-referred noise from .noise at the gain stage's output (printed only) | 0.10 aF/rtHz | 0.081 (ss_cold) | schematic, .noise |
+| Sensor model, demodulated amplitude, first against last 0.5 ms window | 0.05 % | 4e-6 % | bench model |
+| Gain stage in the chain, closed-loop gain at 10 kHz | 51.5 to 52.5 | 51.64 (ff_hot) | extracted core |
+| Gain stage high-pass corner, 10 mismatch samples a corner | 100 Hz | 49.1 Hz (ff_hot) | extracted core |
+| Largest voltage across one MRC device or gain-stage stack at the operating point | 5 mV | 2.3 mV (ff_hot) | extracted core |
+| Phase margin of the generator's vcm buffer | 45 deg | 57.3 deg (ff_hot) | extracted core |
+| DC output with quadrature of 10 times full scale, no rate | 10.5 mV | -2.90 mV (ss_cold) | extracted core |
+| DC output with quadrature of full scale, no rate | 1.05 mV | -0.30 mV (ss_cold) | extracted core |
+| Input-referred noise from .noise at the gain stage's output (printed only) | 0.10 aF/rtHz | 0.083 (ss_cold) | extracted core, .noise |
 
-The gain stage adds noise comparable to the charge amplifier's own (about 165 nV/rtHz at its input,
-mostly flicker noise of its load mirror), which the noise row, taken at the charge amplifier's output,
-does not see.
+The mrc_drop bench also prints the charge amplifier's input common mode against vcm: 2.4, 0.3 and
+5.3 mV at tt, ss_cold and ff_hot, and at most 6.9 mV at the crossed corners (doc/corners.md). The gain
+stage adds noise comparable to the charge amplifier's own (about 165 nV/rtHz at its input, mostly
+flicker noise of its load mirror), which the noise row, taken at the charge amplifier's output, does
+not see.
+
+The drawn core alone (`signoff run signoff/core.toml` in the same clean clone) ends in SIGNOFF PASS.
+It passes DRC, LVS and extraction, and its noise row, with Cf0 as the only feedback capacitance,
+gives 0.050, 0.045 and 0.057 aF/rtHz at tt, ss_cold and ff_hot (limit 0.10, extracted). Its planted
+layout fault, half of the replica row drawn at L = 0.30 um, is caught by LVS.
 
 Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high)
-and ff_hot (ff, 1.9 V, 70 C, res and cap low). What is not met or not built stands in `signoff/pending`.
+and ff_hot (ff, 1.9 V, 70 C, res and cap low). The crossings that the specification's ranges allow
+and two other mismatch draws were run outside CI on the schematic; doc/corners.md records them. What
+is not met or not built stands in `signoff/pending`.
 
 ## Layout of the amplifier core
 
@@ -123,15 +138,15 @@ chain transient takes a third of the time.
 ## Running it
 
 Two commands do all the set-up on a fresh machine; both install the Python packages of
-`requirements.txt` first.
+`requirements.txt` first, and the klayout module for the layout script where `$PYTHON_EXE` lacks it.
 
 ```
 make demo     # the chain at tt: DC output at 0 and +100 deg/s
 make check    # pytest, then signoff run on each configuration in signoff/ (what .ci/run calls)
 ```
 
-The project needs `signoff`, the sign-off tool of this workplace, with ngspice and the SKY130 kit under
-`$PDK_ROOT`. `signoff run` holds every figure to the locked rows in `signoff/hazel.limits.toml` and ends
+The project needs `signoff`, the sign-off tool of this workplace, with ngspice, Magic and Netgen, and
+the SKY130 kit under `$PDK_ROOT`. `signoff run` holds every figure to the locked rows in `signoff/hazel.limits.toml` and ends
 with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`. While designing, `signoff sim signoff/hazel.toml BENCH --corner tt`
 runs one bench at one corner.
@@ -140,27 +155,31 @@ runs one bench at one corner.
 
 Every chain-level bench feeds the inputs through the sensor model (`benches/sensor.spice`: 6.20 pF a
 side, the dynamic capacitance through a 12 kHz sense resonance with Q = 200, started on its 10 kHz
-steady state, the proof mass 5 V below the nominal vcm through 10 kohm and 100 nF) and a pad model of
-1.5 pF with ESD junctions. The clock comes through 1 kohm with 10 ns edges, ibias from a 1 uA source
+steady state, an optional quadrature input 90 deg from the Coriolis signal, the proof mass 5 V below the
+nominal vcm through 10 kohm and 100 nF) and a pad model of 1.5 pF with ESD junctions. The sensor's
+capacitance change is brought in over the first drive period by a raised cosine, because the operating
+point holds no signal charge. The clock comes through 1 kohm with 10 ns edges, ibias from a 1 uA source
 with 100 Mohm across it, and each output drives 1 pF. DC figures are means over whole 0.5 ms windows,
 and every run uses gmin = 1e-15.
 
 | Bench | Kind | Figures | CPU at one corner |
 |---|---|---|---|
-| chain | transient, 3 ms | vout_mv | 16 s (T) |
+| chain | transient, 3 ms | vout_mv | 29 s (T) |
 | trim | command: measure at code 53, guess, measure, solve, step | sens_err_pct, code | 2 to 4 T |
 | drift | command: trim at 27 C and 1.8 V, hold, measure | sens_drift_pct | 3 to 5 T |
+| quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale | quad_leak_mv, gain_dc_mv | 1 T |
 | phase | .ac | phase_deg | 3 s |
-| noise | .noise | noise_af | 3 s |
-| idd | transient, 1.5 ms | idd_ua | 8 s |
+| noise | .noise | noise_af, noise_chain_af | 3 s |
+| idd | transient, 1.5 ms | idd_ua | T/2 |
 | loops | .ac, Tian's two injections at each break | pm_*_deg | 12 s |
-| startup | supply ramp, 15 ms transient | t_ready_ms | 85 s |
-| gainstage | .ac | gain_cl | 2 s |
-| mrc_drop | operating point | mrc_drop_mv | 3 s |
+| startup | supply ramp, 15 ms transient | t_ready_ms | 5 T |
+| gainstage | .ac in the chain | gain_cl, hp_pole_hz | 3 s |
+| mrc_drop | operating point | mrc_drop_mv, input_cm_mv | 3 s |
 | sensor_steady | the sensor model alone, 3 ms | ring_pct | 2 s |
+| core_noise (signoff/core.toml) | .noise of the core alone | noise_af | 3 s |
 
-T was measured on this machine with one ngspice thread. `make check` in a clean clone, which is
-`.ci/run` less its installs, took 643 s of wall time on 8 cores.
+T is one chain transient on the extracted core, measured with one ngspice thread on an idle machine
+of this kind (29 s of CPU, against 16 s for the all-schematic chain of the first cut). `.ci/run` in a clean clone took 925 s of wall time on 8 cores, with the layout, its sign-off and the chain sign-off.
 
 ## Layout of the repository
 
@@ -170,8 +189,11 @@ T was measured on this machine with one ngspice thread. `make check` in a clean 
 | benches/ | ngspice decks, the sensor model and the shared stimulus |
 | hazel/ | measurement code (window means, loop gain, phase, noise, settling) and the trim search |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
+| layout/ | the core's layout script and the script that draws its picture |
+| tools/ | the capacitor-array generator, the parallel-device merge of the extracted core, the crossed-corner configuration and its table writer |
 | tests/ | pytest cases; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | the design review table and the design failures |
+| doc/ | the design review table, the design failures, the corner records and the layout picture |
 
-The block-level decisions are in the subcircuits' comments, the review of the plan in
-doc/design_review.rst and every failure met on the way in doc/failures.md.
+The block-level decisions are in the subcircuits' comments, the reviews in doc/design_review.rst,
+every failure met on the way in doc/failures.md and the crossed corners and other mismatch draws in
+doc/corners.md.

@@ -165,8 +165,8 @@ last in the channel; the coupling is now 0.07 fF and the gain 51.64 to 51.71.
 **Capacitance across Cf0 in the extraction.** Magic reports 63 fF from inp to csn and 70 fF from inn
 to csp, about 0.35 fF a unit cell, which a single bare cell shows as well. The kit's MIM model already
 widens each plate by its edge term, so this is probably counted twice. It is kept in the extracted
-netlist, which makes the chain's output 3.5 % lower than the schematic's at code 53 (19.23 against
-19.93 mV at tt); the trim takes it up.
+netlist, which makes the chain's output 3.4 % lower than the schematic's at code 53 (19.28 against
+19.95 mV at tt); the trim takes it up.
 
 **Chain transient three times slower on the extracted core.** Magic lists every finger, strip and
 unit cell as its own device (336 MOSFETs against about 90 instances in the schematic), and one chain
