@@ -168,6 +168,7 @@ XCcn zn on sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 * mode, and let a mismatch sample settle with both outputs high and the MRC off.
 * one unit cell a side carries the sense node past the divider's pole
 XCsp op tc sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+* as XCsp
 XCsn on tc sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 * 1 uA tail
 XMct1 ct1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -167,19 +167,21 @@ and every run uses gmin = 1e-15.
 | chain | transient, 3 ms | vout_mv | 29 s (T) |
 | trim | command: measure at code 53, guess, measure, solve, step | sens_err_pct, code | 2 to 4 T |
 | drift | command: trim at 27 C and 1.8 V, hold, measure | sens_drift_pct | 3 to 5 T |
-| quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale | quad_leak_mv, gain_dc_mv | 1 T |
-| phase | .ac | phase_deg | 3 s |
-| noise | .noise | noise_af, noise_chain_af | 3 s |
-| idd | transient, 1.5 ms | idd_ua | T/2 |
-| loops | .ac, Tian's two injections at each break | pm_*_deg | 12 s |
-| startup | supply ramp, 15 ms transient | t_ready_ms | 5 T |
+| quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale | quad_leak_mv, gain_dc_mv | 44 s |
+| phase | .ac | phase_deg | 2 s |
+| noise | .noise | noise_af, noise_chain_af | 4 s |
+| idd | transient, 1.5 ms | idd_ua | 18 s |
+| loops | .ac, Tian's two injections at each break | pm_*_deg | 16 s |
+| startup | supply ramp, 15 ms transient | t_ready_ms | 123 s |
 | gainstage | .ac in the chain | gain_cl, hp_pole_hz | 3 s |
 | mrc_drop | operating point | mrc_drop_mv, input_cm_mv | 3 s |
 | sensor_steady | the sensor model alone, 3 ms | ring_pct | 2 s |
-| core_noise (signoff/core.toml) | .noise of the core alone | noise_af | 3 s |
+| core_noise (signoff/core.toml) | .noise of the core alone | noise_af | 4 s |
 
-T is one chain transient on the extracted core, measured with one ngspice thread on an idle machine
-of this kind (29 s of CPU, against 16 s for the all-schematic chain of the first cut). `.ci/run` in a clean clone took 925 s of wall time on 8 cores, with the layout, its sign-off and the chain sign-off.
+The CPU column is ngspice's user time for the tt deck of the clean-clone run at 1d577d6, one thread a
+run. T, one chain transient on the extracted core, took 29 s alone on an idle machine, against 16 s for
+the all-schematic chain of the first cut. The other decks were timed together, eight at once on the
+8 cores, so they read a little high; sensor_steady is from the first cut. `.ci/run` in a clean clone took 925 s of wall time on 8 cores, with the layout, its sign-off and the chain sign-off.
 
 ## Layout of the repository
 

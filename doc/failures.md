@@ -63,6 +63,11 @@ to 0.001 mV from the third window on.
 uncrossed, unlike spice/hazel.spice. Found by tests/test_loops_wiring.py, which now compares every
 instance of the bench with the top level apart from the probed breaks.
 
+**MRC drop gave no value on the extracted core.** The mrc_drop bench probed the inner node of each
+gain-stage MRC stack as v(xdut.xcore.xmrg.m1). The extracted core is flat and names that node
+xmrg_m1, and the probe was not renamed for it, so ngspice stopped. Fix: the bench takes each stack
+whole, between core ports, which bounds each device's share because both carry leakage of one sign.
+
 ## Charge amplifier OTA and bias
 
 **Input common mode stuck at 1.05 V.** The sinks (W = 0.5, L = 6) needed 0.42 V of saturation voltage,
