@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps arrays gds extract demo test signoff check clean
+.PHONY: all deps arrays gds extract demo test signoff check mc sweeps clean
 
 all: arrays
 
@@ -43,6 +43,15 @@ signoff: deps arrays extract
 check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Longer runs outside CI, recorded in doc/sweeps/ with their verdict, failures too
+mc: deps arrays extract
+	-signoff run tools/mc.toml
+	$(PYTHON) tools/sweeps.py mc
+
+sweeps: deps arrays extract
+	-signoff run tools/sweeps.toml
+	$(PYTHON) tools/sweeps.py datasheet
 
 clean:
 	rm -rf build

@@ -1,12 +1,8 @@
-"""Production trim search and the trim and drift command benches.
-
-The gain is set by Cf = Cu (90 + code), so 1/vout is linear in the code.
-We measure at the nominal code, guess with the nominal ratio, measure again,
-solve the straight line through both points, and then step one code at a
-time until the error changes sign, keeping the better of the last two.
-"""
+"""Production trim: the code search, its record and the trim and drift benches."""
 
 import argparse
+import csv
+import json
 import math
 import os
 import subprocess
@@ -17,12 +13,32 @@ from . import measure
 from .spicedata import SpiceDataError, read_wrdata
 
 TARGET_MV = 20.0
+LIMIT_PCT = 1.0
 NOMINAL_CODE = 53
 CF0_CELLS = 90
 CODE_MAX = 127
 MAX_STEPS = 6
 RATE_DPS = 100.0
 WINDOW_S = 0.5e-3
+PLAUSIBLE_MV = 1.0
+COLUMNS = ("code", "rate_dps", "output_mv")
+
+EXIT_PASS = 0
+EXIT_NO_RECORD = 1
+EXIT_FAIL = 3
+
+EXIT_CODES = """exit codes:
+  0  record written, verdict pass
+  1  no record: readings or a simulation could not be used (one line on stderr)
+  2  usage error
+  3  record written, verdict fail (measured error outside plus or minus 1 %)
+
+The trim and drift benches exit 0 with a fail verdict, because sign-off
+judges their printed figures itself."""
+
+
+class TrimInputError(ValueError):
+    """Readings that the procedure cannot use."""
 
 
 def clamp_code(code):
@@ -36,8 +52,8 @@ def first_guess(vout_nominal):
     return clamp_code(round((CF0_CELLS + NOMINAL_CODE) * vout_nominal / TARGET_MV - CF0_CELLS))
 
 
-def two_point_code(code_a, vout_a, code_b, vout_b):
-    """Code where the line through (code, 1/vout) reaches 1/TARGET_MV."""
+def line_slope(code_a, vout_a, code_b, vout_b):
+    """Slope of 1/vout against the code through two readings."""
     if code_a == code_b:
         raise ValueError("two-point solve needs two different codes")
     if not (vout_a > 0 and vout_b > 0):
@@ -45,14 +61,31 @@ def two_point_code(code_a, vout_a, code_b, vout_b):
     slope = (1.0 / vout_b - 1.0 / vout_a) / (code_b - code_a)
     if not slope > 0:
         raise ValueError(f"output does not fall as the code rises (slope {slope:.3g})")
+    return slope
+
+
+def two_point_code(code_a, vout_a, code_b, vout_b):
+    """Code where the line through (code, 1/vout) reaches 1/TARGET_MV."""
+    slope = line_slope(code_a, vout_a, code_b, vout_b)
     return code_a + (1.0 / TARGET_MV - 1.0 / vout_a) / slope
+
+
+def two_point_output(code_a, vout_a, code_b, vout_b, code):
+    """Output that the line through (code, 1/vout) predicts at a code."""
+    inverse = 1.0 / vout_a + line_slope(code_a, vout_a, code_b, vout_b) * (code - code_a)
+    if not inverse > 0:
+        raise ValueError(f"two-point line has no positive output at code {code}")
+    return 1.0 / inverse
 
 
 def search(measure_mv):
     """Run the trim search with measure_mv(code) -> output in mV.
 
-    Returns (code, vout_mv, readings) where readings maps each measured code
-    to its output.
+    We measure at the nominal code, guess with the nominal ratio, measure,
+    solve the straight line through both points and then step one code at a
+    time until the error changes sign, keeping the better of the last two.
+    Returns (code, vout_mv, readings), readings mapping each measured code to
+    its output in the order measured.
     """
     readings = {}
 
@@ -85,6 +118,210 @@ def search(measure_mv):
     return best, readings[best], readings
 
 
+# Testers
+
+class Tester:
+    """Outputs of one part in mV at a trim code and a rate in deg/s."""
+
+    source = ""
+
+    def rates_dps(self, code):
+        raise NotImplementedError
+
+    def output_mv(self, code, rate_dps):
+        raise NotImplementedError
+
+
+def parse_number(text, name, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimInputError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimInputError(f"{where}: {name} is {text!r}, not a finite number")
+    return value
+
+
+def parse_code(text, where):
+    value = parse_number(text, "code", where)
+    if not value.is_integer():
+        raise TrimInputError(f"{where}: code {text} is not an integer")
+    if not 0 <= value <= CODE_MAX:
+        raise TrimInputError(f"{where}: code {text} is outside 0..{CODE_MAX}")
+    return int(value)
+
+
+def read_readings(path):
+    """Table {code: {rate_dps: output_mv}} of a tester CSV file, every row checked."""
+    try:
+        text = Path(path).read_text(encoding="utf-8-sig")
+    except OSError as error:
+        raise TrimInputError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise TrimInputError(f"{path}: cannot read, not UTF-8 text") from None
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise TrimInputError(f"{path}: empty, no header row")
+
+    # header
+    number, line = lines[0]
+    header = [name.strip() for name in next(csv.reader([line]))]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise TrimInputError(f"{path}:{number}: missing column {', '.join(missing)} "
+                             f"in header {line.strip()!r}")
+    if len(lines) == 1:
+        raise TrimInputError(f"{path}: no readings after the header")
+    where_is = {name: header.index(name) for name in COLUMNS}
+
+    # rows
+    table = {}
+    for number, line in lines[1:]:
+        where = f"{path}:{number}"
+        fields = [field.strip() for field in next(csv.reader([line]))]
+        if len(fields) != len(header):
+            raise TrimInputError(f"{where}: {len(fields)} fields, the header has {len(header)}")
+        code = parse_code(fields[where_is["code"]], where)
+        rate = parse_number(fields[where_is["rate_dps"]], "rate_dps", where)
+        output = parse_number(fields[where_is["output_mv"]], "output_mv", where)
+        held = table.setdefault(code, {})
+        if rate in held and held[rate] != output:
+            raise TrimInputError(f"{where}: code {code} at {rate:g} deg/s read twice with different "
+                                 f"outputs ({held[rate]:g} and {output:g} mV)")
+        held[rate] = output
+    return table
+
+
+class ReadingsFile(Tester):
+    """Tester readings from a CSV file with columns code, rate_dps and output_mv."""
+
+    def __init__(self, path):
+        self.source = str(path)
+        self.table = read_readings(path)
+
+    def rates_dps(self, code):
+        if code not in self.table:
+            raise TrimInputError(f"no reading at code {code}")
+        return sorted(self.table[code])
+
+    def output_mv(self, code, rate_dps):
+        try:
+            return self.table[code][rate_dps]
+        except KeyError:
+            raise TrimInputError(f"no reading at code {code} and {rate_dps:g} deg/s") from None
+
+
+def sensitivity(tester, code):
+    """Output per 100 deg/s at a code, and the readings it came from.
+
+    A rate-0 reading is subtracted as the offset, and the slope is the least-squares
+    line through the origin over every nonzero rate.
+    """
+    rows = [(rate, tester.output_mv(code, rate)) for rate in tester.rates_dps(code)]
+    offset = next((output for rate, output in rows if rate == 0), 0.0)
+    moving = [(rate, output - offset) for rate, output in rows if rate != 0]
+    if not moving:
+        raise TrimInputError(f"no reading at a nonzero rate at code {code}")
+    slope = sum(rate * output for rate, output in moving) / sum(rate * rate for rate, _ in moving)
+    readings = [{"code": code, "rate_dps": rate, "output_mv": output} for rate, output in rows]
+    return slope * RATE_DPS, readings
+
+
+# Procedure
+
+def error_pct(value):
+    return (value / TARGET_MV - 1.0) * 100
+
+
+def check_falling(sensitivities):
+    codes = sorted(sensitivities)
+    for lower, higher in zip(codes, codes[1:]):
+        if not sensitivities[higher] < sensitivities[lower]:
+            raise TrimInputError(f"output does not fall as the code rises ({sensitivities[lower]:.4f} mV "
+                                 f"at code {lower}, {sensitivities[higher]:.4f} mV at code {higher})")
+
+
+def procedure(tester):
+    """Trim one part with a tester and check the code against the two-point line.
+
+    Returns the record. Raises ValueError (a SpiceDataError for a failed
+    simulation) when the readings cannot be used.
+    """
+    readings = []
+
+    def measure_code(code):
+        value, rows = sensitivity(tester, code)
+        readings.extend(rows)
+        if not math.isfinite(value):
+            raise TrimInputError(f"sensitivity {value} at code {code}")
+        if value <= 0:
+            raise TrimInputError(f"wrong output polarity, {value:.4g} mV per 100 deg/s at code {code}")
+        if value < PLAUSIBLE_MV:
+            raise TrimInputError(f"{value:.4g} mV per 100 deg/s at code {code} is below {PLAUSIBLE_MV:g} mV, "
+                                 "the readings look like V instead of mV")
+        return value
+
+    try:
+        code, measured, sensitivities = search(measure_code)
+        check_falling(sensitivities)
+        line_codes = list(sensitivities)[:2]
+        if len(line_codes) == 2:
+            predicted = two_point_output(line_codes[0], sensitivities[line_codes[0]],
+                                         line_codes[1], sensitivities[line_codes[1]], code)
+        else:
+            predicted = measured
+    except SpiceDataError:
+        raise
+    except ValueError as error:
+        raise TrimInputError(f"{tester.source}: {error}") from None
+
+    measured_error = error_pct(measured)
+    return {
+        "source": tester.source,
+        "target_mv": TARGET_MV,
+        "limit_pct": LIMIT_PCT,
+        "code": code,
+        "line_codes": line_codes,
+        "predicted_mv": round(predicted, 6),
+        "predicted_error_pct": round(error_pct(predicted), 6),
+        "measured_mv": round(measured, 6),
+        "measured_error_pct": round(measured_error, 6),
+        "verdict": "pass" if abs(measured_error) <= LIMIT_PCT else "fail",
+        "sensitivities": [{"code": key, "sensitivity_mv": round(value, 6)}
+                          for key, value in sensitivities.items()],
+        "readings": readings,
+    }
+
+
+def write_record(record, path):
+    """Write the record whole: a partial file is renamed into place only once complete."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".part")
+    partial.write_text(json.dumps(record, indent=2) + "\n")
+    os.replace(partial, path)
+
+
+def procedure_command(readings_path, record_path):
+    if Path(record_path).resolve() == Path(readings_path).resolve():
+        raise TrimInputError(f"{record_path}: the record would overwrite the readings")
+
+    # Remove an old record first, so that a run that stops on bad readings never
+    # leaves an earlier pass behind at the same path.
+    Path(record_path).unlink(missing_ok=True)
+
+    record = procedure(ReadingsFile(readings_path))
+    write_record(record, record_path)
+    print(f"code = {record['code']}")
+    print(f"predicted_err_pct = {record['predicted_error_pct']:.4f}")
+    print(f"sens_err_pct = {record['measured_error_pct']:.4f}")
+    print(f"verdict = {record['verdict']}")
+    return EXIT_PASS if record["verdict"] == "pass" else EXIT_FAIL
+
+
+# Chain in ngspice
+
 def chain_deck(body, header, netlist, code, sens, extra=""):
     """A chain deck at one code: the project's chain bench with signoff's models and cells."""
     lines = body.splitlines()
@@ -107,8 +344,10 @@ def expand_root(text, root):
     return text.replace("$ROOT", str(root))
 
 
-class ChainRunner:
-    """Runs the chain bench at one condition in a folder, one deck per code."""
+class ChainRunner(Tester):
+    """The chain bench at one condition and 100 deg/s, one deck a code in its own folder."""
+
+    source = "ngspice"
 
     def __init__(self, folder, root, header, netlist, sens, tag, extra=""):
         self.folder = Path(folder)
@@ -120,7 +359,12 @@ class ChainRunner:
         self.extra = extra
         self.body = expand_root((self.root / "benches" / "chain.spice").read_text(), self.root)
 
-    def __call__(self, code):
+    def rates_dps(self, code):
+        return [RATE_DPS]
+
+    def output_mv(self, code, rate_dps):
+        if rate_dps != RATE_DPS:
+            raise ValueError(f"the chain runs at {RATE_DPS:g} deg/s only, not {rate_dps:g}")
         work = self.folder / f"{self.tag}_code{code}"
         work.mkdir(parents=True, exist_ok=True)
         deck = work / "run.sp"
@@ -153,10 +397,12 @@ def trim_bench(root):
     env = environment()
     runner = ChainRunner(env["SIGNOFF_DIR"], root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                          env["sens"], "trim")
-    code, vout, readings = search(runner)
-    print(f"code = {code}")
-    print(f"sens_err_pct = {(vout / TARGET_MV - 1.0) * 100:.4f}")
-    print(f"# runs: {len(readings)}")
+    record = procedure(runner)
+    write_record(record, Path(env["SIGNOFF_DIR"]) / "trim_record.json")
+    print(f"code = {record['code']}")
+    print(f"sens_err_pct = {record['measured_error_pct']:.4f}")
+    print(f"# runs: {len(record['sensitivities'])}")
+    print(f"# verdict: {record['verdict']}")
 
 
 def drift_bench(root):
@@ -164,28 +410,43 @@ def drift_bench(root):
     nominal = ".temp 27\n.param vdd=1.8"
     trimmer = ChainRunner(env["SIGNOFF_DIR"], root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                           env["sens"], "trim27", nominal)
-    code, vout_trim, _ = search(trimmer)
+    record = procedure(trimmer)
     held = ChainRunner(env["SIGNOFF_DIR"], root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                        env["sens"], "held")
-    vout_held = held(code)
-    print(f"code = {code}")
-    print(f"sens_drift_pct = {(vout_held / vout_trim - 1.0) * 100:.4f}")
+    vout_held = held.output_mv(record["code"], RATE_DPS)
+    drift = (vout_held / record["measured_mv"] - 1.0) * 100
+    record["held"] = {"output_mv": vout_held, "drift_pct": drift}
+    write_record(record, Path(env["SIGNOFF_DIR"]) / "drift_record.json")
+    print(f"code = {record['code']}")
+    print(f"sens_drift_pct = {drift:.4f}")
+    print(f"# verdict at 27 C and 1.8 V: {record['verdict']}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="HAZEL trim and drift benches")
-    parser.add_argument("bench", choices=["trim", "drift"])
+    parser = argparse.ArgumentParser(prog="python3 -m hazel.trim", description="HAZEL production trim",
+                                     epilog=EXIT_CODES, formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("procedure", help="trim one part from tester readings",
+                              epilog=EXIT_CODES, formatter_class=argparse.RawDescriptionHelpFormatter)
+    run.add_argument("--readings", required=True, type=Path,
+                     help="tester CSV with the columns code, rate_dps and output_mv")
+    run.add_argument("--record", required=True, type=Path, help="JSON record to write")
+    commands.add_parser("trim", help="sign-off bench: trim the chain in ngspice")
+    commands.add_parser("drift", help="sign-off bench: trim at 27 C and 1.8 V, then hold the code")
     args = parser.parse_args(argv)
+
     root = Path(__file__).resolve().parent.parent
     try:
-        if args.bench == "trim":
+        if args.command == "procedure":
+            return procedure_command(args.readings, args.record)
+        if args.command == "trim":
             trim_bench(root)
         else:
             drift_bench(root)
-    except (SpiceDataError, ValueError, subprocess.TimeoutExpired) as error:
+    except (ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return EXIT_NO_RECORD
+    return EXIT_PASS
 
 
 if __name__ == "__main__":

@@ -1,0 +1,52 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import sweeps  # noqa: E402
+
+
+def test_conditions_of_a_run():
+    assert sweeps.conditions("tt code=0 rate=100 sample 2") == ("tt", {"code": "0", "rate": "100",
+                                                                      "sample": "2"})
+    assert sweeps.conditions("ff_hot") == ("ff_hot", {})
+
+
+@pytest.mark.parametrize("where", ["", "tt code", "tt sample"])
+def test_garbled_condition_fails(where):
+    with pytest.raises(sweeps.RunError):
+        sweeps.conditions(where)
+
+
+def run_folder(tmp_path, values, verdict="SIGNOFF FAIL"):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"trim_mc,tt temp=27 vdd=1.8 sample {sample},{value},%,extracted"
+              for sample, value in values]
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": verdict}))
+    for sample, _ in values:
+        folder = spec / "trim" / f"tt_temp_27_vdd_1.8_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "trim_record.json").write_text(json.dumps({"code": 40 + sample}))
+    return tmp_path
+
+
+def test_mc_record_counts_a_failure_in_either_direction(tmp_path):
+    run = run_folder(tmp_path, [(1, 0.2), (2, -1.3), (3, 0.4), (4, 1.2)])
+    target = tmp_path / "mc.md"
+    sweeps.mc_record(run, target)
+    text = target.read_text()
+    assert "| outside plus or minus 1 % | 2 |" in text
+    assert "| least and greatest | -1.300 and +1.200 % |" in text
+    assert "| 2 | 42 | -1.3 |" in text
+    assert "SIGNOFF FAIL" in text
+
+
+def test_mc_record_without_values_fails(tmp_path):
+    with pytest.raises(sweeps.RunError):
+        sweeps.mc_record(tmp_path, tmp_path / "mc.md")
