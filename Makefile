@@ -46,10 +46,12 @@ check: test signoff
 
 # Longer runs outside CI, recorded in doc/sweeps/ with their verdict, failures too
 mc: deps arrays extract
+	$(PYTHON) tools/sweeps.py stamp-mc
 	-signoff run tools/mc.toml
 	$(PYTHON) tools/sweeps.py mc
 
 sweeps: deps arrays extract
+	$(PYTHON) tools/sweeps.py stamp-sweeps
 	-signoff run tools/sweeps.toml
 	$(PYTHON) tools/sweeps.py datasheet
 

@@ -36,8 +36,10 @@ def run_folder(tmp_path, values, verdict="SIGNOFF FAIL"):
     return tmp_path
 
 
-def test_mc_record_counts_a_failure_in_either_direction(tmp_path):
+def test_mc_record_counts_a_failure_in_either_direction(tmp_path, monkeypatch):
     run = run_folder(tmp_path, [(1, 0.2), (2, -1.3), (3, 0.4), (4, 1.2)])
+    (tmp_path / "mc.commit").write_text("abc1234\n")
+    monkeypatch.setattr(sweeps, "stamp", lambda name: tmp_path / f"{name}.commit")
     target = tmp_path / "mc.md"
     sweeps.mc_record(run, target)
     text = target.read_text()
@@ -45,8 +47,39 @@ def test_mc_record_counts_a_failure_in_either_direction(tmp_path):
     assert "| least and greatest | -1.300 and +1.200 % |" in text
     assert "| 2 | 42 | -1.3 |" in text
     assert "SIGNOFF FAIL" in text
+    assert "at commit abc1234." in text
+
+
+def test_mc_record_without_its_stamp_fails(tmp_path, monkeypatch):
+    run = run_folder(tmp_path, [(1, 0.2)])
+    monkeypatch.setattr(sweeps, "stamp", lambda name: tmp_path / f"{name}.commit")
+    with pytest.raises(sweeps.RunError):
+        sweeps.mc_record(run, tmp_path / "mc.md")
 
 
 def test_mc_record_without_values_fails(tmp_path):
     with pytest.raises(sweeps.RunError):
         sweeps.mc_record(tmp_path, tmp_path / "mc.md")
+
+
+def test_corner_table_spans_each_corner(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "b.g"\nmin = 50\nunit = "dB"\nabout = "gain"\n')
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "gain,tt sample 1,52.5,dB,schematic\n"
+                                     "gain,tt sample 2,51.0,dB,schematic\n"
+                                     "gain,ff_hot,49.0,dB,schematic\n")
+    table = sweeps.corner_table(tmp_path, config).splitlines()
+    assert table[2] == "| gain | at least 50 | dB | 51 to 52.5 |  | 49 | extracted |"
+
+
+def test_corner_table_with_an_unknown_row_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text("")
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,1,dB,schematic\n")
+    with pytest.raises(sweeps.RunError):
+        sweeps.corner_table(tmp_path, config)

@@ -29,10 +29,10 @@ def run_procedure(readings, record):
 # Search
 
 def test_unit_cell_from_the_kit_formula():
-    # area and perimeter terms worked out by hand from the kit's parameters
-    assert make_cases.unit_cell("nom") == pytest.approx(12.0803e-15, rel=1e-4)
-    assert make_cases.unit_cell("high") == pytest.approx(14.2109e-15, rel=1e-4)
-    assert make_cases.unit_cell("low") == pytest.approx(9.8525e-15, rel=1e-4)
+    # 2.00 x 2.45^2, 2.23 x 2.545^2 and 1.78 x 2.355^2 fF
+    assert make_cases.unit_cell("nom") == pytest.approx(12.005e-15, rel=1e-4)
+    assert make_cases.unit_cell("high") == pytest.approx(14.4437e-15, rel=1e-4)
+    assert make_cases.unit_cell("low") == pytest.approx(9.8720e-15, rel=1e-4)
 
 
 @pytest.mark.parametrize("corner", ["nom", "high", "low"])
@@ -204,7 +204,7 @@ def test_unreachable_sensor_writes_a_fail_record(tmp_path):
 def test_identical_duplicate_rows_pass(tmp_path):
     record_path = tmp_path / "record.json"
     assert run_procedure(CASES / "duplicate_same.csv", record_path) == trim.EXIT_PASS
-    assert json.loads(record_path.read_text())["code"] == 52
+    assert json.loads(record_path.read_text())["code"] == 53
 
 
 def test_committed_cases_match_their_generator(tmp_path):
@@ -235,7 +235,7 @@ GARBLED = [
     ("code_fraction.csv", "code 64.5 is not an integer"),
     ("duplicate.csv", "read twice with different outputs"),
     ("no_rate.csv", "no reading at a nonzero rate at code 53"),
-    ("missing_code.csv", "no reading at code 80"),
+    ("missing_code.csv", "no reading at code 82"),
     ("does_not_exist.csv", "cannot read"),
 ]
 
@@ -281,7 +281,7 @@ class FakeChain(trim.Tester):
 
 
 @pytest.mark.parametrize("bench, record_name, figure, value", [
-    ("trim", "trim_record.json", "sens_err_pct", -0.1146),
+    ("trim", "trim_record.json", "sens_err_pct", -0.1911),
     ("drift", "drift_record.json", "sens_drift_pct", 2.0),
 ])
 def test_benches_print_their_figures_and_write_the_record(bench, record_name, figure, value,
@@ -291,11 +291,11 @@ def test_benches_print_their_figures_and_write_the_record(bench, record_name, fi
         monkeypatch.setenv(key, str(tmp_path))
     assert trim.main([bench]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert printed["code"] == "52"
+    assert printed["code"] == "53"
     assert float(printed[figure]) == pytest.approx(value, abs=1e-4)
     record = json.loads((tmp_path / record_name).read_text())
     assert record["source"] == "ngspice"
-    assert record["code"] == 52
+    assert record["code"] == 53
 
 
 def test_bench_without_its_environment_fails(monkeypatch, capsys):

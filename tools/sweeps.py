@@ -6,6 +6,7 @@ import csv
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -34,7 +35,20 @@ def commit():
                            capture_output=True, text=True)
     if head.returncode != 0:
         raise RunError("not a git checkout")
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    changed = [line[3:] for line in dirty.stdout.splitlines() if line.strip()]
+    return head.stdout.strip() + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+
+
+def stamp(name):
+    """The commit that a run starts from, kept beside its folder because signoff empties that."""
+    return Path("build") / f"{name}.commit"
+
+
+def run_commit(name):
+    path = stamp(name)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file; start the run with `make {name}`")
+    return path.read_text().strip()
 
 
 def conditions(where):
@@ -130,7 +144,7 @@ def mc_record(run, target):
         GENERATED.format(command="make mc"),
         "",
         f"The trim bench ran at tt, 27 C and 1.8 V on {len(rows)} fixed-seed mismatch samples "
-        f"(`signoff run tools/mc.toml`) at commit {commit()}. The amplifier core is the extracted "
+        f"(`signoff run tools/mc.toml`) at commit {run_commit('mc')}. The amplifier core is the extracted "
         f"layout. The sign-off verdict of the run was {verdict(run)}.",
         "",
         "| Figure | Value |",
@@ -259,7 +273,7 @@ def datasheet_records(run, doc):
     rows = read_values(run)
     records = model_records(run)
     header = [GENERATED.format(command="make sweeps"), "",
-              f"From `signoff run tools/sweeps.toml` at commit {commit()}, verdict {verdict(run)}. "
+              f"From `signoff run tools/sweeps.toml` at commit {run_commit('sweeps')}, verdict {verdict(run)}. "
               "Transistor figures use the extracted amplifier core and the schematics of the other "
               "blocks. Model figures come from the model bench at the same corner.", ""]
     sweeps = doc / "sweeps"
@@ -319,17 +333,75 @@ def datasheet_records(run, doc):
     (sweeps / "phase_quadrature.md").write_text("\n".join(lines) + "\n")
 
 
+# The results table over corners
+
+def spec_rows(config):
+    """Row name to its settings, from a configuration and the files it includes."""
+    rows = {}
+    settings = tomllib.loads(Path(config).read_text())
+    for included in [settings.get("include", [])] if isinstance(settings.get("include"), str) \
+            else settings.get("include", []):
+        rows.update(spec_rows(included))
+    rows.update({row["name"]: row for row in settings.get("spec", [])})
+    return rows
+
+
+def limit_text(row):
+    bounds = []
+    if "min" in row:
+        bounds.append(f"at least {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"at most {row['max']:g}")
+    text = ", ".join(bounds) or "printed"
+    return text + (" (stretch)" if row.get("stretch") and bounds else "")
+
+
+def span(values):
+    values = sorted(values)
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{values[0]:.4g} to {values[-1]:.4g}"
+
+
+def corner_table(run, config):
+    rows = read_values(run)
+    settings = spec_rows(config)
+    order = list(dict.fromkeys(row["row"] for row in rows))
+    sources = {"model": "model", "sensor_steady": "sensor model alone"}
+    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |", "|---|---|---|---|---|---|---|"]
+    for name in order:
+        if name not in settings:
+            raise RunError(f"row {name} is not in {config}")
+        row = settings[name]
+        cells = []
+        for corner in CORNERS:
+            values = [entry["number"] for entry in rows if entry["row"] == name and entry["corner"] == corner]
+            cells.append(span(values) if values else "")
+        source = sources.get(row["figure"].split(".")[0], "extracted")
+        lines.append(f"| {row.get('about', name)} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {source} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["mc", "datasheet"])
+    parser.add_argument("record", choices=["mc", "datasheet", "corners", "stamp-mc", "stamp-sweeps"])
     parser.add_argument("--doc", default="doc", type=Path)
+    parser.add_argument("--run", default="build/signoff/hazel", type=Path,
+                        help="sign-off run folder, for corners")
     args = parser.parse_args(argv)
     try:
-        if args.record == "mc":
+        if args.record.startswith("stamp-"):
+            target = stamp(args.record[len("stamp-"):])
+            target.parent.mkdir(exist_ok=True)
+            target.write_text(commit() + "\n")
+        elif args.record == "mc":
             (args.doc / "sweeps").mkdir(parents=True, exist_ok=True)
             mc_record(Path("build/signoff/mc"), args.doc / "sweeps" / "mc.md")
-        else:
+        elif args.record == "datasheet":
             datasheet_records(Path("build/signoff/sweeps"), args.doc)
+        else:
+            print(corner_table(args.run, "signoff/hazel.toml"))
     except (RunError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

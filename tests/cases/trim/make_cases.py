@@ -8,13 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-# cap_mim_m3_1 in the kit: C = camimc wc lc + 2 cpmimc (wc + lc) with wc = w + m3_dw + tol_m3.
-# Columns: camimc (F/um2), cpmimc (F/um), m3_dw + tol_m3 (um), from the tt, hh and ll libraries.
-# tol_m3 follows the resistor corner, so the cap-high plate comes out smaller than the cap-low one.
+# cap_mim_m3_1 as ngspice runs it (continuous models): C = ca (w + dw)(l + dw).
+# Columns: sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (um) of parameters_cap_nom, _high and _low.
 MIM_CORNERS = {
-    "nom": (2.00e-15, 0.19e-15, -0.025),
-    "high": (2.231e-15, 0.35e-15, -0.025 - 0.0455),
-    "low": (1.778e-15, 0.03e-15, -0.025 + 0.0455),
+    "nom": (2.00e-15, 0.150),
+    "high": (2.23e-15, 0.245),
+    "low": (1.78e-15, 0.055),
 }
 UNIT_UM = 2.30
 CF0_CELLS = 90
@@ -37,9 +36,9 @@ COLUMNS = ("code", "rate_dps", "output_mv")
 
 
 def unit_cell(corner):
-    area_cap, edge_cap, grow = MIM_CORNERS[corner]
+    area_cap, grow = MIM_CORNERS[corner]
     side = UNIT_UM + grow
-    return area_cap * side * side + 2 * edge_cap * (side + side)
+    return area_cap * side * side
 
 
 def chain_output(sens, corner, bias=BIAS_V, gain=GAIN, extra=0.0):

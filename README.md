@@ -106,6 +106,30 @@ and ff_hot (ff, 1.9 V, 70 C, res and cap low). The crossings that the specificat
 and two other mismatch draws were run outside CI on the schematic; doc/corners.md records them. What
 is not met or not built stands in `signoff/pending`.
 
+## Model
+
+`hazel/model.py` is the chain as equations. The CSA gives VB dC / Cf with a high-pass pole from the MRC
+and Cf and a first-order closed-loop pole. The gain stage gives its loaded mid-band gain with its own
+MRC pole and closed-loop pole. The demodulator gives 2/pi of the amplitude times the cosine of the
+phase, and the low-pass is first order. The noise is the MRC's 8kT / (VB^2 R w^2), the OTA's
+en Ctot / VB, the gain stage's own noise and the low-pass legs, and the commutator folds the noise of
+every odd harmonic of the clock down to baseband with 8 / (pi k)^2.
+
+The model bench (`python3 -m hazel.modelbench`, a command bench) takes the parameters from block runs
+at the same corner and mismatch sample. The block runs are an .ac sweep of the whole chain with 1 fF
+injected a side, read at the CSA's and the gain stage's outputs, with the clock held high so that the
+demodulator and low-pass load the gain stage as in use, .noise at the same two outputs, and a second
+.ac sweep at code 0 for Cf's step a code. The bench then runs one chain transient at code 53 and
+prints `sens_agree_pct`, the model's sensitivity against that transient, and `snr_db`, the SNR in 40 Hz
+at 100 deg/s from the folded noise. The planted fault `tests/faults/demod_pmos_phase.patch` gives one
+demodulator switch the wrong clock phase, which the .ac runs with the clock held high do not see, and
+the model then disagrees with the transient by 17 % at tt.
+
+The production trim procedure (`python3 -m hazel.trim procedure`) reads tester readings, computes and
+verifies a code, and writes a record; the trim and drift benches run the same procedure with the
+chain in ngspice as the tester. doc/trim.md describes it, and doc/datasheet.md is written for the
+engineer who integrates the macro.
+
 ## Layout of the amplifier core
 
 ![hazel_core layout](doc/core_layout.png)
@@ -145,6 +169,12 @@ make demo     # the chain at tt: DC output at 0 and +100 deg/s
 make check    # pytest, then signoff run on each configuration in signoff/ (what .ci/run calls)
 ```
 
+Two longer runs are kept out of CI and recorded in doc/sweeps/ with their commit and verdict.
+`make mc` trims 100 mismatch samples at tt (tools/mc.toml, about 20 minutes on 8 cores), and
+`make sweeps` runs the datasheet's curves (tools/sweeps.toml: sensitivity against code, linearity,
+phase over corners and mismatch, quadrature, and the model at every corner) and writes the plots in
+doc/.
+
 The project needs `signoff`, the sign-off tool of this workplace, with ngspice, Magic and Netgen, and
 the SKY130 kit under `$PDK_ROOT`. `signoff run` holds every figure to the locked rows in `signoff/hazel.limits.toml` and ends
 with one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
@@ -176,6 +206,7 @@ and every run uses gmin = 1e-15.
 | gainstage | .ac in the chain | gain_cl, hp_pole_hz | 3 s |
 | mrc_drop | operating point | mrc_drop_mv, input_cm_mv | 3 s |
 | sensor_steady | the sensor model alone, 3 ms | ring_pct | 2 s |
+| model | command: block runs at codes 53 and 0, one chain transient | snr_db, sens_agree_pct | 30 s |
 | core_noise (signoff/core.toml) | .noise of the core alone | noise_af | 4 s |
 
 The CPU column is ngspice's user time for the tt deck of the clean-clone run at 1d577d6, one thread a
@@ -189,12 +220,12 @@ the all-schematic chain of the first cut. The other decks were timed together, e
 |---|---|
 | spice/ | one subcircuit a block; hazel_cf0 and hazel_trimcap are written by tools/capgen.py |
 | benches/ | ngspice decks, the sensor model and the shared stimulus |
-| hazel/ | measurement code (window means, loop gain, phase, noise, settling) and the trim search |
+| hazel/ | measurement code (window means, loop gain, phase, noise, settling), the trim procedure, the model and its bench |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | layout/ | the core's layout script and the script that draws its picture |
-| tools/ | the capacitor-array generator, the parallel-device merge of the extracted core, the crossed-corner configuration and its table writer |
+| tools/ | the capacitor-array generator, the parallel-device merge of the extracted core, the crossed-corner, mismatch and sweep configurations and their record writers |
 | tests/ | pytest cases; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | the design review table, the design failures, the corner records and the layout picture |
+| doc/ | the datasheet, the trim procedure, the design review table, the design failures, the corner and sweep records and the plots |
 
 The block-level decisions are in the subcircuits' comments, the reviews in doc/design_review.rst,
 every failure met on the way in doc/failures.md and the crossed corners and other mismatch draws in

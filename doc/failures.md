@@ -183,3 +183,25 @@ the transient takes 24 s and the output is unchanged to five digits.
 res_high_po. With m = 11 on the wrapper the sink degeneration came out far too small and the fold
 nodes sat at the tail voltage; a bare deck with the same line stops with a formula error. Fix: the
 merged netlist writes the kit's res_high_po with w = 0.35, which takes m as it should.
+
+## Model and trim procedure
+
+**Model bench read no noise spectrum.** The block deck selected its .noise results with
+`setplot noise1`, but ngspice numbers a noise plot after the .ac plots before it, so the first
+spectrum was noise2 and the run stopped with "no such plot". Fix: `setplot previous` after each
+.noise, which takes the spectrum that the analysis wrote just before its integrated plot.
+
+**Model line off at the ends of the code range.** The first model scaled Cf from code 53 by whole
+cells, Cf x (90 + code) / 143, and was 2.1 % high at code 0 and 1.0 % low at code 127 against the
+chain (extracted core, tt). Cause: Cf also holds a part that does not scale with the code, mostly the
+edge capacitance that Magic adds to each Cf0 cell. Fix: a second .ac run at code 0 gives Cf's step a
+code, and the model line now agrees within 0.2 % from code 0 to 127.
+
+**Synthetic trim readings from the wrong MIM description.** The kit describes cap_mim_m3_1 twice.
+The rescap libraries carry an area term, a perimeter term of 0.19 fF/um and an edge shift of
+-0.025 um, and the continuous models that ngspice runs carry only ca (w + dw)(l + dw) with
+dw = 0.15 um at nominal. The case generator for the trim tests was first moved to the former, which
+gives a 12.08 fF unit cell at nominal instead of 12.00 fF and different known codes. Fix: the
+generator takes the continuous models' sw_cap_mim_ca and sw_cap_mim_dw at cap nominal, high and low,
+the ones that the sign-off simulates. The model bench measures Cf's step as 12.015 fF a code at tt,
+against 12.005 fF from that formula.

@@ -88,28 +88,28 @@ bit.
 ## Example
 
 `tests/cases/trim/high_208_noisy.csv` holds synthetic readings of a 2.08 aF/(deg/s) sensor with the
-MIM at cap high (the kit's hh corner), a 0.05 mV offset and 0.02 mV rms of reading noise, at rates 0
-and 100 for all 128 codes. Without noise its best code is 31, at -0.35 %.
+MIM at cap high, a 0.05 mV offset and 0.02 mV rms of reading noise, at rates 0 and 100 for all 128
+codes. Without noise its best code is 29, at -0.31 %.
 
 ```
 $ python3 -m hazel.trim procedure --readings tests/cases/trim/high_208_noisy.csv --record high_208.json
-code = 31
-predicted_err_pct = -0.5411
-sens_err_pct = -0.5411
+code = 29
+predicted_err_pct = -0.2644
+sens_err_pct = -0.2644
 verdict = pass
 $ echo $?
 0
 ```
 
-Code 53 read 16.87 mV, well below target because the cap-high cell is 14.2 fF. The first guess was 31,
-where the line also puts the target, so the prediction is the measurement. Code 31 read 19.89 mV and
-code 30 read 20.12 mV, the error changed sign, and 31 was kept as the nearer one. The record holds:
+Code 53 read 16.60 mV, well below target because the cap-high cell is 14.4 fF. The first guess was 29,
+where the line also puts the target, so the prediction is the measurement. Code 29 read 19.95 mV and
+code 28 read 20.11 mV, the error changed sign, and 29 was kept as the nearer one. The record holds:
 
 | Code | Rate 0 (mV) | Rate 100 (mV) | Sensitivity (mV) |
 |---|---|---|---|
-| 53 | 0.0827 | 16.9575 | 16.8747 |
-| 31 | 0.0770 | 19.9688 | 19.8918 |
-| 30 | 0.0116 | 20.1323 | 20.1207 |
+| 53 | 0.0827 | 16.6864 | 16.6037 |
+| 29 | 0.0349 | 19.9820 | 19.9471 |
+| 28 | 0.0716 | 20.1840 | 20.1124 |
 
 ## Sign-off benches
 
@@ -124,8 +124,8 @@ of a bench, because sign-off judges the printed figures itself.
 ## Test cases
 
 `tests/cases/trim/make_cases.py` writes the synthetic readings and their index `cases.json`. The
-outputs come from the kit's cap_mim_m3_1 formula, area and perimeter terms, at cap nominal, high and
-low, for sensors of 1.66, 2.08 and 2.50 aF/(deg/s), with 5 V on the proof mass, a gain stage of 52, a
+outputs come from the kit's cap_mim_m3_1 formula as ngspice runs it, ca (w + dw)(l + dw), at cap
+nominal, high and low, for sensors of 1.66, 2.08 and 2.50 aF/(deg/s), with 5 V on the proof mass, a gain stage of 52, a
 demodulator gain of 2/pi and 8 fF of fixed extra feedback capacitance. Each case has a noise-free and
 a noisy file, and the index gives its best code. The same script writes the garbled files that the
 input checks must reject.

@@ -1,0 +1,188 @@
+# HAZEL datasheet
+
+HAZEL reads the sense channel of a z-axis MEMS gyroscope. It takes the two sense electrodes of the
+element, converts their differential capacitance change of 2.08 aF per deg/s on a 10 kHz carrier into
+a demodulated differential DC voltage, and is trimmed in production to 20.0 mV per 100 deg/s. It is an
+analog macro for SKY130 with no logic. It draws about 50 uA from 1.8 V.
+
+The chain is a continuous-time charge amplifier (CSA) with a trimmed MIM feedback array and a MOS
+resistive feedback held by a replica-biased generator, an AC-coupled gain stage of 52, a
+transmission-gate demodulator clocked by the drive clock, and an RC low-pass.
+
+Every figure below says where it comes from:
+
+- **extracted**: a transistor run with the amplifier core from its extracted layout (Magic,
+  capacitance only) and the other blocks as schematics with junction areas and estimated wire loads.
+- **schematic**: a transistor run with every block as a schematic.
+- **model**: the Python model of the chain (hazel/model.py), with its parameters from block runs at
+  the same corner.
+
+The runs are named by their configuration and commit. Noise comes from ngspice's .noise. The
+demodulator is a clocked circuit and ngspice has no periodic noise analysis, so every noise figure
+after the demodulator is an estimate from .noise.
+
+## Main figures
+
+Typical figures at tt, 1.8 V and 27 C, with the nominal 2.08 aF per deg/s sensor.
+
+| Figure | Value | Source |
+|---|---|---|
+| Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.35 % over 100 mismatch samples | extracted, `make mc` |
+| Sensitivity before trim, code 53 | 19.28 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held | within 0.6 % | extracted, `signoff run signoff/hazel.toml` |
+| Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise |
+| Input-referred noise at 10 kHz, gain-stage output | 0.081 aF/rtHz | extracted, .noise |
+| Output noise density at baseband | 11.1 uV/rtHz (0.058 deg/s/rtHz) | model, estimate from .noise |
+| SNR in 40 Hz at 100 deg/s | 48.8 dB | model |
+| Phase at 10 kHz, CSA and gain stage | -0.85 deg | extracted |
+| Supply current, clock running | 50.4 uA | extracted |
+| Start-up from a supply ramp to within 1 % | 1.7 ms at most | extracted |
+| Core area (OTA, both MRC pairs, generator, Cf0) | 285 um x 224 um | layout |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| inp, inn | input | sense electrodes, the CSA's summing nodes, held at vcm (0.75 V) |
+| outp, outn | output | demodulated output, +20.0 mV per +100 deg/s after trim (outp minus outn), common mode near 0.75 V, 3.7 Mohm source resistance a side |
+| clk | input | 10 kHz drive clock, CMOS levels, high while the Coriolis force is positive |
+| ibias | input | 1.00 uA reference current into the pin |
+| trim0 to trim6 | input | gain trim code, static CMOS levels, trim6 is the MSB |
+
+## Operating conditions
+
+| Condition | Range | Tested with |
+|---|---|---|
+| Supply | 1.7 to 1.9 V | corners at 1.7, 1.8 and 1.9 V |
+| Temperature | -20 to 70 C | corners at -20, 27 and 70 C |
+| Reference current | 1.00 uA into ibias | 1 uA source with 100 Mohm across it |
+| Clock | 10 kHz, 50 % duty, CMOS levels | 1 kohm source, 10 ns edges |
+| Sensor | 6.20 pF static a side, 1.66 to 2.50 aF per deg/s, 12 kHz sense resonance | Q = 200 |
+| Proof-mass bias | 5.00 V below vcm (-4.25 V) | 10 kohm and 100 nF |
+| Pads | | 1.5 pF and ESD junctions a side |
+| Output load | high impedance, at most a few pF | 1 pF a side |
+
+The output is the low-pass capacitor behind two 3.7 Mohm legs. A resistive load R across the outputs
+divides the output by R / (R + 7.4 Mohm), so it must be read by a high-impedance input such as a
+sampling ADC or a buffer.
+
+## Connecting the sensor
+
+```
+                 +--------- inp  (C(inp) = 6.20 pF + dC/2)
+ proof mass -----+
+ vcm - 5.00 V    +--------- inn  (C(inn) = 6.20 pF - dC/2)
+
+ drive clock --------------- clk  (high while the Coriolis force is positive)
+```
+
+The sense electrodes connect straight to inp and inn. The CSA holds both at vcm, 0.75 V at tt. vcm is
+the 1 uA reference through a res_high_po resistor, so it follows the poly's temperature coefficient,
+about plus or minus 17 mV over the temperature range by hand from the kit's tc1. The proof mass is biased 5.00 V
+below the nominal vcm from a low-impedance source. The detection bias VB (vcm minus the proof mass)
+sets the gain directly, so a 1 % error in it is a 1 % gain error before trim, and its drift after trim
+adds to the sensitivity drift one for one.
+
+For a positive rate the capacitance at inp rises while clk is high, that is
+C(inp) - C(inn) = S x rate x cos(wt) with clk high for cos(wt) > 0, and outp - outn is positive. The
+clock's phase against the Coriolis signal matters twice. An error of p degrees scales the output by
+cos(p), and it lets the quadrature signal through as sin(p) of its amplitude. The chain's own phase at
+10 kHz is -0.85 deg at tt and stays within 1 deg of it over the corners and mismatch (extracted,
+`make sweeps`).
+
+## Trim procedure
+
+The part is trimmed at 27 C and 1.8 V with a known rate. The feedback capacitance is
+Cf = Cu (90 + code) with Cu one 12 fF cell, so 1/vout is a straight line in the code. The procedure
+measures at code 53, guesses a code from the nominal ratio, measures there, solves the straight line
+through both points, and steps one code at a time until the error changes sign, keeping the better of
+the last two codes. It usually needs two to four measurements. The sensitivity at a code is the output
+per 100 deg/s, with a reading at rate 0 subtracted as the offset where there is one.
+
+The tester's readings are a CSV file with the columns code, rate_dps and output_mv:
+
+```
+code,rate_dps,output_mv
+53,0,0.0827
+53,100,16.6864
+29,0,0.0349
+29,100,19.9820
+28,0,0.0716
+28,100,20.1840
+```
+
+```
+$ python3 -m hazel.trim procedure --readings part.csv --record part.json
+code = 29
+predicted_err_pct = -0.2644
+sens_err_pct = -0.2644
+verdict = pass
+```
+
+In this example (a synthetic part with the MIM at its high corner, from
+tests/cases/trim/high_208_noisy.csv) code 53 reads 16.60 mV. The first guess is 29, code 29 reads
+19.95 mV and code 28 reads 20.11 mV, so the error changes sign and 29 is kept. The record (JSON) holds
+the code, the predicted and measured errors, every reading and the verdict, which passes within
+plus or minus 1 %. The command exits 0 on a pass, 3 on a fail with the record written, and 1 with no
+record when the readings cannot be used (a missing column, text or NaN in a number, readings in V,
+the wrong polarity, readings that do not fall with the code, codes outside 0 to 127, or one code and
+rate read twice with different results). doc/trim.md describes the file, the record and every check.
+
+The sign-off's trim and drift benches run the same procedure with the chain in ngspice as the tester.
+Over 100 mismatch samples at tt the chosen codes were 47 to 49 and every error was within 0.35 %
+(extracted, `make mc`).
+
+## Results over corners
+
+RESULTS_TABLE
+
+## Curves
+
+![Sensitivity against code](sens_code.png)
+
+Sensitivity against the trim code at tt. The points are transistor runs (extracted), the line is the
+model with Cf's step a code taken from block runs at codes 53 and 0 (`make sweeps`).
+
+![Noise density](noise.png)
+
+Left, the input-referred noise density at the CSA's output and at the gain stage's output, at each
+corner (extracted, .noise, referred through the model's gain). Right, the model's output noise density
+at baseband, the gain stage's output noise folded from the odd harmonics of the clock and shaped by
+the low-pass (model, estimate from .noise, `make sweeps`).
+
+![Phase over corners](phase.png)
+
+Phase at 10 kHz through the CSA and gain stage at each corner over five mismatch samples (extracted,
+`make sweeps`), with the model's phase at each corner.
+
+![Quadrature](quadrature.png)
+
+DC output at zero rate against the quadrature amplitude, in multiples of the full-scale signal
+(208 aF), at tt (extracted, `make sweeps`). The dashed lines are the leak of a 3 deg phase error.
+
+## Behaviour to note
+
+- **Output ripple.** The low-pass corner is 2.1 kHz. At 100 deg/s the demodulated signal leaves about
+  2.7 mV peak to peak at 20 kHz (model). The gain stage's output offset, ten times the OTA's own
+  because of the T-network that feeds its MRC, is chopped by the demodulator into a 10 kHz ripple of 4
+  to 35 mV peak to peak over mismatch (schematic, 40 samples at tt). The DC output is not affected. A
+  reading circuit must average over whole clock periods or filter further.
+- **Quadrature.** Quadrature of ten times the full-scale signal gives at most -2.9 mV at zero rate
+  (extracted, ss_cold), within the 3 deg equivalent of 10.5 mV.
+- **Noise.** The gain stage adds noise comparable to the CSA's own, mostly flicker noise of its load
+  mirror at its input. The specification's noise row is taken at the CSA's output. The SNR is computed
+  from the gain stage's output.
+- **Start-up.** The CSA's input common mode is reached through the MRC, which turns on exponentially
+  while the input is low. The output is within 1 % of its final value 1.7 ms after the supply ramp at
+  the slowest corner.
+- **Extraction.** Magic's extraction adds about 0.35 fF across each MIM cell of Cf0, which lowers the
+  untrimmed sensitivity by 3.4 % against the schematic. The trim absorbs it.
+
+## Layout
+
+![Amplifier core layout](core_layout.png)
+
+The amplifier core (OTA, both MRC pairs, control generator and Cf0) measures 285 um by 224 um. Every
+port is labelled on metal 3 at the bottom edge, which faces the pads. The trim array, gain stage,
+demodulator, low-pass and bias are not drawn yet and are simulated as schematics.
