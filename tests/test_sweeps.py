@@ -71,8 +71,14 @@ def test_corner_table_spans_each_corner(tmp_path):
                                      "gain,tt sample 1,52.5,dB,schematic\n"
                                      "gain,tt sample 2,51.0,dB,schematic\n"
                                      "gain,ff_hot,49.0,dB,schematic\n")
+    config.write_text(config.read_text() + '[[spec]]\nname = "gain_stretch"\nfigure = "b.g"\nmin = 52\n'
+                      'stretch = true\n')
+    with open(spec / "values.csv", "a") as values:
+        values.write("gain_stretch,tt sample 1,52.5,dB,schematic\ngain_stretch,tt sample 2,51.0,dB,schematic\n"
+                     "gain_stretch,ff_hot,49.0,dB,schematic\n")
     table = sweeps.corner_table(tmp_path, config).splitlines()
     assert table[2] == "| gain | at least 50 | dB | 51 to 52.5 |  | 49 | extracted |"
+    assert len(table) == 3
 
 
 def test_corner_table_with_an_unknown_row_fails(tmp_path):

@@ -369,6 +369,7 @@ def corner_table(run, config):
     order = list(dict.fromkeys(row["row"] for row in rows))
     sources = {"model": "model", "sensor_steady": "sensor model alone"}
     lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |", "|---|---|---|---|---|---|---|"]
+    shown = set()
     for name in order:
         if name not in settings:
             raise RunError(f"row {name} is not in {config}")
@@ -377,6 +378,10 @@ def corner_table(run, config):
         for corner in CORNERS:
             values = [entry["number"] for entry in rows if entry["row"] == name and entry["corner"] == corner]
             cells.append(span(values) if values else "")
+        # a second row on the same figure and values (a stretch bar, the other side of a spread)
+        if (row["figure"], tuple(cells)) in shown:
+            continue
+        shown.add((row["figure"], tuple(cells)))
         source = sources.get(row["figure"].split(".")[0], "extracted")
         lines.append(f"| {row.get('about', name)} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {source} |")

@@ -51,12 +51,12 @@ alone.
 
 ## Results
 
-Figures from `signoff run signoff/hazel.toml` at commit 1d577d6 in a clean clone (the run that
-`.ci/run` makes). The amplifier core is simulated from its extracted layout (Magic, capacitance only,
-parallel fingers merged); the bias, trim array, gain stage, demodulator and low-pass are schematics with
-junction areas and estimated wire loads. The Source column says which. The model rows have no figure
-because the model is not built. Noise is input-referred from .noise at the charge amplifier's output,
-which is not clocked.
+Figures from `signoff run signoff/hazel.toml` at commit 26a5939, which ended in SIGNOFF PASS. The
+amplifier core is simulated from its extracted layout (Magic, capacitance only, parallel fingers
+merged). The bias, trim array, gain stage, demodulator and low-pass are schematics with junction areas
+and estimated wire loads. The model rows come from the model bench at each corner. The Source column
+says which. Noise is input-referred from .noise at the charge amplifier's output, which is not
+clocked. doc/datasheet.md gives every row at each corner.
 
 | Figure | Limit | Worst | Where | Range over runs | Source |
 |---|---|---|---|---|---|
@@ -70,8 +70,8 @@ which is not clocked.
 | Phase at 10 kHz, CSA and gain stage, about typical | plus or minus 3 deg | +0.36 deg | ff_hot | -1.06 to -0.49 deg, tt -0.85 deg | extracted core |
 | Input-referred noise at 10 kHz | 0.10 aF/rtHz (stretch 0.07) | 0.062 aF/rtHz | ff_hot | 0.051 to 0.062 | extracted core, .noise |
 | Supply current, clock running, tt | 60 uA | 50.4 uA | tt | | extracted core |
-| SNR in 40 Hz at 100 deg/s | 43 dB | not built | | | model |
-| Model against transistors | -2 to 2 % | not built | | | model |
+| SNR in 40 Hz at 100 deg/s | 43 dB | 48.54 dB | ss_cold | 48.54 to 48.84 | model, noise estimate from .noise |
+| Model against transistors, code 53 | -2 to 2 % | 0.11 % | tt | -0.06 to 0.11 | model against extracted core |
 | Phase margin, CSA differential / common mode | 45 deg | 117.6 / 135.0 deg | ss_cold / ff_hot | | extracted core |
 | Phase margin, gain stage differential / common mode | 45 deg | 120.2 / 70.2 deg | ff_hot | | extracted core |
 | Phase margin, MRC generator | 45 deg | 58.1 deg | ss_cold | | extracted core |
@@ -96,15 +96,17 @@ stage adds noise comparable to the charge amplifier's own (about 165 nV/rtHz at 
 flicker noise of its load mirror), which the noise row, taken at the charge amplifier's output, does
 not see.
 
-The drawn core alone (`signoff run signoff/core.toml` in the same clean clone) ends in SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/core.toml`, in the clean-clone CI runs at 1d577d6 and
+5c504d4) ends in SIGNOFF PASS.
 It passes DRC, LVS and extraction, and its noise row, with Cf0 as the only feedback capacitance,
 gives 0.050, 0.045 and 0.057 aF/rtHz at tt, ss_cold and ff_hot (limit 0.10, extracted). Its planted
 layout fault, half of the replica row drawn at L = 0.30 um, is caught by LVS.
 
 Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high)
 and ff_hot (ff, 1.9 V, 70 C, res and cap low). The crossings that the specification's ranges allow
-and two other mismatch draws were run outside CI on the schematic; doc/corners.md records them. What
-is not met or not built stands in `signoff/pending`.
+and two other mismatch draws were run outside CI on the schematic; doc/corners.md records them. The
+trim over 100 mismatch samples at tt (`make mc`) ended with every error within 0.35 % (doc/sweeps/).
+`signoff/pending` is empty: every row of the specification is built and met.
 
 ## Model
 
@@ -123,7 +125,8 @@ demodulator and low-pass load the gain stage as in use, .noise at the same two o
 prints `sens_agree_pct`, the model's sensitivity against that transient, and `snr_db`, the SNR in 40 Hz
 at 100 deg/s from the folded noise. The planted fault `tests/faults/demod_pmos_phase.patch` gives one
 demodulator switch the wrong clock phase, which the .ac runs with the clock held high do not see, and
-the model then disagrees with the transient by 17 % at tt.
+the model then disagrees with the transient by 16.9 % at tt (a run by hand of the model bench on a
+patched copy).
 
 The production trim procedure (`python3 -m hazel.trim procedure`) reads tester readings, computes and
 verifies a code, and writes a record; the trim and drift benches run the same procedure with the

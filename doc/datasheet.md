@@ -17,26 +17,29 @@ Every figure below says where it comes from:
 - **model**: the Python model of the chain (hazel/model.py), with its parameters from block runs at
   the same corner.
 
-The runs are named by their configuration and commit. Noise comes from ngspice's .noise. The
-demodulator is a clocked circuit and ngspice has no periodic noise analysis, so every noise figure
-after the demodulator is an estimate from .noise.
+The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 26a5939,
+and `make mc` and `make sweeps` are the runs at commit fda8f6e recorded in doc/sweeps/, with every
+value they gave. Noise comes from ngspice's .noise. The demodulator is a clocked circuit and ngspice
+has no periodic noise analysis, so every noise figure after the demodulator is an estimate from
+.noise.
 
 ## Main figures
 
-Typical figures at tt, 1.8 V and 27 C, with the nominal 2.08 aF per deg/s sensor.
+Figures at tt, 1.8 V and 27 C with the nominal 2.08 aF per deg/s sensor, unless a row says
+otherwise.
 
 | Figure | Value | Source |
 |---|---|---|
 | Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.35 % over 100 mismatch samples | extracted, `make mc` |
 | Sensitivity before trim, code 53 | 19.28 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
-| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held | within 0.6 % | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.6 % | extracted, `signoff run signoff/hazel.toml` |
 | Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise |
 | Input-referred noise at 10 kHz, gain-stage output | 0.081 aF/rtHz | extracted, .noise |
 | Output noise density at baseband | 11.1 uV/rtHz (0.058 deg/s/rtHz) | model, estimate from .noise |
 | SNR in 40 Hz at 100 deg/s | 48.8 dB | model |
 | Phase at 10 kHz, CSA and gain stage | -0.85 deg | extracted |
-| Supply current, clock running | 50.4 uA | extracted |
-| Start-up from a supply ramp to within 1 % | 1.7 ms at most | extracted |
+| Supply current, clock running, with the 1 uA reference | 50.4 uA | extracted |
+| Start-up from a supply ramp to within 1 % | 1.24 ms (1.72 ms at ss_cold) | extracted |
 | Core area (OTA, both MRC pairs, generator, Cf0) | 285 um x 224 um | layout |
 
 ## Pins
@@ -79,8 +82,8 @@ sampling ADC or a buffer.
 
 The sense electrodes connect straight to inp and inn. The CSA holds both at vcm, 0.75 V at tt. vcm is
 the 1 uA reference through a res_high_po resistor, so it follows the poly's temperature coefficient,
-about plus or minus 17 mV over the temperature range by hand from the kit's tc1. The proof mass is biased 5.00 V
-below the nominal vcm from a low-impedance source. The detection bias VB (vcm minus the proof mass)
+about plus or minus 17 mV over the temperature range (by hand from the kit's tc1). The proof mass is
+biased 5.00 V below the nominal vcm from a low-impedance source. The detection bias VB (vcm minus the proof mass)
 sets the gain directly, so a 1 % error in it is a 1 % gain error before trim, and its drift after trim
 adds to the sensitivity drift one for one.
 
@@ -135,7 +138,47 @@ Over 100 mismatch samples at tt the chosen codes were 47 to 49 and every error w
 
 ## Results over corners
 
-RESULTS_TABLE
+Every row of the specification and the project's own rows, from `signoff run signoff/hazel.toml` at
+commit 26a5939, which ended in SIGNOFF PASS. The amplifier core is the extracted layout, the other
+blocks are schematics, and the model rows come from the model bench at each corner. Where a row runs
+over mismatch samples or conditions, the cell gives the range. A second row on the same figure with
+the same values (a stretch bar, the other side of a spread) is not repeated. The table was written by
+`python3 tools/sweeps.py corners` from that run's spec/values.csv.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.28 |  |  | extracted |
+| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -0.001806 to 0.004106 |  |  | extracted |
+| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.28 | 16.29 | 22.96 | extracted |
+| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | -7.91e-07 | 7.677e-07 | 1.09e-06 | extracted |
+| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.1624 to 0.2341 | -0.232 to 0.3121 | -0.1125 to 0.2925 | extracted |
+| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.4002 to 0.2562 | -0.3447 to 0.3129 | -0.0848 to 0.3317 | extracted |
+| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3739 to 0.5271 | -0.4273 to 0.551 | -0.3419 to 0.4972 | extracted |
+| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -0.8526 |  |  | extracted |
+| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -0.8526 | -1.057 | -0.4888 | extracted |
+| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05605 | 0.0508 | 0.06172 | extracted |
+| mean supply current from a transient, clock running, transistors | at most 60 | uA | 50.42 |  |  | extracted |
+| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 48.75 | 48.54 | 48.84 | model |
+| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1105 | 0.082 | -0.0585 | model |
+| phase margin of the charge amplifier's differential loop | at least 45 | deg | 119.7 | 117.6 | 118.7 | extracted |
+| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 135.9 | 137.5 | 135 | extracted |
+| phase margin of the gain stage's differential loop | at least 45 | deg | 122.1 | 121.9 | 120.2 | extracted |
+| phase margin of the gain stage's common-mode loop | at least 45 | deg | 77.07 | 82.43 | 70.23 | extracted |
+| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.06 | 58.13 | 67.92 | extracted |
+| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.24 | 1.72 | 0.7876 | extracted |
+| change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | % | 4.198e-06 |  |  | sensor model alone |
+| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.71 | 51.73 | 51.64 | extracted |
+| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 13.24 to 38.02 | 12.33 to 41.94 | 19.99 to 49.13 | extracted |
+| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.03355 | 0.007489 | 2.283 | extracted |
+| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.08103 | 0.08331 | 0.07994 | extracted |
+| phase margin of the control generator's vcm buffer | at least 45 | deg | 63.02 | 69.64 | 57.34 | extracted |
+| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -2.697 | -2.903 | -1.783 | extracted |
+| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.2825 | -0.2961 | -0.1909 | extracted |
+
+The phase at 10 kHz spreads +0.36 and -0.20 deg about its typical -0.85 deg over the corners (limit
+plus or minus 3 deg). The same run applied the two planted circuit faults to copies and saw both
+caught: trim pins in reverse bit order fail the typical DC output, and a demodulator switch on the
+wrong clock phase fails the model's agreement with the transistors.
 
 ## Curves
 
@@ -156,6 +199,13 @@ the low-pass (model, estimate from .noise, `make sweeps`).
 Phase at 10 kHz through the CSA and gain stage at each corner over five mismatch samples (extracted,
 `make sweeps`), with the model's phase at each corner.
 
+![Linearity](linearity.png)
+
+DC output against rate at code 53 and tt. The points are transistor runs at -300, 0, 100 and
+300 deg/s (extracted), the line is the model (`make sweeps`). The points lie within 0.005 % of full
+scale of a straight line, because the sensor model is linear and the largest swing, about 95 mV
+differential peak at the gain stage's outputs, is small.
+
 ![Quadrature](quadrature.png)
 
 DC output at zero rate against the quadrature amplitude, in multiples of the full-scale signal
@@ -166,7 +216,8 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 - **Output ripple.** The low-pass corner is 2.1 kHz. At 100 deg/s the demodulated signal leaves about
   2.7 mV peak to peak at 20 kHz (model). The gain stage's output offset, ten times the OTA's own
   because of the T-network that feeds its MRC, is chopped by the demodulator into a 10 kHz ripple of 4
-  to 35 mV peak to peak over mismatch (schematic, 40 samples at tt). The DC output is not affected. A
+  to 35 mV peak to peak over mismatch (schematic, 40 samples at tt, the run recorded under RV-2 in
+  doc/design_review.rst). The DC output is not affected. A
   reading circuit must average over whole clock periods or filter further.
 - **Quadrature.** Quadrature of ten times the full-scale signal gives at most -2.9 mV at zero rate
   (extracted, ss_cold), within the 3 deg equivalent of 10.5 mV.
@@ -185,4 +236,4 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 
 The amplifier core (OTA, both MRC pairs, control generator and Cf0) measures 285 um by 224 um. Every
 port is labelled on metal 3 at the bottom edge, which faces the pads. The trim array, gain stage,
-demodulator, low-pass and bias are not drawn yet and are simulated as schematics.
+demodulator, low-pass and bias are not drawn, and every run simulates them as schematics.
