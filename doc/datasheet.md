@@ -33,14 +33,14 @@ otherwise.
 | Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.35 % over 100 mismatch samples | extracted, `make mc` |
 | Sensitivity before trim, code 53 | 19.28 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
 | Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.6 % | extracted, `signoff run signoff/hazel.toml` |
-| Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise |
-| Input-referred noise at 10 kHz, gain-stage output | 0.081 aF/rtHz | extracted, .noise |
-| Output noise density at baseband | 11.1 uV/rtHz (0.058 deg/s/rtHz) | model, estimate from .noise |
-| SNR in 40 Hz at 100 deg/s | 48.8 dB | model |
-| Phase at 10 kHz, CSA and gain stage | -0.85 deg | extracted |
-| Supply current, clock running, with the 1 uA reference | 50.4 uA | extracted |
-| Start-up from a supply ramp to within 1 % | 1.24 ms (1.72 ms at ss_cold) | extracted |
-| Core area (OTA, both MRC pairs, generator, Cf0) | 285 um x 224 um | layout |
+| Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
+| Input-referred noise at 10 kHz, gain-stage output | 0.081 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
+| Output noise density at baseband | 11.1 uV/rtHz (0.058 deg/s/rtHz) | model, estimate from .noise, `make sweeps` |
+| SNR in 40 Hz at 100 deg/s | 48.8 dB | model, `signoff run signoff/hazel.toml` |
+| Phase at 10 kHz, CSA and gain stage | -0.85 deg | extracted, `signoff run signoff/hazel.toml` |
+| Supply current, clock running, with the 1 uA reference | 50.4 uA | extracted, `signoff run signoff/hazel.toml` |
+| Start-up from a supply ramp to within 1 % | 1.24 ms (1.72 ms at ss_cold) | extracted, `signoff run signoff/hazel.toml` |
+| Core area (OTA, both MRC pairs, generator, Cf0) | 285 um x 224 um | drawn layout, `make gds` |
 
 ## Pins
 
@@ -214,21 +214,22 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 ## Behaviour to note
 
 - **Output ripple.** The low-pass corner is 2.1 kHz. At 100 deg/s the demodulated signal leaves about
-  2.7 mV peak to peak at 20 kHz (model). The gain stage's output offset, ten times the OTA's own
+  2.7 mV peak to peak at 20 kHz (model bench at tt, `make sweeps`). The gain stage's output offset, ten times the OTA's own
   because of the T-network that feeds its MRC, is chopped by the demodulator into a 10 kHz ripple of 4
   to 35 mV peak to peak over mismatch (schematic, 40 samples at tt, the run recorded under RV-2 in
   doc/design_review.rst). The DC output is not affected. A
   reading circuit must average over whole clock periods or filter further.
 - **Quadrature.** Quadrature of ten times the full-scale signal gives at most -2.9 mV at zero rate
-  (extracted, ss_cold), within the 3 deg equivalent of 10.5 mV.
+  (extracted, ss_cold, `signoff run signoff/hazel.toml`), within the 3 deg equivalent of 10.5 mV.
 - **Noise.** The gain stage adds noise comparable to the CSA's own, mostly flicker noise of its load
   mirror at its input. The specification's noise row is taken at the CSA's output. The SNR is computed
   from the gain stage's output.
 - **Start-up.** The CSA's input common mode is reached through the MRC, which turns on exponentially
-  while the input is low. The output is within 1 % of its final value 1.7 ms after the supply ramp at
-  the slowest corner.
+  while the input is low. The output is within 1 % of its final value 1.72 ms after the supply ramp at
+  the slowest corner (extracted, `signoff run signoff/hazel.toml`).
 - **Extraction.** Magic's extraction adds about 0.35 fF across each MIM cell of Cf0, which lowers the
-  untrimmed sensitivity by 3.4 % against the schematic. The trim absorbs it.
+  untrimmed sensitivity by 3.4 % against the schematic (19.28 against 19.95 mV at tt, the runs
+  recorded in doc/failures.md). The trim absorbs it.
 
 ## Layout
 
