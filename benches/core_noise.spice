@@ -8,7 +8,7 @@ Iota ib_ota 0 1u
 Rota ib_ota 0 100Meg
 Igen ib_gen 0 1u
 Rgen ib_gen 0 100Meg
-Vvcm vcm_src 0 0.75
+Vvcm vcm_src 0 0.70
 Rvcm vcm_src vcm 100k
 Cvcm vcm 0 5p
 

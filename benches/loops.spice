@@ -10,7 +10,8 @@ HAZEL loop gains by Tian's two injections at each break
 * a voltage source from the driving net x to the driven net y and a current
 * source into x. Both are zero at DC, so the operating point is the real one.
 XBIAS vdd 0 ibias vcm ib_ota ib_gain ib_gen hazel_bias
-XCORE vdd 0 inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg hazel_core
+XCORE vdd 0 inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg
++ hazel_core
 XTRIM vdd 0 inp csn inn csp trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel_trimcap
 XGAIN vdd 0 csp csn gsp gsn ggp ggn gop gon gtp gtn vcm ib_gain cmo cmi hazel_gain
 XDEM vdd 0 clk gon gop dmp dmn hazel_demod
@@ -24,6 +25,15 @@ Vpcp cgp inp DC 0 AC 0
 Vpcn cgn inn DC 0 AC 0
 Ipcp 0 inp DC 0 AC 0
 Ipcn 0 inn DC 0 AC 0
+
+* charge amplifier, common-mode diode node to the sink gates. The input and
+* output sense paths of its CMFB both end on cmfb, so this break opens them both.
+Vpcm cmfg cmfb DC 0 AC 0
+Ipcm 0 cmfb DC 0 AC 0
+
+* common-mode step of 20 nA into both CSA outputs, for the closed-loop check
+Icmp 0 csp DC 0 PULSE(0 20n 2u 10n 10n 1 2)
+Icmn 0 csn DC 0 PULSE(0 20n 2u 10n 10n 1 2)
 
 * gain stage, summing nodes to OTA gates
 Vpgp ggp gsp DC 0 AC 0
@@ -63,27 +73,23 @@ alter @ipcn[acphase] = 180
 ac dec 20 0.01 100Meg
 let ip = (i(vpcp) - i(vpcn))/2
 wrdata loop_csa_i.dat ip
-
-* charge amplifier, common mode
 alter @ipcp[acmag] = 0
 alter @ipcn[acmag] = 0
 alter @ipcn[acphase] = 0
-alter @vpcp[acmag] = 1
-alter @vpcn[acmag] = 1
 alter @vpcn[acphase] = 0
+
+* charge amplifier, common mode, broken at the sink gates
+alter @vpcm[acmag] = 1
 ac dec 20 0.01 100Meg
-let vx = (v(inp) + v(inn))/2
-let vy = (v(cgp) + v(cgn))/2
+let vx = v(cmfb)
+let vy = v(cmfg)
 wrdata loop_csa_cm_v.dat vx vy
-alter @vpcp[acmag] = 0
-alter @vpcn[acmag] = 0
-alter @ipcp[acmag] = 1
-alter @ipcn[acmag] = 1
+alter @vpcm[acmag] = 0
+alter @ipcm[acmag] = 1
 ac dec 20 0.01 100Meg
-let ip = (i(vpcp) + i(vpcn))/2
+let ip = i(vpcm)
 wrdata loop_csa_cm_i.dat ip
-alter @ipcp[acmag] = 0
-alter @ipcn[acmag] = 0
+alter @ipcm[acmag] = 0
 
 * gain stage, differential
 alter @vpgp[acmag] = 1
@@ -141,5 +147,13 @@ alter @ipbm[acmag] = 1
 ac dec 20 0.01 100Meg
 let ip = i(vpbm)
 wrdata loop_gen_buf_i.dat ip
+alter @ipbm[acmag] = 0
+
+* closed-loop common-mode step at the CSA outputs
+save csp csn
+tran 2n 8u 0 2n
+let cm = (v(csp) + v(csn))/2
+linearize cm
+wrdata cm_step.dat cm
 .endc
 .end

@@ -4,7 +4,7 @@
 
 .param sens = 2.08
 .param quad_af = 0
-.param vcm_nom = 0.75
+.param vcm_nom = 0.70
 .param vb_bias = 5.0
 .param f_drive = 10k
 .param f_sense = 12k

@@ -3,8 +3,8 @@ HAZEL sensor model alone: demodulated charge in the first and last windows
 
 VDD vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
-Vholdp inp 0 0.75
-Vholdn inn 0 0.75
+Vholdp inp 0 0.70
+Vholdn inn 0 0.70
 
 .control
 set num_threads=1

@@ -1,15 +1,25 @@
 * Supply, reference current, drive clock and trim pins of a chain-level bench
-* Parameters: vdd, code (0..127), supply_start (0 ramps the supply up in 10 us).
+* Parameters: vdd, code (0..127), supply_start (0 ramps the supply up in 10 us),
+* iref_ua (reference current), duty (clock high time in % of the period),
+* ripple_mv and ripple_deg (10 kHz on the supply, its phase from the clock).
 
 .param supply_start = 1
-VDD vdd 0 PWL(0 {vdd*supply_start} 10u {vdd})
+.param iref_ua = 1
+.param duty = 50
+.param ripple_mv = 0
+.param ripple_deg = 0
+
+* ripple of ripple_mv peak, ripple_deg behind cos(w t)
+VDD vdd vdd_ripple PWL(0 {vdd*supply_start} 10u {vdd})
+Vripple vdd_ripple 0 SIN(0 {ripple_mv*1m} 10k 0 0 {90 - ripple_deg})
 
 * reference current from a source with 100 Mohm across it
-Iref vdd ibias 1u
+Iref vdd ibias {iref_ua*1u}
 Rref vdd ibias 100Meg
 
-* drive clock through 1 kohm with 10 ns edges, high while cos(w t) > 0
-Vclk clk_src 0 PULSE({vdd} 0 {25u-5n} 10n 10n {50u-10n} 100u)
+* drive clock through 1 kohm with 10 ns edges, high while cos(w t) > 0,
+* its high time centred on the carrier's peak
+Vclk clk_src 0 PULSE({vdd} 0 {duty*0.5u - 5n} 10n 10n {(100 - duty)*1u - 10n} 100u)
 Rclk clk_src clk 1k
 
 * static trim code through 1 kohm a pin

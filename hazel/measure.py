@@ -130,3 +130,40 @@ def demodulated(time, value, freq, start, stop, quadrature=False):
     phase = 2 * np.pi * freq * time
     reference = np.sign(-np.sin(phase)) if quadrature else np.sign(np.cos(phase))
     return window_mean(time, np.asarray(value) * reference, start, stop)
+
+
+def swing_ratio(time, value, step_time, settle_fraction=0.2):
+    """Ratio of the second swing about the final value to the first, after a step.
+
+    The final value is the mean of the last settle_fraction of the record. A
+    swing is the largest deviation between two crossings of the final value,
+    counted from the first crossing, so the first swing is the overshoot. A
+    response with no undershoot gives 0.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 10:
+        raise SpiceDataError("step record too short")
+    after = time > step_time
+    if np.count_nonzero(after) < 10:
+        raise SpiceDataError("no samples after the step")
+    t, v = time[after], value[after]
+    tail = t >= t[-1] - settle_fraction * (t[-1] - t[0])
+    deviation = v - float(np.mean(v[tail]))
+    first = float(np.max(np.abs(deviation)))
+    if first == 0:
+        raise SpiceDataError("no response to the step")
+    # ignore the settled tail's noise: swings below 1e-4 of the first are zero
+    sign = np.sign(np.where(np.abs(deviation) < 1e-4 * first, 0.0, deviation))
+    nonzero = np.nonzero(sign)[0]
+    sign = sign[nonzero]
+    swings = []
+    start = 0
+    for k in range(1, len(sign) + 1):
+        if k == len(sign) or sign[k] != sign[start]:
+            swings.append(float(np.max(np.abs(deviation[nonzero[start:k]]))))
+            start = k
+    swings = swings[1:]
+    if len(swings) < 2:
+        return 0.0
+    return swings[1] / swings[0]

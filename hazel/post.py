@@ -19,6 +19,7 @@ CLOCK_PERIOD_S = 0.1e-3
 DRIVE_HZ = 10e3
 INJECTION_F = 1e-15
 SENSOR_RAMP_S = 100e-6
+CM_STEP_S = 2e-6
 
 
 def run_dir():
@@ -35,6 +36,32 @@ def chain(folder):
         raise SpiceDataError("chain run shorter than two windows")
     print(f"vout_mv = {means[-1] * 1e3:.5g}")
     print(f"# windows_mv: {' '.join(f'{m * 1e3:.4f}' for m in means)}")
+
+
+def last_window_mv(path):
+    time, (vout,) = read_wrdata(path, 1)
+    means = measure.window_means(time, vout, WINDOW_S)
+    if len(means) < 2:
+        raise SpiceDataError(f"{path.name}: run shorter than two windows")
+    return means[-1] * 1e3
+
+
+def ibias(folder):
+    at = last_window_mv(folder / "ibias_at.dat")
+    nominal = last_window_mv(folder / "ibias_nom.dat")
+    if nominal == 0:
+        raise SpiceDataError("no output at the nominal reference current")
+    print(f"ibias_dev_pct = {(at / nominal - 1.0) * 100:.4g}")
+    print(f"# output {at:.4f} mV, at 1.00 uA {nominal:.4f} mV")
+
+
+def psrr(folder):
+    none = last_window_mv(folder / "psrr_none.dat")
+    in_phase = last_window_mv(folder / "psrr_0.dat") - none
+    quadrature = last_window_mv(folder / "psrr_90.dat") - none
+    print(f"psrr_dc_mv = {float(np.hypot(in_phase, quadrature)):.4g}")
+    print(f"# change at 0 deg {in_phase:.5f} mV, at 90 deg {quadrature:.5f} mV, "
+          f"output without ripple {none:.5f} mV")
 
 
 def quadrature(folder):
@@ -77,6 +104,8 @@ def loops(folder):
             print(f"pm_{name}_deg = {measure.phase_margin(freq, gain):.4g}")
         except SpiceDataError as error:
             print(f"error: loop {name}: {error}", file=sys.stderr)
+    time, (common,) = read_wrdata(folder / "cm_step.dat", 1)
+    print(f"cm_step_ratio = {measure.swing_ratio(time, common, CM_STEP_S):.4g}")
 
 
 def noise_density_af(folder, name, detection_bias):
@@ -118,7 +147,8 @@ def sensor(folder):
 
 def main(argv=None):
     benches = {"chain": chain, "idd": idd, "phase": phase, "loops": loops, "noise": noise,
-               "startup": startup, "sensor": sensor, "quadrature": quadrature}
+               "startup": startup, "sensor": sensor, "quadrature": quadrature, "ibias": ibias,
+               "psrr": psrr}
     parser = argparse.ArgumentParser(description="Figures of a HAZEL bench run")
     parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)

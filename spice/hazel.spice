@@ -4,10 +4,11 @@
 
 XBIAS vdd vss ibias vcm ib_ota ib_gain ib_gen hazel_bias
 
-* The core's OTA gates, the generator's amplifier output and its buffer's
-* feedback input come out apart from the nets they drive. They are joined
-* here, and the loop-gain bench opens them to inject.
-XCORE vdd vss inp inn inp inn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vc bm bm hazel_core
+* The core's OTA gates, its common-mode sink gates, the generator's amplifier
+* output and its buffer's feedback input come out apart from the nets they
+* drive. They are joined here, and the loop-gain bench opens them to inject.
+XCORE vdd vss inp inn inp inn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vc bm bm cmfb cmfb
++ hazel_core
 XTRIM vdd vss inp csn inn csp trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel_trimcap
 XGAIN vdd vss csp csn gsp gsn gsp gsn gop gon gtp gtn vcm ib_gain cmo cmo hazel_gain
 

@@ -42,15 +42,18 @@ XNCB cascbias ibias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 
 XPCB cascbias cascbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vcm resistor and filter
-* eight strips, 743 kohm for 0.75 V at 1.01 uA (the bench source adds 10 nA)
-XR1 vcm r1 vss sky130_fd_pr__res_high_po W=0.35 L=92.8
-XR2 r1 r2 vss sky130_fd_pr__res_high_po W=0.35 L=92.8
-XR3 r2 r3 vss sky130_fd_pr__res_high_po W=0.35 L=92.8
-XR4 r3 r4 vss sky130_fd_pr__res_high_po W=0.35 L=92.8
-XR5 r4 r5 vss sky130_fd_pr__res_high_po W=0.35 L=92.8
-XR6 r5 r6 vss sky130_fd_pr__res_high_po W=0.35 L=92.8
-XR7 r6 r7 vss sky130_fd_pr__res_high_po W=0.35 L=92.8
-XR8 r7 vss vss sky130_fd_pr__res_high_po W=0.35 L=92.8
+* vcm sits at 0.70 V rather than mid-supply. It follows the reference current,
+* and the PMOS tails above vcm plus a source-gate voltage need 50 mV of margin
+* at ss_cold, 1.7 V and 1.1 uA.
+* eight strips, 695 kohm for 0.70 V at 1.01 uA (the bench source adds 10 nA)
+XR1 vcm r1 vss sky130_fd_pr__res_high_po W=0.35 L=86.8
+XR2 r1 r2 vss sky130_fd_pr__res_high_po W=0.35 L=86.8
+XR3 r2 r3 vss sky130_fd_pr__res_high_po W=0.35 L=86.8
+XR4 r3 r4 vss sky130_fd_pr__res_high_po W=0.35 L=86.8
+XR5 r4 r5 vss sky130_fd_pr__res_high_po W=0.35 L=86.8
+XR6 r5 r6 vss sky130_fd_pr__res_high_po W=0.35 L=86.8
+XR7 r6 r7 vss sky130_fd_pr__res_high_po W=0.35 L=86.8
+XR8 r7 vss vss sky130_fd_pr__res_high_po W=0.35 L=86.8
 * 5 pF, corner near 43 kHz against the resistor noise
 XCF vcm vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 

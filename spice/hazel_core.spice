@@ -1,9 +1,9 @@
 * HAZEL amplifier core: the drawn part of the charge amplifier
 
-.subckt hazel_core vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg
+.subckt hazel_core vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg
 
 * charge amplifier, fed back from csn to inp and from csp to inn
-XOTA vdd vss cgp cgn csp csn vcm ib_ota hazel_ota
+XOTA vdd vss cgp cgn csp csn vcm ib_ota cmfb cmfg hazel_ota
 XCF0 inp csn inn csp hazel_cf0
 XMRC csn inp csp inn vc vss hazel_mrc
 

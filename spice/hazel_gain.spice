@@ -115,22 +115,41 @@ XC2p sp on sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XC2n sn op sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
 * bias reference
-* Mirrors are built from one unit per device type (PMOS 4/4, NMOS 4/2) with m, because
+* A device of m units carries mult = m, so its mismatch is drawn as m units' would be.
+* Mirrors are built from one unit per device type (PMOS 12/4, NMOS 1/6) with m, because
 * narrow lvt devices carry more current per width and a W ratio would skew the mirrors.
+* The PMOS unit is wide for a low vdsat, because the tails sit at vcm plus a
+* source-gate voltage and need 50 mV of margin at ss_cold with 1.1 uA.
 * 1 uA diode, long for mirror matching
-XMref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input stage
 * 4 uA tail
-XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* 2 uA in weak inversion for gm, long for gain and 1/f
-XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 2 uA in weak inversion for gm, long for gain and 1/f
-XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 2 uA load, mirrors XMcd
-XM3 k1 cmi vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* 2 uA load, mirrors XMcd
-XM4 k2 cmi vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+* The offset reaches the demodulator times the divider's ratio, where a clock
+* off 50 % duty turns it into output, so pair and load are large.
+* 2 uA in weak inversion, 960 um2 against the lvt's large Vt mismatch
+XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=240 L=4 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* matched to XM1
+XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=240 L=4 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* Each load is a fixed long device that carries most of the current and a
+* small one that the CMFB steers. Long loads on cmi put a pole at the diode
+* node inside the common-mode loop and left it 4 deg of margin at ff_hot.
+* 1 uA from nfix, 128 um2 so its share of the offset is small
+XM3a k1 nfix vss vss sky130_fd_pr__nfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* as XM3a
+XM4a k2 nfix vss vss sky130_fd_pr__nfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1 uA steered part, a copy of the XMcd diode; long, so its gm is a fifth of the pair's,
+* and narrow, so the gate capacitance at cmi stays out of the common-mode loop.
+* With a smaller share the CMFB had to move it by 30 % against the tail's own
+* mismatch, and the output common mode left vcm by up to 35 mV.
+XM3 k1 cmi vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+* as XM3
+XM4 k2 cmi vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+* 1 uA into the fixed loads' diode
+XMfb nfix ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* diode, the XM3a unit
+XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The load cascodes take their gate from vcm, which only sees gates here. lvt keeps
 * XM3 and XM4 out of triode at ss_cold.
 * cascode for first-stage gain
@@ -140,13 +159,13 @@ XM4c x2 vcm k2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20
 
 * output stage
 * 6 uA class-A driver, short so that x1 stays light for the zero resistor
-XM5 op x1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+XM5 op x1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * 6 uA class-A driver, short so that x2 stays light for the zero resistor
-XM6 on x2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+XM6 on x2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * 6 uA source, for loop gain into the divider and low-pass legs
-XM7 op ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XM7 op ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=6 mult=6
 * 6 uA source, as XM7
-XM8 on ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XM8 on ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=6 mult=6
 
 * Miller compensation
 * The common-mode loop crosses near 9 MHz, close to the output pole that the demodulator
@@ -171,39 +190,43 @@ XCsp op tc sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 * as XCsp
 XCsn on tc sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 * 1 uA tail
-XMct1 ct1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMct1 ct1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 1 uA tail
-XMct2 ct2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.5 uA sense device, low gm for CM loop margin
-XMc1 cmo tc ct1 ct1 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5 uA reference device
-XMc2 cref vcm ct1 ct1 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5 uA sense device, low gm for CM loop margin
-XMc3 cmo tc ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5 uA reference device
-XMc4 cref vcm ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMct2 ct2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 0.5 uA sense device, wide for a low source-gate voltage
+XMc1 cmo tc ct1 ct1 sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.5 uA reference device, as the sense device
+XMc2 cref vcm ct1 ct1 sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.5 uA sense device, wide for a low source-gate voltage
+XMc3 cmo tc ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.5 uA reference device, as the sense device
+XMc4 cref vcm ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Both diodes sit under a cascode like XM3 so that the mirror holds at equal VDS.
 * same cascode as XM3c
 XMcdc cmo vcm kd vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 1 uA, half of XM3 and XM4
-XMcd kd cmo vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 uA, as XM3 and XM4
+XMcd kd cmo vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 * same cascode as XMcdc
 XMcrc cref vcm kr vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 uA, matches XMcd
-XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
 * output divider for the DC path
-* The MRC in the core runs from tp and tn, which carry a tenth of the output
+* The MRC in the core runs from tp and tn, which carry an eighth of the output
 * swing, so that it stays near zero VDS at ten times full-scale quadrature.
-* The feedback resistance is ten times the MRC's. The centre sits at the
+* The feedback resistance is eight times the MRC's, and so is the OTA's offset
+* at the outputs. A ratio of 10 put the high-pass corner lower but the
+* demodulator saw up to 60 mV of offset. A ratio of 7 took the corner to 95 Hz
+* in a mismatch sample at ff_hot, because the MRC's conductance follows the
+* gain stage's common mode against vcm exponentially. The centre sits at the
 * output common mode and carries no DC.
-* 1.8 Mohm, nine times the length of XRd2p, which sets the ratio of 10
-XRd1p op tp vss sky130_fd_pr__res_high_po W=0.35 L=1940
-* 0.2 Mohm; 2 Mohm a side keeps the loaded gain within 0.7 % of C1/C2
-XRd2p tp tc vss sky130_fd_pr__res_high_po W=0.35 L=216
+* 1.75 Mohm, seven times the length of XRd2p, which sets the ratio of 8
+XRd1p op tp vss sky130_fd_pr__res_high_po W=0.35 L=1886
+* 0.25 Mohm; 2 Mohm a side keeps the loaded gain within 0.7 % of C1/C2
+XRd2p tp tc vss sky130_fd_pr__res_high_po W=0.35 L=270
 * as XRd2p
-XRd2n tc tn vss sky130_fd_pr__res_high_po W=0.35 L=216
+XRd2n tc tn vss sky130_fd_pr__res_high_po W=0.35 L=270
 * as XRd1p
-XRd1n on tn vss sky130_fd_pr__res_high_po W=0.35 L=1940
+XRd1n on tn vss sky130_fd_pr__res_high_po W=0.35 L=1886
 
 .ends hazel_gain

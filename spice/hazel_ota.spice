@@ -1,22 +1,24 @@
 * hazel_ota: folded-cascode CSA amplifier with input common-mode feedback
 
-.subckt hazel_ota vdd vss inp inn outp outn vcm ib
+.subckt hazel_ota vdd vss inp inn outp outn vcm ib cmfb cmfg
 
 * pmos bias from ib
-* unit source, 1 uA at about 0.2 V overdrive
-XPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The unit is wide for a low vdsat. The tail sits at vcm plus the pair's
+* source-gate voltage, which leaves it little room at ss_cold with 1.1 uA.
+* unit source, 1 uA, vdsat near 0.13 V at ss_cold
+XPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 18 units, 9 uA a side for gm near 140 uS
-XPT tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=4 m=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 2 units, 2 uA output branch
-XPSN topn ib vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPSN topn ib vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 2 units, 2 uA output branch
-XPSP topp ib vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPSP topp ib vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 2 units, 2 uA common-mode amplifier tail
-XPCT cmtail ib vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPCT cmtail ib vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode gate biases
 * half unit, 0.5 uA for the nmos cascode bias
-XPNB nbias ib vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPNB nbias ib vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * weak diode sets nbias near 1.17 V, fold nodes near 0.46 V
 XNNB nbias nbias nstack vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * triode foot adds about 0.15 V to the diode
@@ -36,10 +38,12 @@ XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt W=120 L=2 ad=34.8 as=34.8 pd
 
 * folded cascode branches
 * 11 units of the common-mode diode, 11 uA; lvt keeps cmfb low so the
-* common-mode reference devices stay saturated at ff_hot
-XNBN foldn cmfb degn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* common-mode reference devices stay saturated at ff_hot. Their gates (cmfg)
+* come out apart from cmfb, so the loop-gain bench can break the
+* common-mode loop where both of its sense paths pass.
+XNBN foldn cmfg degn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to XNBN
-XNBP foldp cmfb degp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNBP foldp cmfg degp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 uA in weak inversion, short for a fast fold pole
 XNCN outn nbias foldn vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to XNCN
@@ -107,6 +111,15 @@ XR6 cmfb vcm cmtail cmtail sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 p
 XNDC cmfb nbias cmdrain vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one sink unit, 1 uA at balance
 XND cmdrain cmfb degd vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller capacitors from the outputs to the diode node split the poles of the
+* common-mode loop. Without them the 0.8 MHz pole of the diode node and the
+* sink gates sat below the 1.6 MHz crossover. A differential signal cancels at
+* cmfb, so they only load each output with 0.4 pF.
+* 0.4 pF a side, bottom plate on the low-impedance diode node
+XCMP outp cmfb sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
+* as XCMP
+XCMN outn cmfb sky130_fd_pr__cap_mim_m3_1 W=14.2 L=14.2
+
 * dump for the sense side, near the reference drain voltage
 XNS cmsense cmsense vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -107,3 +107,38 @@ def test_demodulation_of_a_carrier_gives_two_over_pi_and_its_sign():
     assert measure.demodulated(time, carrier, 10e3, 0.0, 1e-3) == pytest.approx(0.03 * 2 / np.pi, rel=1e-3)
     assert measure.demodulated(time, -carrier, 10e3, 0.0, 1e-3) == pytest.approx(-0.03 * 2 / np.pi, rel=1e-3)
     assert measure.demodulated(time, carrier, 10e3, 0.0, 1e-3, quadrature=True) == pytest.approx(0.0, abs=1e-5)
+
+
+def ringing_step(time, step, keep, period=1 / 1.6e6, size=0.5e-3):
+    """Step that overshoots and keeps `keep` of each swing from one half period to the next."""
+    t = np.clip(time - step, 0, None)
+    decay = -np.log(keep) / (period / 2)
+    return np.where(time > step, size * (1 - np.exp(-decay * t) * np.cos(2 * np.pi * t / period)), 0.0)
+
+
+def test_swing_ratio_of_a_damped_ring():
+    time = np.linspace(0, 10e-6, 20001)
+    value = 0.3 + ringing_step(time, 1e-6, 0.4)
+    assert measure.swing_ratio(time, value, 1e-6) == pytest.approx(0.4, rel=0.1)
+
+
+def test_swing_ratio_sees_a_lighter_damping_in_both_orders():
+    time = np.linspace(0, 10e-6, 20001)
+    light = measure.swing_ratio(time, ringing_step(time, 1e-6, 0.6), 1e-6)
+    heavy = measure.swing_ratio(time, -ringing_step(time, 1e-6, 0.2), 1e-6)
+    assert light == pytest.approx(0.6, rel=0.1)
+    assert heavy == pytest.approx(0.2, rel=0.15)
+
+
+def test_swing_ratio_of_a_first_order_step_is_zero():
+    time = np.linspace(0, 10e-6, 2001)
+    value = np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / 0.3e-6), 0.0)
+    assert measure.swing_ratio(time, value, 1e-6) == 0.0
+
+
+def test_swing_ratio_fails_without_a_response_or_samples():
+    time = np.linspace(0, 10e-6, 2001)
+    with pytest.raises(SpiceDataError):
+        measure.swing_ratio(time, np.zeros_like(time), 1e-6)
+    with pytest.raises(SpiceDataError):
+        measure.swing_ratio(time, np.ones_like(time), 11e-6)

@@ -1,0 +1,31 @@
+HAZEL chain: DC output at a reference current against the output at 1.00 uA
+.param rate = 100
+.param code = 53
+
+.include $ROOT/spice/hazel_core.spice
+.include $ROOT/spice/hazel.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/stimulus.spice
+.param iref_ua = 1.1
+
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 0.2u 3m 0 0.5u
+linearize v(outp) v(outn)
+wrdata ibias_at.dat v(outp,outn)
+destroy all
+
+* the same run at the nominal reference current
+alterparam iref_ua = 1
+reset
+save v(outp) v(outn)
+tran 0.2u 3m 0 0.5u
+linearize v(outp) v(outn)
+wrdata ibias_nom.dat v(outp,outn)
+.endc
+.end
