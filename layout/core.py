@@ -10,7 +10,15 @@ M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13)
 LABEL = {M3: (70, 5)}
 
-PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg".split()
+PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg".split()
+
+# Left channel, from the stack to Cf0. The CSA nets are mirrored about a vss column, each
+# OTA gate sits beside its summing node, and vss columns shield the gain stage's summing
+# nodes from the OTA's bias nets and from the CSA nets.
+LEFT_ORDER = ["vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "cmsense", "pbias", "nbias", "nstack",
+              "pstack", "degd", "degn", "degp", "foldn", "foldp", "cmdrain", "cmfg", "cmfb", "vcm",
+              "vc", "n", "p", "vss:gain", "gsp", "gtn", "gtp", "gsn", "vss:csa",
+              "csn", "cgp", "inp", "vss", "inn", "cgn", "csp"]
 
 SD = 0.29          # source/drain contact strip between gates
 BREAK = 0.40       # gap between diffusion islands in a row
@@ -333,16 +341,19 @@ def route(stacks, starts):
         for *_, index in found:
             count[index][net] = count[index].get(net, 0) + 1
     shared = sorted(set(count[0]) & set(count[1]))
-    columns, ends = [{}, {}], []
+    columns, shields, ends = [{}, {}], [], []
     for index in (0, 1):
         x = starts[index]
-        # the divider taps go last, away from the gain stage's summing nodes
-        nets = sorted(count[index], key=lambda net: (net in ("gtn", "gtp"), net))
-        inner = [net for net in nets if net in stubs]
-        order = [net for net in nets if net not in stubs]
-        order = order + inner if index == 0 else inner + order
+        nets = sorted(count[index])
+        if index == 0:
+            order = [net for net in nets if net not in LEFT_ORDER] + LEFT_ORDER
+        else:
+            order = [net for net in nets if net in stubs] + [net for net in nets if net not in stubs]
         for net in order:
-            if count[index][net] > 1 or net in PORTS or net in shared:
+            if net.startswith("vss:"):
+                x += COLUMN
+                shields.append(x)
+            elif net in count[index] and (count[index][net] > 1 or net in PORTS or net in shared):
                 x += COLUMN
                 columns[index][net] = x
         ends.append(x + COLUMN)
@@ -369,6 +380,15 @@ def route(stacks, starts):
         for index in (0, 1):
             via3(columns[index][net], y)
             spans[(index, net)].append(y)
+    # shield columns, tied to the left channel's vss column at the lowest bridge
+    y_shield = y_low - (len(shared) - 1) * 0.8
+    y_top = max(y for found in spans.values() for y in found) + 0.2
+    for x in shields:
+        vwire(M3, x, y_shield - 0.2, y_top, 0.4)
+        hwire(M4, min(x, columns[0]["vss"]) - 0.2, max(x, columns[0]["vss"]) + 0.2, y_shield, 0.4)
+        via3(x, y_shield)
+    via3(columns[0]["vss"], y_shield)
+    spans[(0, "vss")].append(y_shield)
     y_port = y_low - len(shared) * 0.8 - 1.0
     for net in PORTS:
         index = 0 if net in columns[0] else 1
@@ -440,7 +460,7 @@ def ota_and_mrc():
     pmos_b = join(["vdd"] * 3, tail_pair, tail_pair, pairs("vdd", "ib_ota", "topp", 2), tail_pair,
                   tail_pair, ["vdd", "ib_ota", "ib_ota"], ["vdd"] * 3)
 
-    unit = {"N": ["degn", "cmfb", "foldn"], "P": ["degp", "cmfb", "foldp"],
+    unit = {"N": ["degn", "cmfg", "foldn"], "P": ["degp", "cmfg", "foldp"],
             "D": ["degd", "cmfb", "cmdrain"], "X": ["vss"] * 3}
     sinks_a = islands(*[unit[k] for k in "XNPNPNPNPNPNPX"])
     sinks_b = islands(*[unit[k] for k in "XPNPNPDNPNPNX"])
@@ -452,27 +472,28 @@ def ota_and_mrc():
             low, high = nodes[k], nodes[k + 1]
             resistors.append((low, high) if k % 2 == 0 else (high, low))
     return [
-        ("nfet", "vss", [("mos", mrc_row, ["inp", "inn", "csn", "csp", "n", "p", "vss"], ["vc", "vss"])]),
-        ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], ["gsp", "gsn", "vss", "gtn", "gtp"], ["vc", "vss"])]),
+        ("nfet", "vss", [("mos", mrc_row, ["n", "p", "csn", "inp", "vss", "inn", "csp"], ["vc", "vss"])]),
+        ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], ["gtn", "gsp", "vss", "gsn", "gtp"], ["vc", "vss"])]),
         ("pfet_lvt", "tail", [("mos", [(15, 2, pair_a)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"]),
                               ("mos", [(15, 2, pair_b)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"])]),
         ("pfet_lvt", "cmtail", [("mos", [(2, 1, cmfb)], ["cmtail", "cmsense", "cmfb"],
-                                 ["cgp", "cgn", "csp", "csn", "vcm", "cmtail"])]),
-        ("pfet", "vdd", [("mos", [(2, 4, pmos_a)], ["vdd", "tail", "topn", "cmtail"], ["ib_ota", "vdd"]),
-                         ("mos", [(2, 4, pmos_b)], ["vdd", "tail", "topp", "ib_ota"], ["ib_ota", "vdd"]),
-                         ("mos", [(1, 4, ["vdd", "ib_ota", "nbias"]), (0.42, 8, ["vdd", "pbias", "pbias"]),
+                                 ["csn", "cgp", "vcm", "cgn", "csp", "cmtail"])]),
+        ("pfet", "vdd", [("mos", [(6, 4, pmos_a)], ["vdd", "tail", "topn", "cmtail"], ["ib_ota", "vdd"]),
+                         ("mos", [(6, 4, pmos_b)], ["vdd", "tail", "topp", "ib_ota"], ["ib_ota", "vdd"]),
+                         ("mos", [(3, 4, ["vdd", "ib_ota", "nbias"]), (0.42, 8, ["vdd", "pbias", "pbias"]),
                                   (4, 0.5, ["topn", "pbias", "csn", "|", "csp", "pbias", "topp"])],
-                          ["vdd", "nbias", "pbias", "topn", "csn", "topp", "csp"], ["ib_ota", "pbias"])]),
+                          ["vdd", "nbias", "pbias", "topn", "csn", "csp", "topp"], ["ib_ota", "pbias"])]),
         ("nfet", "vss", [("mos", [(4, 0.5, ["foldn", "nbias", "csn", "|", "cmdrain", "nbias", "cmfb", "|",
                                             "foldp", "nbias", "csp"]),
                                   (0.42, 16, ["nbias", "nbias", "nstack", "|", "pbias", "nbias", "pstack"]),
                                   (0.42, 8, ["nstack", "nbias", "vss", "nbias", "pstack"]),
                                   (1, 4, ["cmsense", "cmsense", "vss"])],
-                          ["foldn", "csn", "cmdrain", "cmfb", "foldp", "csp", "nbias", "nstack", "pbias",
+                          ["foldn", "csn", "cmdrain", "cmfb", "csp", "foldp", "nbias", "nstack", "pbias",
                            "pstack", "vss", "cmsense"], ["nbias", "cmsense"])]),
-        ("nfet_lvt", "vss", [("mos", [(2, 4, sinks_a)], ["degn", "degp", "foldn", "foldp", "vss"], ["cmfb", "vss"]),
+        ("nfet_lvt", "vss", [("mos", [(2, 4, sinks_a)], ["degn", "degp", "foldn", "foldp", "vss"],
+                              ["cmfg", "vss"]),
                              ("mos", [(2, 4, sinks_b)], ["degn", "degp", "degd", "foldn", "foldp", "cmdrain", "vss"],
-                              ["cmfb", "vss"])]),
+                              ["cmfb", "cmfg", "vss"])]),
         ("res", "vss", [("res", [60] * len(resistors), resistors,
                          ["degn", "degp", "degd", "rn2", "rp2", "rd2", "vss"],
                          ["rn1", "rp1", "rd1", "rn3", "rp3", "rd3"])]),
@@ -544,6 +565,8 @@ def build(channel_end, stack_start):
     right, y = cf0(left + 1.14, 1.14)
     mim(right - 51.74, y + 3.0, 50, "xb", "pz")
     mim(left + 0.14, y + 56.0, 32, "x", "vca")
+    mim(left + 0.14, y + 90.0, 14.2, "csp", "cmfb")
+    mim(left + 0.14, y + 107.0, 14.2, "csn", "cmfb")
     devices, string = generator()
     block(y + 57.5, *string, "right", right - 0.8, channel="m4", pitch=0.8)
     lift(1)
