@@ -18,10 +18,18 @@ NOMINAL_CODE = 53
 CF0_CELLS = 90
 CODE_MAX = 127
 MAX_STEPS = 6
+LINE_SPAN = 8
+HALF_STEP = 0.5
 RATE_DPS = 100.0
+CHAIN_RATES_DPS = (0.0, 100.0)
 WINDOW_S = 0.5e-3
-PLAUSIBLE_MV = 1.0
 COLUMNS = ("code", "rate_dps", "output_mv")
+
+# plausible readings
+SENSITIVITY_MV = (1.0, 400.0)
+OUTPUT_LIMIT_MV = 1900.0
+RATE_LIMIT_DPS = 1000.0
+REPEAT_SPREAD_MV = 0.5
 
 EXIT_PASS = 0
 EXIT_NO_RECORD = 1
@@ -45,10 +53,15 @@ def clamp_code(code):
     return max(0, min(CODE_MAX, int(code)))
 
 
+def half_step_mv(code, value=TARGET_MV):
+    """Half the fall of the output from code to code + 1 with Cf = Cu (90 + code)."""
+    return HALF_STEP * value / (CF0_CELLS + code + 1)
+
+
 def first_guess(vout_nominal):
     """Code that meets the target if Cf is exactly Cu (90 + code)."""
     if not vout_nominal > 0:
-        raise ValueError(f"output {vout_nominal} mV at the nominal code is not positive")
+        raise ValueError(f"output {vout_nominal:.4g} mV at the nominal code is not positive")
     return clamp_code(round((CF0_CELLS + NOMINAL_CODE) * vout_nominal / TARGET_MV - CF0_CELLS))
 
 
@@ -60,7 +73,8 @@ def line_slope(code_a, vout_a, code_b, vout_b):
         raise ValueError("outputs must be positive")
     slope = (1.0 / vout_b - 1.0 / vout_a) / (code_b - code_a)
     if not slope > 0:
-        raise ValueError(f"output does not fall as the code rises (slope {slope:.3g})")
+        raise ValueError(f"output does not fall as the code rises ({vout_a:.4g} mV at code {code_a}, "
+                         f"{vout_b:.4g} mV at code {code_b})")
     return slope
 
 
@@ -78,14 +92,20 @@ def two_point_output(code_a, vout_a, code_b, vout_b, code):
     return 1.0 / inverse
 
 
+def ratio_output(vout_nominal, code):
+    """Output at a code from the nominal code's with Cf exactly Cu (90 + code)."""
+    return vout_nominal * (CF0_CELLS + NOMINAL_CODE) / (CF0_CELLS + code)
+
+
 def search(measure_mv):
     """Run the trim search with measure_mv(code) -> output in mV.
 
-    We measure at the nominal code, guess with the nominal ratio, measure,
-    solve the straight line through both points and then step one code at a
-    time until the error changes sign, keeping the better of the last two.
-    Returns (code, vout_mv, readings), readings mapping each measured code to
-    its output in the order measured.
+    We measure at the nominal code and guess with the nominal ratio. When the
+    guess is at least LINE_SPAN codes away we measure it and solve the straight
+    line through both points. From there we step one code at a time until the
+    error changes sign or comes within half a code step, and keep the better of
+    the last two. Returns (code, vout_mv, readings), readings mapping each
+    measured code to its output in the order measured.
     """
     readings = {}
 
@@ -95,24 +115,30 @@ def search(measure_mv):
         return readings[code]
 
     read(NOMINAL_CODE)
-    guess = first_guess(readings[NOMINAL_CODE])
-    read(guess)
-    if guess != NOMINAL_CODE:
+    code = first_guess(readings[NOMINAL_CODE])
+
+    # Two codes a few apart give a line that is mostly reading noise, so a
+    # guess near code 53 is taken as it stands.
+    if abs(code - NOMINAL_CODE) >= LINE_SPAN:
+        guess = code
         code = clamp_code(round(two_point_code(NOMINAL_CODE, readings[NOMINAL_CODE],
-                                               guess, readings[guess])))
-    else:
-        code = guess
+                                               guess, read(guess))))
+
+    # step
     previous = None
     for _ in range(MAX_STEPS):
         error = read(code) - TARGET_MV
-        step = 1 if error > 0 else -1
-        following = clamp_code(code + step)
-        if error == 0 or following == code:
+        if abs(error) <= half_step_mv(code):
+            break
+        following = clamp_code(code + (1 if error > 0 else -1))
+        if following == code:
             break
         previous = code
         code = following
-        if (read(code) - TARGET_MV) * error <= 0:
+        after = read(code) - TARGET_MV
+        if after * error <= 0 or abs(after) <= half_step_mv(code):
             break
+
     candidates = [code] if previous is None else [previous, code]
     best = min(candidates, key=lambda c: abs(readings[c] - TARGET_MV))
     return best, readings[best], readings
@@ -125,34 +151,57 @@ class Tester:
 
     source = ""
 
-    def rates_dps(self, code):
+    def readings(self, code):
+        """Every reading at a code as (rate_dps, output_mv), repeats included."""
         raise NotImplementedError
 
-    def output_mv(self, code, rate_dps):
-        raise NotImplementedError
+
+def shown(text, width=24):
+    text = text.strip()
+    return text if len(text) <= width else text[:width] + "..."
 
 
 def parse_number(text, name, where):
     try:
         value = float(text)
     except ValueError:
-        raise TrimInputError(f"{where}: {name} {text!r} is not a number") from None
+        raise TrimInputError(f"{where}: {name} {shown(text)!r} is not a number") from None
     if not math.isfinite(value):
-        raise TrimInputError(f"{where}: {name} is {text!r}, not a finite number")
+        raise TrimInputError(f"{where}: {name} is {shown(text)!r}, not a finite number")
     return value
 
 
 def parse_code(text, where):
     value = parse_number(text, "code", where)
     if not value.is_integer():
-        raise TrimInputError(f"{where}: code {text} is not an integer")
+        raise TrimInputError(f"{where}: code {shown(text)} is not an integer")
     if not 0 <= value <= CODE_MAX:
-        raise TrimInputError(f"{where}: code {text} is outside 0..{CODE_MAX}")
+        raise TrimInputError(f"{where}: code {shown(text)} is outside 0..{CODE_MAX}")
     return int(value)
 
 
+def parse_rate(text, where):
+    value = parse_number(text, "rate_dps", where)
+    if abs(value) > RATE_LIMIT_DPS:
+        raise TrimInputError(f"{where}: rate_dps {value:.4g} is outside plus or minus "
+                             f"{RATE_LIMIT_DPS:g} deg/s")
+    return value
+
+
+def parse_output(text, where):
+    value = parse_number(text, "output_mv", where)
+    if abs(value) > OUTPUT_LIMIT_MV:
+        if abs(value) / 1e3 <= OUTPUT_LIMIT_MV:
+            hint = "the readings look like uV instead of mV"
+        else:
+            hint = "more than the outputs can swing"
+        raise TrimInputError(f"{where}: output_mv {value:.4g} is outside plus or minus "
+                             f"{OUTPUT_LIMIT_MV:g} mV, {hint}")
+    return value
+
+
 def read_readings(path):
-    """Table {code: {rate_dps: output_mv}} of a tester CSV file, every row checked."""
+    """Table {code: [(rate_dps, output_mv), ...]} of a tester CSV file, every row checked."""
     try:
         text = Path(path).read_text(encoding="utf-8-sig")
     except OSError as error:
@@ -170,7 +219,11 @@ def read_readings(path):
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise TrimInputError(f"{path}:{number}: missing column {', '.join(missing)} "
-                             f"in header {line.strip()!r}")
+                             f"in header {shown(line, 60)!r}")
+    repeated = sorted({name for name in header if name and header.count(name) > 1})
+    if repeated:
+        raise TrimInputError(f"{path}:{number}: column {', '.join(repeated)} appears more than "
+                             "once in the header")
     if len(lines) == 1:
         raise TrimInputError(f"{path}: no readings after the header")
     where_is = {name: header.index(name) for name in COLUMNS}
@@ -183,13 +236,19 @@ def read_readings(path):
         if len(fields) != len(header):
             raise TrimInputError(f"{where}: {len(fields)} fields, the header has {len(header)}")
         code = parse_code(fields[where_is["code"]], where)
-        rate = parse_number(fields[where_is["rate_dps"]], "rate_dps", where)
-        output = parse_number(fields[where_is["output_mv"]], "output_mv", where)
-        held = table.setdefault(code, {})
-        if rate in held and held[rate] != output:
-            raise TrimInputError(f"{where}: code {code} at {rate:g} deg/s read twice with different "
-                                 f"outputs ({held[rate]:g} and {output:g} mV)")
-        held[rate] = output
+        rate = parse_rate(fields[where_is["rate_dps"]], where)
+        output = parse_output(fields[where_is["output_mv"]], where)
+        table.setdefault(code, []).append((rate, output))
+
+    # repeats
+    for code, rows in table.items():
+        for rate in sorted({rate for rate, _ in rows}):
+            outputs = [output for other, output in rows if other == rate]
+            spread = max(outputs) - min(outputs)
+            if spread > REPEAT_SPREAD_MV:
+                raise TrimInputError(f"{path}: code {code} at {rate:g} deg/s read {len(outputs)} times "
+                                     f"{spread:.3g} mV apart, more than the {REPEAT_SPREAD_MV:g} mV "
+                                     "that reading noise explains")
     return table
 
 
@@ -200,30 +259,29 @@ class ReadingsFile(Tester):
         self.source = str(path)
         self.table = read_readings(path)
 
-    def rates_dps(self, code):
+    def readings(self, code):
         if code not in self.table:
             raise TrimInputError(f"no reading at code {code}")
         return sorted(self.table[code])
-
-    def output_mv(self, code, rate_dps):
-        try:
-            return self.table[code][rate_dps]
-        except KeyError:
-            raise TrimInputError(f"no reading at code {code} and {rate_dps:g} deg/s") from None
 
 
 def sensitivity(tester, code):
     """Output per 100 deg/s at a code, and the readings it came from.
 
-    A rate-0 reading is subtracted as the offset, and the slope is the least-squares
-    line through the origin over every nonzero rate.
+    The slope is the least-squares line with an offset through every reading
+    at the code, so repeats are averaged and the offset is the code's own.
     """
-    rows = [(rate, tester.output_mv(code, rate)) for rate in tester.rates_dps(code)]
-    offset = next((output for rate, output in rows if rate == 0), 0.0)
-    moving = [(rate, output - offset) for rate, output in rows if rate != 0]
-    if not moving:
+    rows = [(float(rate), float(output)) for rate, output in tester.readings(code)]
+    rates = sorted({rate for rate, _ in rows})
+    if not any(rates):
         raise TrimInputError(f"no reading at a nonzero rate at code {code}")
-    slope = sum(rate * output for rate, output in moving) / sum(rate * rate for rate, _ in moving)
+    if len(rates) < 2:
+        raise TrimInputError(f"code {code} is read at {rates[0]:g} deg/s only, so its offset is "
+                             "unknown (read it at 0 deg/s as well)")
+    rate_mean = sum(rate for rate, _ in rows) / len(rows)
+    output_mean = sum(output for _, output in rows) / len(rows)
+    squares = sum((rate - rate_mean) ** 2 for rate, _ in rows)
+    slope = sum((rate - rate_mean) * (output - output_mean) for rate, output in rows) / squares
     readings = [{"code": code, "rate_dps": rate, "output_mv": output} for rate, output in rows]
     return slope * RATE_DPS, readings
 
@@ -234,43 +292,71 @@ def error_pct(value):
     return (value / TARGET_MV - 1.0) * 100
 
 
+def check_plausible(value, code):
+    """Refuse a sensitivity of the wrong sign or one that this chain cannot give."""
+    low, high = SENSITIVITY_MV
+    where = f"{value:.4g} mV per 100 deg/s at code {code}"
+    if not math.isfinite(value):
+        raise TrimInputError(f"sensitivity {where} is not a number")
+    if value <= 0:
+        raise TrimInputError(f"wrong output polarity, {where}")
+    if value < low:
+        raise TrimInputError(f"{where} is below {low:g} mV, the readings look like V instead of mV")
+    if value > high:
+        if low <= value / 1e3 <= high:
+            hint = "the readings look like uV instead of mV"
+        else:
+            hint = "more than this chain can give"
+        raise TrimInputError(f"{where} is above {high:g} mV, {hint}")
+
+
 def check_falling(sensitivities):
+    """Refuse a rise from one measured code to the next of more than half a code step."""
     codes = sorted(sensitivities)
     for lower, higher in zip(codes, codes[1:]):
-        if not sensitivities[higher] < sensitivities[lower]:
-            raise TrimInputError(f"output does not fall as the code rises ({sensitivities[lower]:.4f} mV "
-                                 f"at code {lower}, {sensitivities[higher]:.4f} mV at code {higher})")
+        if sensitivities[higher] > sensitivities[lower] + half_step_mv(lower, sensitivities[lower]):
+            raise TrimInputError(f"output does not fall as the code rises ({sensitivities[lower]:.4g} mV "
+                                 f"at code {lower}, {sensitivities[higher]:.4g} mV at code {higher})")
+
+
+def rate_list(rates):
+    return " and ".join(f"{rate:g}" for rate in rates) + " deg/s"
 
 
 def procedure(tester):
-    """Trim one part with a tester and check the code against the two-point line.
+    """Trim one part with a tester and check the code against the first line.
 
     Returns the record. Raises ValueError (a SpiceDataError for a failed
     simulation) when the readings cannot be used.
     """
     readings = []
+    rates_at = {}
 
     def measure_code(code):
         value, rows = sensitivity(tester, code)
         readings.extend(rows)
-        if not math.isfinite(value):
-            raise TrimInputError(f"sensitivity {value} at code {code}")
-        if value <= 0:
-            raise TrimInputError(f"wrong output polarity, {value:.4g} mV per 100 deg/s at code {code}")
-        if value < PLAUSIBLE_MV:
-            raise TrimInputError(f"{value:.4g} mV per 100 deg/s at code {code} is below {PLAUSIBLE_MV:g} mV, "
-                                 "the readings look like V instead of mV")
+
+        # Every code must be read at the rates of code 53, so that each
+        # sensitivity has its own offset taken out in the same way.
+        rates = sorted({row["rate_dps"] for row in rows})
+        rates_at[code] = rates
+        if rates != rates_at[NOMINAL_CODE]:
+            raise TrimInputError(f"code {code} is read at {rate_list(rates)} and code {NOMINAL_CODE} "
+                                 f"at {rate_list(rates_at[NOMINAL_CODE])}, every code needs the same rates")
+
+        check_plausible(value, code)
         return value
 
     try:
         code, measured, sensitivities = search(measure_code)
         check_falling(sensitivities)
         line_codes = list(sensitivities)[:2]
-        if len(line_codes) == 2:
+        if len(line_codes) == 2 and abs(line_codes[1] - line_codes[0]) >= LINE_SPAN:
             predicted = two_point_output(line_codes[0], sensitivities[line_codes[0]],
                                          line_codes[1], sensitivities[line_codes[1]], code)
         else:
-            predicted = measured
+            line_codes = line_codes[:1]
+            predicted = ratio_output(sensitivities[NOMINAL_CODE], code)
     except SpiceDataError:
         raise
     except ValueError as error:
@@ -322,8 +408,8 @@ def procedure_command(readings_path, record_path):
 
 # Chain in ngspice
 
-def chain_deck(body, header, netlist, code, sens, extra=""):
-    """A chain deck at one code: the project's chain bench with signoff's models and cells."""
+def chain_deck(body, header, netlist, code, sens, extra="", rate=RATE_DPS):
+    """A chain deck at one code and rate: the project's chain bench with signoff's models and cells."""
     lines = body.splitlines()
     kept = [line for line in lines[1:] if not line.lower().startswith(".end") or line.lower().startswith(".endc")]
     return "\n".join([
@@ -333,7 +419,7 @@ def chain_deck(body, header, netlist, code, sens, extra=""):
         *kept,
         extra,
         f".param code={code}",
-        f".param rate={RATE_DPS:g}",
+        f".param rate={rate:g}",
         f".param sens={sens:g}",
         ".end",
         "",
@@ -345,7 +431,7 @@ def expand_root(text, root):
 
 
 class ChainRunner(Tester):
-    """The chain bench at one condition and 100 deg/s, one deck a code in its own folder."""
+    """The chain bench at one condition, at 0 and 100 deg/s, one deck a code and rate in its own folder."""
 
     source = "ngspice"
 
@@ -359,16 +445,15 @@ class ChainRunner(Tester):
         self.extra = extra
         self.body = expand_root((self.root / "benches" / "chain.spice").read_text(), self.root)
 
-    def rates_dps(self, code):
-        return [RATE_DPS]
+    def readings(self, code):
+        return [(rate, self.output_mv(code, rate)) for rate in CHAIN_RATES_DPS]
 
     def output_mv(self, code, rate_dps):
-        if rate_dps != RATE_DPS:
-            raise ValueError(f"the chain runs at {RATE_DPS:g} deg/s only, not {rate_dps:g}")
-        work = self.folder / f"{self.tag}_code{code}"
+        work = self.folder / f"{self.tag}_code{code}_rate{rate_dps:g}"
         work.mkdir(parents=True, exist_ok=True)
         deck = work / "run.sp"
-        deck.write_text(chain_deck(self.body, self.header, self.netlist, code, self.sens, self.extra))
+        deck.write_text(chain_deck(self.body, self.header, self.netlist, code, self.sens, self.extra,
+                                   rate_dps))
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True,
                                 text=True, timeout=900)
         (work / "run.log").write_text(result.stdout + result.stderr)
@@ -379,7 +464,7 @@ class ChainRunner(Tester):
                 raise SpiceDataError(f"ngspice error in {work}: {line}")
         time, (vout,) = read_wrdata(work / "chain.dat", 1)
         value = measure.window_means(time, vout, WINDOW_S)[-1] * 1e3
-        print(f"# {self.tag} code {code}: {value:.4f} mV", flush=True)
+        print(f"# {self.tag} code {code} at {rate_dps:g} deg/s: {value:.4f} mV", flush=True)
         return value
 
 
@@ -401,7 +486,7 @@ def trim_bench(root):
     write_record(record, Path(env["SIGNOFF_DIR"]) / "trim_record.json")
     print(f"code = {record['code']}")
     print(f"sens_err_pct = {record['measured_error_pct']:.4f}")
-    print(f"# runs: {len(record['sensitivities'])}")
+    print(f"# codes: {len(record['sensitivities'])}, runs: {len(record['readings'])}")
     print(f"# verdict: {record['verdict']}")
 
 
@@ -413,9 +498,9 @@ def drift_bench(root):
     record = procedure(trimmer)
     held = ChainRunner(env["SIGNOFF_DIR"], root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                        env["sens"], "held")
-    vout_held = held.output_mv(record["code"], RATE_DPS)
-    drift = (vout_held / record["measured_mv"] - 1.0) * 100
-    record["held"] = {"output_mv": vout_held, "drift_pct": drift}
+    sens_held, rows = sensitivity(held, record["code"])
+    drift = (sens_held / record["measured_mv"] - 1.0) * 100
+    record["held"] = {"sensitivity_mv": sens_held, "drift_pct": drift, "readings": rows}
     write_record(record, Path(env["SIGNOFF_DIR"]) / "drift_record.json")
     print(f"code = {record['code']}")
     print(f"sens_drift_pct = {drift:.4f}")

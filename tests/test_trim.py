@@ -1,9 +1,11 @@
+import csv
 import importlib.util
 import json
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hazel import trim
@@ -66,11 +68,11 @@ def test_extreme_sensors_reach_the_codes_in_the_plan():
 
 
 @pytest.mark.parametrize("table, expected", [
-    # stepping up: 53 -> 57 -> 59 -> 60; the later code is better, then the earlier
-    ({53: 20.56, 57: 20.2, 59: 20.05, 60: 19.98}, 60),
-    ({53: 20.56, 57: 20.2, 59: 20.05, 60: 19.90}, 59),
-    # stepping down: 53 -> 49 -> 48 -> back to 49, which is better; then 48 is
-    ({53: 19.44, 49: 19.90, 48: 20.30}, 49),
+    # guess 57, stepping up to a sign change at 60; the later code is better, then the earlier
+    ({53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.98}, 60),
+    ({53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.90}, 59),
+    # guess 49, stepping down to 48; back to 49, which is better, then 48
+    ({53: 19.44, 49: 19.85, 48: 20.30}, 49),
     ({53: 19.44, 49: 19.85, 48: 20.05}, 48),
 ])
 def test_better_of_the_last_two_in_both_directions(table, expected):
@@ -78,6 +80,39 @@ def test_better_of_the_last_two_in_both_directions(table, expected):
     assert code == expected
     assert value == table[expected]
     assert set(readings) == set(table)
+
+
+@pytest.mark.parametrize("table, expected", [
+    # 49 is 0.05 mV low, inside its half step of 0.0714 mV
+    ({53: 19.44, 49: 19.95}, 49),
+    # 58 is 0.06 mV high, inside 0.0671 mV, so the search stops before the sign changes
+    ({53: 20.56, 57: 20.2, 58: 20.06}, 58),
+])
+def test_search_stops_within_half_a_code_step(table, expected):
+    code, _, readings = trim.search(lambda c: table[c])
+    assert code == expected
+    assert set(readings) == set(table)
+
+
+def test_half_step_follows_the_code():
+    assert trim.half_step_mv(53) == pytest.approx(10 / 144, rel=1e-12)
+    assert trim.half_step_mv(0) == pytest.approx(10 / 91, rel=1e-12)
+    assert trim.half_step_mv(53, 40.0) == pytest.approx(20 / 144, rel=1e-12)
+
+
+def test_guess_near_the_nominal_code_skips_the_line():
+    # a second point 4 codes away would make a line mostly of noise: 57 is read, then 58
+    table = {53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.98}
+    _, _, readings = trim.search(lambda c: table[c])
+    assert list(readings)[:3] == [53, 57, 58]
+
+
+def test_line_from_a_distant_guess_sets_the_code():
+    # guess 32 from 17.0 mV at 53; the line through 53 and 32 reaches 20 mV at 29.25
+    table = {53: 17.0, 32: 19.6, 29: 20.3, 30: 20.1, 31: 19.95}
+    code, _, readings = trim.search(lambda c: table[c])
+    assert list(readings) == [53, 32, 29, 30, 31]
+    assert code == 31
 
 
 def test_output_that_rises_with_code_fails():
@@ -106,23 +141,27 @@ def test_two_point_prediction_is_linear_in_the_inverse():
 # Sensitivity
 
 class TableTester(trim.Tester):
+    """Readings from {code: {rate: output}} or {code: [(rate, output), ...]}."""
+
     source = "table"
 
     def __init__(self, table):
         self.table = table
 
-    def rates_dps(self, code):
-        return sorted(self.table[code])
+    def readings(self, code):
+        rows = self.table[code]
+        return list(rows.items()) if isinstance(rows, dict) else list(rows)
 
-    def output_mv(self, code, rate_dps):
-        return self.table[code][rate_dps]
+
+def with_offset(table, offset=0.0):
+    return {code: {0.0: offset, 100.0: value + offset} for code, value in table.items()}
 
 
 def test_sensitivity_removes_the_offset_and_fits_every_rate():
-    # offset 0.5 mV; least squares through (50, 9.9), (100, 20.1), (200, 39.9)
+    # offset 0.5 mV; least squares with an offset through (0, 0.5), (50, 10.4), (100, 20.6), (200, 40.4)
     tester = TableTester({40: {0: 0.5, 50: 10.4, 100: 20.6, 200: 40.4}})
     value, readings = trim.sensitivity(tester, 40)
-    assert value == pytest.approx(100 * 10485 / 52500, rel=1e-12)
+    assert value == pytest.approx(100 * 4368.75 / 21875, rel=1e-12)
     assert len(readings) == 4
 
 
@@ -132,17 +171,85 @@ def test_sensitivity_of_a_negative_rate_keeps_its_sign():
     assert value == pytest.approx(20.0, rel=1e-12)
 
 
+def test_sensitivity_without_a_zero_rate_takes_the_offset_from_two_rates():
+    tester = TableTester({40: {-100: -17.0, 100: 23.0}})
+    value, _ = trim.sensitivity(tester, 40)
+    assert value == pytest.approx(20.0, rel=1e-12)
+
+
+def test_repeated_readings_are_averaged():
+    tester = TableTester({40: [(0, 0.5), (0, 0.7), (100, 20.6), (100, 20.8), (100, 21.0)]})
+    value, readings = trim.sensitivity(tester, 40)
+    # least squares: offset 0.6 mV from two readings, 20.8 mV from three
+    assert value == pytest.approx(20.2, rel=1e-12)
+    assert len(readings) == 5
+
+
+@pytest.mark.parametrize("rows, message", [
+    ({100: 20.0}, "code 40 is read at 100 deg/s only, so its offset is unknown"),
+    ({0: 0.1}, "no reading at a nonzero rate at code 40"),
+])
+def test_sensitivity_needs_the_offset_of_its_own_code(rows, message):
+    with pytest.raises(trim.TrimInputError, match=message):
+        trim.sensitivity(TableTester({40: rows}), 40)
+
+
+def test_every_code_needs_the_rates_of_code_53():
+    table = with_offset({53: 17.0, 32: 19.6})
+    table[32] = {-100.0: -19.6, 100.0: 19.6}
+    with pytest.raises(trim.TrimInputError, match="code 32 is read at -100 and 100 deg/s and code 53 "
+                                                   "at 0 and 100 deg/s"):
+        trim.procedure(TableTester(table))
+
+
+@pytest.mark.parametrize("rise, refused", [(0.06, False), (0.08, True)])
+def test_falling_check_allows_half_a_code_step(rise, refused):
+    # half a step above 20 mV at code 53 is 0.0694 mV
+    sensitivities = {53: 20.0, 54: 20.0 + rise}
+    if refused:
+        with pytest.raises(trim.TrimInputError, match="does not fall as the code rises"):
+            trim.check_falling(sensitivities)
+    else:
+        trim.check_falling(sensitivities)
+
+
+def test_falling_check_finds_the_rise_in_either_order_of_measurement():
+    for sensitivities in ({53: 20.0, 29: 19.0}, {29: 19.0, 53: 20.0}):
+        with pytest.raises(trim.TrimInputError, match="19 mV at code 29, 20 mV at code 53"):
+            trim.check_falling(sensitivities)
+
+
+@pytest.mark.parametrize("scale, message", [
+    (1e-3, "below 1 mV, the readings look like V instead of mV"),
+    (1e3, "above 400 mV, the readings look like uV instead of mV"),
+    (30, "above 400 mV, more than this chain can give"),
+    (-1, "wrong output polarity"),
+])
+def test_implausible_sensitivity_is_refused(scale, message):
+    # read at 5 deg/s, so that readings in uV stay inside the output limit
+    tester = TableTester({53: {0.0: 0.0, 5.0: 1.0 * scale}})
+    with pytest.raises(trim.TrimInputError, match=message):
+        trim.procedure(tester)
+
+
 def test_record_compares_the_chosen_code_with_the_first_line():
-    # steps past the line's two codes, 53 and 57, to 60
-    table = {53: 20.56, 57: 20.2, 59: 20.05, 60: 19.98}
-    record = trim.procedure(TableTester({code: {100.0: value} for code, value in table.items()}))
-    slope = (1 / 20.2 - 1 / 20.56) / 4
-    assert record["code"] == 60
-    assert record["line_codes"] == [53, 57]
-    assert record["predicted_mv"] == pytest.approx(1 / (1 / 20.56 + 7 * slope), abs=1e-6)
-    assert record["predicted_error_pct"] == pytest.approx(-0.30917, abs=1e-5)
-    assert record["measured_error_pct"] == pytest.approx(-0.1, abs=1e-6)
+    # the line through 53 and 32 solves to 29, and the search steps past 32's neighbours to 31
+    table = {53: 17.0, 32: 19.6, 29: 20.3, 30: 20.1, 31: 19.95}
+    record = trim.procedure(TableTester(with_offset(table, 0.4)))
+    slope = (1 / 19.6 - 1 / 17.0) / (32 - 53)
+    assert record["code"] == 31
+    assert record["line_codes"] == [53, 32]
+    assert record["predicted_mv"] == pytest.approx(1 / (1 / 17.0 + slope * (31 - 53)), abs=1e-6)
+    assert record["measured_mv"] == pytest.approx(19.95, abs=1e-9)
+    assert record["measured_error_pct"] == pytest.approx(-0.25, abs=1e-6)
     assert record["verdict"] == "pass"
+
+
+def test_record_of_a_guess_near_53_predicts_with_the_nominal_ratio():
+    table = {53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.98}
+    record = trim.procedure(TableTester(with_offset(table)))
+    assert record["line_codes"] == [53]
+    assert record["predicted_mv"] == pytest.approx(20.56 * 143 / 150, abs=1e-6)
 
 
 # Synthetic tester readings
@@ -164,7 +271,9 @@ def test_procedure_on_synthetic_readings(case, tmp_path):
 
     if case["noise_mv"] == 0:
         assert record["code"] == case["best_code"]
-        assert record["predicted_error_pct"] == pytest.approx(case["best_error_pct"], abs=1e-3)
+        # The ratio from code 53 alone misses the fixed 8 fF by a few hundredths of a percent.
+        closeness = 1e-3 if len(record["line_codes"]) == 2 else 0.05
+        assert record["predicted_error_pct"] == pytest.approx(case["best_error_pct"], abs=closeness)
         assert record["measured_error_pct"] == pytest.approx(case["best_error_pct"], abs=1e-3)
     else:
         assert abs(record["code"] - case["best_code"]) <= 1
@@ -181,7 +290,8 @@ def test_record_lists_every_reading_used(tmp_path):
     record = json.loads(record_path.read_text())
     codes = [entry["code"] for entry in record["sensitivities"]]
     assert codes[0] == trim.NOMINAL_CODE
-    assert record["line_codes"] == codes[:2]
+    # 19.96 mV at code 53 makes 53 its own guess, so there is no line
+    assert record["line_codes"] == [trim.NOMINAL_CODE]
     assert record["code"] in codes
     assert sorted((row["code"], row["rate_dps"]) for row in record["readings"]) == \
         sorted((code, rate) for code in codes for rate in (0.0, 100.0))
@@ -201,20 +311,30 @@ def test_unreachable_sensor_writes_a_fail_record(tmp_path):
     assert record["measured_error_pct"] > trim.LIMIT_PCT
 
 
-def test_identical_duplicate_rows_pass(tmp_path):
+@pytest.mark.parametrize("name", sorted(INDEX["accepted"]))
+def test_repeated_rows_are_averaged(name, tmp_path):
     record_path = tmp_path / "record.json"
-    assert run_procedure(CASES / "duplicate_same.csv", record_path) == trim.EXIT_PASS
-    assert json.loads(record_path.read_text())["code"] == 53
+    assert run_procedure(CASES / name, record_path) == trim.EXIT_PASS
+    record = json.loads(record_path.read_text())
+    assert record["code"] == 53
+    repeats = [row["output_mv"] for row in record["readings"] if (row["code"], row["rate_dps"]) == (53, 100)]
+    assert len(repeats) == 2
+    zero = next(row["output_mv"] for row in record["readings"] if (row["code"], row["rate_dps"]) == (53, 0))
+    sensitivity = next(entry["sensitivity_mv"] for entry in record["sensitivities"] if entry["code"] == 53)
+    assert sensitivity == pytest.approx(sum(repeats) / 2 - zero, abs=1e-6)
 
 
 def test_committed_cases_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(CASES / "make_cases.py"), "--out", str(tmp_path)],
                    check=True, timeout=60)
-    # The noisy files are left out, because numpy does not promise the same normal
-    # draws from a seeded Generator across releases.
-    names = sorted(path.name for path in tmp_path.iterdir() if "noisy" not in path.name)
+    # The noisy files and the population are left out, because numpy does not
+    # promise the same draws from a seeded Generator across releases.
+    def drawn(name):
+        return "noisy" in name or name == INDEX["population"]["file"]
+
+    names = sorted(path.name for path in tmp_path.iterdir() if not drawn(path.name))
     assert names == sorted(path.name for path in CASES.iterdir()
-                           if path.suffix in (".csv", ".json") and "noisy" not in path.name)
+                           if path.suffix in (".csv", ".json") and not drawn(path.name))
     for name in names:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
@@ -233,10 +353,18 @@ GARBLED = [
     ("rising.csv", "does not fall as the code rises"),
     ("code_range.csv", "code 128 is outside 0..127"),
     ("code_fraction.csv", "code 64.5 is not an integer"),
-    ("duplicate.csv", "read twice with different outputs"),
+    ("duplicate_spread.csv", "code 53 at 100 deg/s read 2 times 2 mV apart"),
     ("no_rate.csv", "no reading at a nonzero rate at code 53"),
     ("missing_code.csv", "no reading at code 82"),
     ("does_not_exist.csv", "cannot read"),
+    ("offset_some_codes.csv", "code 68 is read at 100 deg/s only, so its offset is unknown"),
+    ("offset_mixed_rates.csv", "every code needs the same rates"),
+    ("offset_no_zero.csv", "code 53 is read at 100 deg/s only, so its offset is unknown"),
+    ("microvolts.csv", "outside plus or minus 1900 mV, the readings look like uV instead of mV"),
+    ("absurd.csv", "above 400 mV, more than this chain can give"),
+    ("huge_output.csv", "output_mv 1e+300 is outside plus or minus 1900 mV, more than the outputs can swing"),
+    ("huge_rate.csv", "rate_dps 1e+300 is outside plus or minus 1000 deg/s"),
+    ("repeated_column.csv", "column output_mv appears more than once in the header"),
 ]
 
 
@@ -248,13 +376,14 @@ def test_garbled_readings_fail_without_a_record(name, message, tmp_path, capsys)
     error = capsys.readouterr().err
     assert message in error
     assert error.count("\n") == 1
+    assert len(error) < 200 + len(str(CASES))
     assert not record_path.exists()
     assert list(tmp_path.iterdir()) == []
 
 
 def test_every_garbled_file_is_tested():
     tested = {name for name, _ in GARBLED}
-    assert set(INDEX["garbled"]) - {"duplicate_same.csv"} <= tested
+    assert set(INDEX["garbled"]) <= tested
 
 
 def test_record_never_overwrites_the_readings(tmp_path, capsys):
@@ -264,20 +393,99 @@ def test_record_never_overwrites_the_readings(tmp_path, capsys):
     assert readings.read_text() == (CASES / "nom_208_clean.csv").read_text()
 
 
+# Population of synthetic parts with reading noise
+
+POPULATION = INDEX["population"]
+
+# Least share within 1 % and most share refused for each noise and number of
+# readings averaged. The procedure reached 0.995 and 0.002 at 0.05 mV, 0.880 and
+# 0.072 at 0.1 mV, and 0.998 and 0 at 0.1 mV with four readings averaged.
+SHARE_FLOORS = {
+    (0.05, 1): (0.97, 0.02),
+    (0.10, 1): (0.80, 0.12),
+    (0.10, 4): (0.97, 0.02),
+}
+
+
+class NoisyPart(trim.Tester):
+    """One part read at 0 and 100 deg/s at every code, with Gaussian reading noise."""
+
+    source = "population"
+
+    def __init__(self, vout, offset_mv, noise_mv, repeats, rng):
+        self.vout = vout
+        self.offset_mv = offset_mv
+        self.noise = rng.normal(0.0, noise_mv, size=(trim.CODE_MAX + 1, len(POPULATION["rates_dps"]), repeats))
+
+    def readings(self, code):
+        rows = []
+        for column, rate in enumerate(POPULATION["rates_dps"]):
+            value = self.offset_mv + self.vout(code) * rate / 100
+            rows += [(float(rate), value + noise) for noise in self.noise[code, column]]
+        return rows
+
+
+def population_parts():
+    lines = [line for line in (CASES / POPULATION["file"]).read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def population_shares(noise_mv, repeats):
+    """Counts of parts trimmed to within 1 % true error, refused, and passed outside 1 %."""
+    parts = population_parts()
+    within = refused = passed_outside = 0
+    for number, part in enumerate(parts):
+        rng = np.random.default_rng([POPULATION["seed"], number, round(noise_mv * 1000), repeats])
+        vout = chain_output(float(part["sens"]), part["corner"], extra=make_cases.EXTRA_F)
+        try:
+            record = trim.procedure(NoisyPart(vout, float(part["offset_mv"]), noise_mv, repeats, rng))
+        except trim.TrimInputError:
+            refused += 1
+            continue
+        true_error = trim.error_pct(vout(record["code"]))
+        within += abs(true_error) <= trim.LIMIT_PCT
+        passed_outside += record["verdict"] == "pass" and abs(true_error) > trim.LIMIT_PCT
+    return {"parts": len(parts), "within": within, "refused": refused, "passed_outside": passed_outside}
+
+
+def test_population_is_the_stated_one():
+    parts = population_parts()
+    assert len(parts) == make_cases.PARTS
+    sens = [float(part["sens"]) for part in parts]
+    assert make_cases.PART_SENS[0] <= min(sens) and max(sens) <= make_cases.PART_SENS[1]
+    assert {part["corner"] for part in parts} == set(make_cases.MIM_CORNERS)
+    assert max(abs(float(part["offset_mv"])) for part in parts) <= make_cases.PART_OFFSET_MV
+    for part in parts[:20]:
+        vout = chain_output(float(part["sens"]), part["corner"], extra=make_cases.EXTRA_F)
+        assert best_code(vout) == int(part["best_code"])
+
+
+@pytest.mark.parametrize("noise_mv, repeats", sorted(SHARE_FLOORS))
+def test_population_with_reading_noise(noise_mv, repeats):
+    counts = population_shares(noise_mv, repeats)
+    parts = counts["parts"]
+    shares = {name: counts[name] / parts for name in ("within", "refused", "passed_outside")}
+    print(f"\n{parts} parts, {noise_mv:g} mV rms, {repeats} reading(s) averaged: "
+          f"within 1 % {100 * shares['within']:.1f} %, refused {100 * shares['refused']:.1f} %, "
+          f"passed outside 1 % {100 * shares['passed_outside']:.1f} %")
+    assert parts == make_cases.PARTS
+    assert counts["within"] + counts["refused"] + counts["passed_outside"] <= parts
+    least_within, most_refused = SHARE_FLOORS[(noise_mv, repeats)]
+    assert shares["within"] >= least_within
+    assert shares["refused"] <= most_refused
+
+
 # Benches, with a stand-in for the chain
 
-class FakeChain(trim.Tester):
-    source = "ngspice"
-
-    def __init__(self, folder, root, header, netlist, sens, tag, extra=""):
-        self.vout = chain_output(sens, "nom", extra=make_cases.EXTRA_F)
-        self.scale = 1.02 if tag == "held" else 1.0
-
-    def rates_dps(self, code):
-        return [trim.RATE_DPS]
+class FakeChain(trim.ChainRunner):
+    """The bench's runner with ngspice replaced by the ideal chain, 0.05 mV of offset at 27 C."""
 
     def output_mv(self, code, rate_dps):
-        return self.vout(code) * self.scale
+        held = self.tag == "held"
+        scale = 1.02 if held else 1.0
+        offset = 0.25 if held else 0.05
+        self.runs = getattr(self, "runs", []) + [(code, rate_dps)]
+        return offset + chain_output(self.sens, "nom", extra=make_cases.EXTRA_F)(code) * scale * rate_dps / 100
 
 
 @pytest.mark.parametrize("bench, record_name, figure, value", [
@@ -296,6 +504,19 @@ def test_benches_print_their_figures_and_write_the_record(bench, record_name, fi
     record = json.loads((tmp_path / record_name).read_text())
     assert record["source"] == "ngspice"
     assert record["code"] == 53
+    assert sorted((row["code"], row["rate_dps"]) for row in record["readings"]) == [(53, 0.0), (53, 100.0)]
+
+
+def test_chain_is_read_at_zero_and_full_rate():
+    runner = FakeChain("unused", ROOT, "header", "netlist", 2.08, "trim")
+    assert [rate for rate, _ in runner.readings(40)] == [0.0, 100.0]
+    assert runner.runs == [(40, 0.0), (40, 100.0)]
+
+
+def test_chain_deck_sets_code_and_rate():
+    body = (ROOT / "benches" / "chain.spice").read_text()
+    deck = trim.chain_deck(body, "models.spice", "cells.spice", 48, 2.08, rate=0.0).splitlines()
+    assert deck[-5:] == ["", ".param code=48", ".param rate=0", ".param sens=2.08", ".end"]
 
 
 def test_bench_without_its_environment_fails(monkeypatch, capsys):
