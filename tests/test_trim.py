@@ -68,10 +68,10 @@ def test_extreme_sensors_reach_the_codes_in_the_plan():
 
 
 @pytest.mark.parametrize("table, expected", [
-    # guess 57, stepping up to a sign change at 60; the later code is better, then the earlier
+    # guess 57 and steps up to a sign change at 60, where the later code is better, then the earlier
     ({53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.98}, 60),
     ({53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.90}, 59),
-    # guess 49, stepping down to 48; back to 49, which is better, then 48
+    # guess 49 and a step down to 48, where 49 is better, then 48
     ({53: 19.44, 49: 19.85, 48: 20.30}, 49),
     ({53: 19.44, 49: 19.85, 48: 20.05}, 48),
 ])
@@ -101,14 +101,14 @@ def test_half_step_follows_the_code():
 
 
 def test_guess_near_the_nominal_code_skips_the_line():
-    # a second point 4 codes away would make a line mostly of noise: 57 is read, then 58
+    # a line through a second point 4 codes away would be mostly noise, so 57 is read, then 58
     table = {53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.98}
     _, _, readings = trim.search(lambda c: table[c])
     assert list(readings)[:3] == [53, 57, 58]
 
 
 def test_line_from_a_distant_guess_sets_the_code():
-    # guess 32 from 17.0 mV at 53; the line through 53 and 32 reaches 20 mV at 29.25
+    # guess 32 from 17.0 mV at 53, and the line through 53 and 32 reaches 20 mV at 29.25
     table = {53: 17.0, 32: 19.6, 29: 20.3, 30: 20.1, 31: 19.95}
     code, _, readings = trim.search(lambda c: table[c])
     assert list(readings) == [53, 32, 29, 30, 31]
@@ -158,7 +158,7 @@ def with_offset(table, offset=0.0):
 
 
 def test_sensitivity_removes_the_offset_and_fits_every_rate():
-    # offset 0.5 mV; least squares with an offset through (0, 0.5), (50, 10.4), (100, 20.6), (200, 40.4)
+    # least squares with an offset through (0, 0.5), (50, 10.4), (100, 20.6) and (200, 40.4)
     tester = TableTester({40: {0: 0.5, 50: 10.4, 100: 20.6, 200: 40.4}})
     value, readings = trim.sensitivity(tester, 40)
     assert value == pytest.approx(100 * 4368.75 / 21875, rel=1e-12)
@@ -180,7 +180,7 @@ def test_sensitivity_without_a_zero_rate_takes_the_offset_from_two_rates():
 def test_repeated_readings_are_averaged():
     tester = TableTester({40: [(0, 0.5), (0, 0.7), (100, 20.6), (100, 20.8), (100, 21.0)]})
     value, readings = trim.sensitivity(tester, 40)
-    # least squares: offset 0.6 mV from two readings, 20.8 mV from three
+    # offset 0.6 mV from two readings, 20.8 mV from three
     assert value == pytest.approx(20.2, rel=1e-12)
     assert len(readings) == 5
 
@@ -233,7 +233,7 @@ def test_implausible_sensitivity_is_refused(scale, message):
 
 
 def test_record_compares_the_chosen_code_with_the_first_line():
-    # the line through 53 and 32 solves to 29, and the search steps past 32's neighbours to 31
+    # the line through 53 and 32 solves to 29, and the search steps up to 31
     table = {53: 17.0, 32: 19.6, 29: 20.3, 30: 20.1, 31: 19.95}
     record = trim.procedure(TableTester(with_offset(table, 0.4)))
     slope = (1 / 19.6 - 1 / 17.0) / (32 - 53)
@@ -478,13 +478,17 @@ def test_population_with_reading_noise(noise_mv, repeats):
 # Benches, with a stand-in for the chain
 
 class FakeChain(trim.ChainRunner):
-    """The bench's runner with ngspice replaced by the ideal chain, 0.05 mV of offset at 27 C."""
+    """The bench's runner with ngspice replaced by the ideal chain, the held part 2 % higher."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.runs = []
 
     def output_mv(self, code, rate_dps):
         held = self.tag == "held"
         scale = 1.02 if held else 1.0
         offset = 0.25 if held else 0.05
-        self.runs = getattr(self, "runs", []) + [(code, rate_dps)]
+        self.runs.append((code, rate_dps))
         return offset + chain_output(self.sens, "nom", extra=make_cases.EXTRA_F)(code) * scale * rate_dps / 100
 
 
