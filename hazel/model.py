@@ -10,8 +10,6 @@ BOLTZMANN = 1.380649e-23
 DRIVE_HZ = 10e3
 BANDWIDTH_HZ = 40.0
 INJECTION_F = 1e-15
-LPF_LEG_OHM = 3.71e6
-LPF_FARAD = 9.6e-12 + 0.5e-12
 CF0_CELLS = 90
 NOMINAL_CODE = 53
 # Ctot a side beside Cf: sensor 6.20 pF, pad 1.5 pF, and the OTA input,
@@ -30,12 +28,13 @@ class Parameters:
     gain_mid: float        # gain stage, loaded by the demodulator and low-pass
     gain_hp_hz: float      # gain-stage MRC
     gain_lp_hz: float      # gain-stage closed loop
+    lpf_leg_ohm: float     # one low-pass leg, mean of the two
+    lpf_farad: float       # across the low-pass outputs
+    lpf_load_farad: float  # bench load on each output
     temp_c: float
     code: int = NOMINAL_CODE
     step_f: float = 0.0    # Cf per code, from a second run; 0 scales Cf by whole cells
     summing_f: float = SUMMING_NODE_F
-    lpf_leg_ohm: float = LPF_LEG_OHM
-    lpf_farad: float = LPF_FARAD
 
     def as_dict(self):
         return asdict(self)
@@ -76,7 +75,8 @@ def demodulated(amplitude, phase_rad):
 
 
 def lpf_corner_hz(p):
-    return 1.0 / (2 * np.pi * 2 * p.lpf_leg_ohm * p.lpf_farad)
+    """Both legs in series into the capacitance across the outputs, the loads in series."""
+    return 1.0 / (2 * np.pi * 2 * p.lpf_leg_ohm * (p.lpf_farad + p.lpf_load_farad / 2))
 
 
 def ripple_pp(amplitude, p):
@@ -229,7 +229,75 @@ def _crossing(freq, magnitude, first, second, level):
     return float(np.exp(lf[0] + (np.log(level) - lm[0]) * (lf[1] - lf[0]) / (lm[1] - lm[0])))
 
 
-def parameters_from_runs(freq, csa_response, gain_response, bias_v, temp_c, code=NOMINAL_CODE):
+@dataclass
+class LowPass:
+    """The low-pass copy of the block deck at one corner."""
+
+    leg_p_ohm: float
+    leg_n_ohm: float
+    across_farad: float
+    load_farad: float
+
+    @property
+    def leg_ohm(self):
+        return (self.leg_p_ohm + self.leg_n_ohm) / 2
+
+
+def lowpass_from_copy(dc_volts, dc_amps, freq, ac_volts, ac_amps, load_amps):
+    """Legs and capacitances of the low-pass copy, its inputs grounded.
+
+    Each argument but freq is a (p, n) pair at the two outputs: the drive
+    voltages, the drive sources' currents in ngspice's sign (into the + node,
+    so out of the circuit), and the currents of the zero-volt sources in series
+    with the loads. The DC pair gives each leg; the .ac pair at freq gives the
+    capacitance across the outputs and the load on each.
+    """
+    values = np.array([*dc_volts, *dc_amps, *ac_volts, *ac_amps, *load_amps], dtype=complex)
+    if not np.all(np.isfinite(values)):
+        raise SpiceDataError("low-pass copy: non-finite value")
+    if not freq > 0:
+        raise SpiceDataError(f"low-pass copy: frequency {freq} Hz")
+    omega = 2 * np.pi * freq
+
+    legs = []
+    for volts, amps in zip(dc_volts, dc_amps):
+        if volts == 0 or amps == 0:
+            raise SpiceDataError("low-pass copy: no DC drive or no leg current")
+        legs.append(float(np.real(volts / -amps)))
+
+    # sides more than 10 % apart mean a miswired copy, not mismatch
+    if min(legs) <= 0 or max(legs) > 1.1 * min(legs):
+        raise SpiceDataError(f"low-pass copy: legs of {legs[0]:.4g} and {legs[1]:.4g} ohm")
+
+    swing = ac_volts[0] - ac_volts[1]
+    if swing == 0:
+        raise SpiceDataError("low-pass copy: no AC drive")
+    across = [float(np.imag((-ac_amps[0] - load_amps[0]) / swing) / omega),
+              float(np.imag((-ac_amps[1] - load_amps[1]) / -swing) / omega)]
+    loads = [float(np.imag(load / volts) / omega) for load, volts in zip(load_amps, ac_volts)]
+    if min(across) <= 0 or max(across) > 1.1 * min(across) or min(loads) < 0:
+        raise SpiceDataError(f"low-pass copy: {across[0]:.4g} and {across[1]:.4g} F across the "
+                             f"outputs, loads of {loads[0]:.4g} and {loads[1]:.4g} F")
+    return LowPass(legs[0], legs[1], float(np.mean(across)), float(np.mean(loads)))
+
+
+def lowpass_corner(freq, response):
+    """The -3 dB frequency of a low-pass response, against its lowest frequency."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if freq.size < 5 or freq.shape != magnitude.shape:
+        raise SpiceDataError("low-pass corner needs a sweep of at least 5 points")
+    if np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(magnitude)) or not magnitude[0] > 0:
+        raise SpiceDataError("low-pass corner needs a rising sweep of finite values")
+    level = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise SpiceDataError("the sweep does not reach the low-pass corner")
+    return _crossing(freq, magnitude, below[0] - 1, below[0], level)
+
+
+def parameters_from_runs(freq, csa_response, gain_response, bias_v, temp_c, lowpass,
+                         code=NOMINAL_CODE):
     """Model parameters from the .ac runs, with 1 fF injected a side in antiphase.
 
     csa_response and gain_response are the differential outputs per volt of
@@ -242,7 +310,9 @@ def parameters_from_runs(freq, csa_response, gain_response, bias_v, temp_c, code
     gain_mid, gain_hp, gain_lp = bandpass_fit(freq, stage)
     return Parameters(bias_v=bias_v, feedback_f=2 * INJECTION_F / csa_mid, csa_hp_hz=csa_hp,
                       csa_lp_hz=csa_lp, gain_mid=gain_mid, gain_hp_hz=gain_hp,
-                      gain_lp_hz=gain_lp, temp_c=temp_c, code=code)
+                      gain_lp_hz=gain_lp, lpf_leg_ohm=lowpass.leg_ohm,
+                      lpf_farad=lowpass.across_farad, lpf_load_farad=lowpass.load_farad,
+                      temp_c=temp_c, code=code)
 
 
 def feedback_step(freq, response, code, p):

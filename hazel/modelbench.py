@@ -5,6 +5,7 @@ import json
 import os
 import subprocess
 import sys
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,8 @@ SECOND_CODE = 0
 RATE_DPS = 100.0
 WINDOW_S = 0.5e-3
 HARMONICS = 100
+# corner of the low-pass copy against the chain's own
+LPF_AGREEMENT = 0.02
 
 
 def write_deck(template, folder, header, netlist, root, params):
@@ -52,6 +55,23 @@ def at_frequency(freq, values, target):
     return values[index]
 
 
+def lowpass_copy(folder):
+    """Legs and capacitances of the block deck's copy of hazel_lpf."""
+    _, dc = read_wrdata(folder / "model_lpf_op.dat", 4)
+    freq, ac = read_wrdata(folder / "model_lpf_ac.dat", 6)
+    if freq.size != 1 or any(column.size != 1 for column in dc):
+        raise SpiceDataError("the low-pass copy's runs must hold one point each")
+    dc = [column[0] for column in dc]
+    ac = [column[0] for column in ac]
+    return model.lowpass_from_copy(dc[0:2], dc[2:4], float(freq[0]), ac[0:2], ac[2:4], ac[4:6])
+
+
+def chain_lowpass_corner(folder):
+    """The corner of the chain's own low-pass, from demodulator output to outp - outn."""
+    freq, (into, out) = read_wrdata(folder / "model_lpf_chain.dat", 2)
+    return model.lowpass_corner(freq, np.asarray(out) / np.asarray(into))
+
+
 def block_figures(folder, temp_c, second=None):
     """Model parameters and noise from the block runs' files.
 
@@ -60,7 +80,12 @@ def block_figures(folder, temp_c, second=None):
     _, (bias, offset) = read_wrdata(folder / "model_op.dat", 2)
     bias_v = float(bias[0])
     freq, (csa, gain) = read_wrdata(folder / "model_ac.dat", 2)
-    params = model.parameters_from_runs(freq, csa, gain, bias_v, temp_c)
+    lowpass = lowpass_copy(folder)
+    params = model.parameters_from_runs(freq, csa, gain, bias_v, temp_c, lowpass)
+    chain_corner = chain_lowpass_corner(folder)
+    if abs(chain_corner / model.lpf_corner_hz(params) - 1) > LPF_AGREEMENT:
+        raise SpiceDataError(f"the low-pass copy gives a corner of {model.lpf_corner_hz(params):.5g} Hz, "
+                             f"the chain's own low-pass {chain_corner:.5g} Hz")
     if second is not None:
         other_freq, (other_csa, _) = read_wrdata(second / "model_ac.dat", 2)
         params = model.feedback_step(other_freq, other_csa, SECOND_CODE, params)
@@ -75,6 +100,8 @@ def block_figures(folder, temp_c, second=None):
         raise SpiceDataError("the two noise spectra differ in frequency")
     return {
         "params": params,
+        "lowpass": lowpass,
+        "chain_lpf_hz": chain_corner,
         "gain_offset_v": float(offset[0]),
         "simulated_10k": model.per_farad(complex(gain10[0]), bias_v),
         "csa_simulated_10k": model.per_farad(complex(csa10[0]), bias_v),
@@ -124,6 +151,26 @@ def transient_mv(folder):
     return measure.window_means(time, vout, WINDOW_S)[-1] * 1e3
 
 
+def tone_pp(time, value, freq, width):
+    """Peak-to-peak of the sine at freq in the last window of the given width."""
+    periods = width * freq
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise SpiceDataError(f"a {width:g} s window is not a whole number of {freq:g} Hz periods")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    stop = float(time[-1])
+    start = stop - width
+    phase = 2 * np.pi * freq * time
+    cosine = measure.window_mean(time, value * np.cos(phase), start, stop)
+    sine = measure.window_mean(time, value * np.sin(phase), start, stop)
+    return float(4 * np.hypot(cosine, sine))
+
+
+def transient_ripple_mv(folder):
+    time, (vout,) = read_wrdata(folder / "chain.dat", 1)
+    return tone_pp(time, vout, 2 * model.DRIVE_HZ, WINDOW_S) * 1e3
+
+
 def environment():
     values = {}
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
@@ -133,8 +180,9 @@ def environment():
     return values
 
 
-def report(blocks, budget, vout_tran, sens_af):
+def report(blocks, budget, vout_tran, ripple_tran, sens_af):
     p = blocks["params"]
+    lowpass = blocks["lowpass"]
     model_mv = model.sensitivity_mv(p, sens_af)
     simulated = blocks["simulated_10k"]
     fit = model.chain_gain(model.DRIVE_HZ, p)
@@ -148,9 +196,15 @@ def report(blocks, budget, vout_tran, sens_af):
         f"{np.degrees(np.angle(fit) - np.angle(simulated)):+.3f} deg",
         f"# phase at 10 kHz {model.phase_deg(model.DRIVE_HZ, p):+.3f} deg (model), "
         f"{np.degrees(np.angle(simulated)):+.3f} deg (.ac)",
-        f"# gain-stage output offset {blocks['gain_offset_v'] * 1e3:+.2f} mV, ripple "
-        f"{model.ripple_pp(amplitude, p) * 1e3:.2f} mV p-p from the signal and "
-        f"{model.offset_ripple_pp(abs(blocks['gain_offset_v']), p) * 1e3:.2f} mV p-p from the offset",
+        f"# low-pass legs {lowpass.leg_p_ohm / 1e6:.4f} and {lowpass.leg_n_ohm / 1e6:.4f} Mohm, "
+        f"{lowpass.across_farad * 1e12:.4f} pF across the outputs, {lowpass.load_farad * 1e12:.4f} pF "
+        f"load a side",
+        f"# low-pass corner {model.lpf_corner_hz(p):.1f} Hz (copy), {blocks['chain_lpf_hz']:.1f} Hz "
+        f"(chain's own), {model.lpf_corner_hz(replace(p, lpf_load_farad=0.0)):.1f} Hz unloaded",
+        f"# 20 kHz ripple at {RATE_DPS:g} deg/s {model.ripple_pp(amplitude, p) * 1e3:.3f} mV p-p (model), "
+        f"{ripple_tran:.3f} mV p-p (transient)",
+        f"# gain-stage output offset {blocks['gain_offset_v'] * 1e3:+.2f} mV, 10 kHz ripple "
+        f"{model.offset_ripple_pp(abs(blocks['gain_offset_v']), p) * 1e3:.2f} mV p-p from it",
         f"# noise at 10 kHz, aF/rtHz: MRC {budget['noise_mrc_af']:.4f}, OTA and the rest of the CSA "
         f"{budget['noise_ota_af']:.4f}, CSA {budget['noise_csa_af']:.4f}, gain stage's own "
         f"{budget['noise_gain_own_af']:.4f}, chain {budget['noise_chain_af']:.4f}",
@@ -189,8 +243,11 @@ def main(argv=None):
         budget = noise_budget(blocks)
         run_spice(chain_deck)
         vout = transient_mv(chain_deck.parent)
-        report(blocks, budget, vout, sens)
-        record = {"params": blocks["params"].as_dict(), "budget": budget, "transient_mv": vout,
+        ripple = transient_ripple_mv(chain_deck.parent)
+        report(blocks, budget, vout, ripple, sens)
+        record = {"params": blocks["params"].as_dict(), "lowpass": asdict(blocks["lowpass"]),
+                  "chain_lpf_hz": blocks["chain_lpf_hz"], "budget": budget, "transient_mv": vout,
+                  "transient_ripple_mv": ripple,
                   "noise_freq": blocks["noise_freq"].tolist(),
                   "gain_noise": blocks["gain_noise"].tolist(),
                   "sweep_freq": blocks["sweep_freq"].tolist(),

@@ -5,11 +5,13 @@ from hazel import model
 from hazel.spicedata import SpiceDataError
 
 FREQ = np.logspace(0, np.log10(20e6), 147)
+LOWPASS = model.LowPass(leg_p_ohm=3.9e6, leg_n_ohm=4.1e6, across_farad=9.6e-12, load_farad=1e-12)
 
 
 def nominal(**changes):
     values = dict(bias_v=5.0, feedback_f=1.716e-12, csa_hp_hz=300.0, csa_lp_hz=500e3,
-                  gain_mid=52.0, gain_hp_hz=30.0, gain_lp_hz=450e3, temp_c=27.0)
+                  gain_mid=52.0, gain_hp_hz=30.0, gain_lp_hz=450e3, lpf_leg_ohm=4.0e6,
+                  lpf_farad=9.6e-12, lpf_load_farad=1e-12, temp_c=27.0)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -43,10 +45,15 @@ def test_poles_give_their_phase_at_10_khz():
     assert model.phase_deg(10e3, lagging) == pytest.approx(-np.degrees(np.arctan(10 / 300)), abs=1e-3)
 
 
+def test_low_pass_corner_takes_both_legs_and_the_loads_in_series():
+    assert model.lpf_corner_hz(nominal()) == pytest.approx(1 / (2 * np.pi * 8e6 * 10.1e-12))
+    unloaded = nominal(lpf_load_farad=0.0, lpf_leg_ohm=2.0e6)
+    assert model.lpf_corner_hz(unloaded) == pytest.approx(1 / (2 * np.pi * 4e6 * 9.6e-12))
+
+
 def test_ripple_of_the_second_harmonic_through_the_low_pass():
     p = nominal()
     corner = model.lpf_corner_hz(p)
-    assert corner == pytest.approx(1 / (2 * np.pi * 2 * 3.71e6 * 10.1e-12))
     expected = 2 * 4 / (3 * np.pi) * 0.0314 / np.sqrt(1 + (20e3 / corner) ** 2)
     assert model.ripple_pp(0.0314, p) == pytest.approx(expected)
 
@@ -148,17 +155,18 @@ def test_bandpass_fit_of_a_bad_sweep_fails(freq, response):
 def test_parameters_from_runs_recover_cf_and_the_gain_stage():
     csa = bandpass(2 * model.INJECTION_F / 1.75e-12, 270.0, 400e3)
     gain = csa * bandpass(51.7, 28.0, 450e3)
-    p = model.parameters_from_runs(FREQ, csa, gain, 5.0, 27.0)
+    p = model.parameters_from_runs(FREQ, csa, gain, 5.0, 27.0, LOWPASS)
     assert p.feedback_f == pytest.approx(1.75e-12, rel=1e-3)
     assert p.gain_mid == pytest.approx(51.7, rel=1e-3)
     assert p.gain_hp_hz == pytest.approx(28.0, rel=0.01)
     assert p.csa_lp_hz == pytest.approx(400e3, rel=0.01)
+    assert (p.lpf_leg_ohm, p.lpf_farad, p.lpf_load_farad) == (4.0e6, 9.6e-12, 1e-12)
 
 
 def test_parameters_refuse_a_bias_far_from_5_v():
     csa = bandpass(1e-3, 270.0, 400e3)
     with pytest.raises(SpiceDataError):
-        model.parameters_from_runs(FREQ, csa, csa * 52, 0.75, 27.0)
+        model.parameters_from_runs(FREQ, csa, csa * 52, 0.75, 27.0, LOWPASS)
 
 
 def test_feedback_step_from_a_second_code():
@@ -177,3 +185,82 @@ def test_feedback_that_falls_with_the_code_fails():
         model.feedback_step(FREQ, other, 0, p)
     with pytest.raises(SpiceDataError):
         model.feedback_step(FREQ, other, 53, p)
+
+
+# The low-pass copy
+
+def copy_runs(leg_p, leg_n, across, load, freq=1e3):
+    """What ngspice gives for the copy: inputs grounded, outputs driven at 5 mV DC and 0.5 V AC.
+
+    A source's current is into its + node, so the current it drives into the circuit is negative.
+    """
+    dc_volts = (5e-3, -5e-3)
+    dc_amps = (-5e-3 / leg_p, 5e-3 / leg_n)
+    omega = 2j * np.pi * freq
+    ac_volts = (0.5 + 0j, -0.5 + 0j)
+    load_amps = tuple(omega * load * volts for volts in ac_volts)
+    cell = (ac_volts[0] / leg_p + omega * across * (ac_volts[0] - ac_volts[1]),
+            ac_volts[1] / leg_n + omega * across * (ac_volts[1] - ac_volts[0]))
+    ac_amps = tuple(-(into + to_load) for into, to_load in zip(cell, load_amps))
+    return dc_volts, dc_amps, freq, ac_volts, ac_amps, load_amps
+
+
+def test_copy_gives_each_leg_and_both_capacitances():
+    lowpass = model.lowpass_from_copy(*copy_runs(3.9e6, 4.1e6, 9.6e-12, 1e-12))
+    assert lowpass.leg_p_ohm == pytest.approx(3.9e6, rel=1e-9)
+    assert lowpass.leg_n_ohm == pytest.approx(4.1e6, rel=1e-9)
+    assert lowpass.leg_ohm == pytest.approx(4.0e6, rel=1e-9)
+    assert lowpass.across_farad == pytest.approx(9.6e-12, rel=1e-9)
+    assert lowpass.load_farad == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_copy_keeps_the_legs_apart_in_both_orders():
+    lowpass = model.lowpass_from_copy(*copy_runs(4.1e6, 3.9e6, 9.6e-12, 0.0, freq=2e3))
+    assert (lowpass.leg_p_ohm, lowpass.leg_n_ohm) == pytest.approx((4.1e6, 3.9e6), rel=1e-9)
+    assert lowpass.load_farad == pytest.approx(0.0, abs=1e-24)
+
+
+def test_copy_parameters_reproduce_the_corner():
+    lowpass = model.lowpass_from_copy(*copy_runs(3.99e6, 3.99e6, 9.61e-12, 1e-12))
+    p = model.parameters_from_runs(FREQ, bandpass(1.1e-3, 270.0, 400e3),
+                                   bandpass(1.1e-3, 270.0, 400e3) * bandpass(51.7, 28.0, 450e3),
+                                   5.0, 27.0, lowpass)
+    assert model.lpf_corner_hz(p) == pytest.approx(1 / (2 * np.pi * 7.98e6 * 10.11e-12), rel=1e-9)
+
+
+def changed(index, value):
+    runs = list(copy_runs(4e6, 4e6, 9.6e-12, 1e-12))
+    runs[index] = value
+    return runs
+
+
+@pytest.mark.parametrize("runs", [
+    changed(1, (5e-3 / 4e6, -5e-3 / 4e6)),
+    changed(1, (-5e-3 / 4e6, 5e-3 / 8e6)),
+    changed(0, (0.0, 0.0)),
+    changed(3, (0.5 + 0j, 0.5 + 0j)),
+    changed(4, tuple(-amps for amps in copy_runs(4e6, 4e6, 9.6e-12, 1e-12)[4])),
+    changed(5, (float("nan"), 0.0)),
+    changed(2, 0.0),
+], ids=["leg current sign", "unequal legs", "no DC drive", "no AC swing", "AC current sign",
+        "nan", "no frequency"])
+def test_garbled_copy_fails(runs):
+    with pytest.raises(SpiceDataError):
+        model.lowpass_from_copy(*runs)
+
+
+def test_low_pass_corner_of_a_first_order_sweep():
+    freq = np.logspace(0, np.log10(20e6), 147)
+    assert model.lowpass_corner(freq, model.lowpass(freq, 1976.0)) == pytest.approx(1976.0, rel=5e-3)
+    assert model.lowpass_corner(freq, 3.0 * model.lowpass(freq, 988.0)) == pytest.approx(988.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("freq, response", [
+    (FREQ[:4], model.lowpass(FREQ[:4], 2e3)),
+    (FREQ[::-1], model.lowpass(FREQ, 2e3)),
+    (FREQ, np.ones(FREQ.shape)),
+    (FREQ, np.where(FREQ > 1e4, np.nan, 1.0)),
+])
+def test_low_pass_corner_of_a_bad_sweep_fails(freq, response):
+    with pytest.raises(SpiceDataError):
+        model.lowpass_corner(freq, response)
