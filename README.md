@@ -39,7 +39,7 @@ low-pass.
 
 The gain-stage MRC is its own cell, because the sign-off tool takes one subcircuit a file. The MRC
 devices are short (L = 0.25) and small in area, because the kit's BSIM4 charge model gives a large MRC
-a negative capacitance across its ends (doc/failures.md).
+a negative capacitance across its ends (Design failures, Chain and benches).
 
 The gain stage's MRC sits on a tap that carries a tenth of the output swing, so that the feedback
 resistance stays linear with ten times full-scale quadrature at the input (315 mV differential peak at
@@ -51,62 +51,36 @@ alone.
 
 ## Results
 
-Figures from `signoff run signoff/hazel.toml` at commit 26a5939, which ended in SIGNOFF PASS. The
-amplifier core is simulated from its extracted layout (Magic, capacitance only, parallel fingers
-merged). The bias, trim array, gain stage, demodulator and low-pass are schematics with junction areas
-and estimated wire loads. The model rows come from the model bench at each corner. The Source column
-says which. Noise is input-referred from .noise at the charge amplifier's output, which is not
-clocked. doc/datasheet.md gives every row at each corner.
-
-| Figure | Limit | Worst | Where | Range over runs | Source |
-|---|---|---|---|---|---|
-| DC output at +100 deg/s, code 53, tt | 18 to 22 mV | 19.278 mV | tt | | extracted core |
-| DC output at 0 deg/s, 5 mismatch samples, tt | -0.2 to 0.2 mV | 0.0041 mV | tt sample 3 | | extracted core |
-| DC output at +100 deg/s before trim | 14 to 26 mV | 16.29 mV | ss_cold | 16.29 to 22.96 | extracted core |
-| DC output at 0 deg/s | -0.2 to 0.2 mV | 0.000001 mV | ff_hot | | extracted core |
-| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | 0.31 % | ss_cold | -0.23 to 0.31 | extracted core |
-| Trim for 1.66 and 2.50 aF per deg/s, 3 samples a corner | -1 to 1 % | -0.40 % | tt, 1.66 | -0.40 to 0.33 | extracted core |
-| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.55 % | ss_cold, 70 C, 1.9 V | -0.43 to 0.55 | extracted core |
-| Phase at 10 kHz, CSA and gain stage, about typical | plus or minus 3 deg | +0.36 deg | ff_hot | -1.06 to -0.49 deg, tt -0.85 deg | extracted core |
-| Input-referred noise at 10 kHz | 0.10 aF/rtHz (stretch 0.07) | 0.062 aF/rtHz | ff_hot | 0.051 to 0.062 | extracted core, .noise |
-| Supply current, clock running, tt | 60 uA | 50.4 uA | tt | | extracted core |
-| SNR in 40 Hz at 100 deg/s | 43 dB | 48.54 dB | ss_cold | 48.54 to 48.84 | model, noise estimate from .noise |
-| Model against transistors, code 53 | -2 to 2 % | 0.11 % | tt | -0.06 to 0.11 | model against extracted core |
-| Phase margin, CSA differential / common mode | 45 deg | 117.6 / 135.0 deg | ss_cold / ff_hot | | extracted core |
-| Phase margin, gain stage differential / common mode | 45 deg | 120.2 / 70.2 deg | ff_hot | | extracted core |
-| Phase margin, MRC generator | 45 deg | 58.1 deg | ss_cold | | extracted core |
-| Start-up from a supply ramp to within 1 % | 10 ms | 1.72 ms | ss_cold | | extracted core |
-
-Own rows of the same run, which guard the review findings (doc/design_review.rst) or add a view:
+`signoff run signoff/hazel.toml` at commit 26a5939 ended in SIGNOFF PASS, and `signoff/pending` is
+empty, so every row of the specification is built and met. The amplifier core is simulated from its
+extracted layout (Magic, capacitance only, parallel fingers merged). The bias, trim array, gain stage,
+demodulator and low-pass are schematics with junction areas and estimated wire loads. The headline
+figures of that run are below. The datasheet's table (HAZEL datasheet, Results over corners) gives
+every row at each corner with its source.
 
 | Figure | Limit | Worst | Source |
 |---|---|---|---|
-| Sensor model, demodulated amplitude, first against last 0.5 ms window | 0.05 % | 4e-6 % | bench model |
-| Gain stage in the chain, closed-loop gain at 10 kHz | 51.5 to 52.5 | 51.64 (ff_hot) | extracted core |
-| Gain stage high-pass corner, 10 mismatch samples a corner | 100 Hz | 49.1 Hz (ff_hot) | extracted core |
-| Largest voltage across one MRC device or gain-stage stack at the operating point | 5 mV | 2.3 mV (ff_hot) | extracted core |
-| Phase margin of the generator's vcm buffer | 45 deg | 57.3 deg (ff_hot) | extracted core |
-| DC output with quadrature of 10 times full scale, no rate | 10.5 mV | -2.90 mV (ss_cold) | extracted core |
-| DC output with quadrature of full scale, no rate | 1.05 mV | -0.30 mV (ss_cold) | extracted core |
-| Input-referred noise from .noise at the gain stage's output (printed only) | 0.10 aF/rtHz | 0.083 (ss_cold) | extracted core, .noise |
+| DC output at +100 deg/s before trim, code 53 | 14 to 26 mV | 16.29 mV (ss_cold) | extracted core |
+| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | 0.31 % (ss_cold) | extracted core |
+| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.55 % (ss_cold) | extracted core |
+| Input-referred noise at 10 kHz | 0.10 aF/rtHz | 0.062 aF/rtHz (ff_hot) | extracted core, .noise |
+| SNR in 40 Hz at 100 deg/s | 43 dB | 48.54 dB (ss_cold) | model, noise estimate from .noise |
+| Model against transistors, code 53 | -2 to 2 % | 0.11 % (tt) | model against extracted core |
+| Supply current, clock running, tt | 60 uA | 50.4 uA | extracted core |
 
-The mrc_drop bench also prints the charge amplifier's input common mode against vcm: 2.4, 0.3 and
-5.3 mV at tt, ss_cold and ff_hot, and at most 6.9 mV at the crossed corners (doc/corners.md). The gain
-stage adds noise comparable to the charge amplifier's own (about 165 nV/rtHz at its input, mostly
-flicker noise of its load mirror), which the noise row, taken at the charge amplifier's output, does
-not see.
+Noise is input-referred from .noise at the charge amplifier's output, which is not clocked.
 
 The drawn core alone (`signoff run signoff/core.toml`, in the clean-clone CI runs at 1d577d6 and
-5c504d4) ends in SIGNOFF PASS.
-It passes DRC, LVS and extraction, and its noise row, with Cf0 as the only feedback capacitance,
-gives 0.050, 0.045 and 0.057 aF/rtHz at tt, ss_cold and ff_hot (limit 0.10, extracted). Its planted
-layout fault, half of the replica row drawn at L = 0.30 um, is caught by LVS.
+5c504d4) ends in SIGNOFF PASS. It passes DRC, LVS and extraction, and its noise row, with Cf0 as the
+only feedback capacitance, gives 0.050, 0.045 and 0.057 aF/rtHz at tt, ss_cold and ff_hot (limit
+0.10, extracted). Its planted layout fault, half of the replica row drawn at L = 0.30 um, is caught
+by LVS.
 
 Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high)
 and ff_hot (ff, 1.9 V, 70 C, res and cap low). The crossings that the specification's ranges allow
-and two other mismatch draws were run outside CI on the schematic; doc/corners.md records them. The
-trim over 100 mismatch samples at tt (`make mc`) ended with every error within 0.35 % (doc/sweeps/).
-`signoff/pending` is empty: every row of the specification is built and met.
+and two other mismatch draws were run outside CI on the schematic, and are recorded in Crossed corners
+and other mismatch draws. The trim over 100 mismatch samples at tt (`make mc`) is recorded in Trim
+over 100 mismatch samples at tt, under doc/sweeps/.
 
 ## Model
 
@@ -121,17 +95,31 @@ The model bench (`python3 -m hazel.modelbench`, a command bench) takes the param
 at the same corner and mismatch sample. The block runs are an .ac sweep of the whole chain with 1 fF
 injected a side, read at the CSA's and the gain stage's outputs, with the clock held high so that the
 demodulator and low-pass load the gain stage as in use, .noise at the same two outputs, and a second
-.ac sweep at code 0 for Cf's step a code. The bench then runs one chain transient at code 53 and
-prints `sens_agree_pct`, the model's sensitivity against that transient, and `snr_db`, the SNR in 40 Hz
-at 100 deg/s from the folded noise. The planted fault `tests/faults/demod_pmos_phase.patch` gives one
-demodulator switch the wrong clock phase, which the .ac runs with the clock held high do not see, and
-the model then disagrees with the transient by 16.9 % at tt (a run by hand of the model bench on a
-patched copy).
+.ac sweep at code 0 for Cf's step a code. The low-pass comes from a copy of hazel_lpf in the same deck,
+with the benches' 1 pF loads. An operating point with 5 mV on each output gives each leg's resistance,
+and a 1 kHz .ac the capacitance across the outputs and the load on each, at the corner's temperature
+and res and cap corner. The bench stops with an error when the copy's corner and that of the chain's
+own low-pass (from the demodulator's outputs to outp and outn in the first .ac sweep) differ by more
+than 2 %. It then runs one chain transient at code 53 and prints `sens_agree_pct`, the model's
+sensitivity against that transient, and `snr_db`, the SNR in 40 Hz at 100 deg/s from the folded
+noise. The comment lines it prints hold the low-pass and the 20 kHz ripple, from the model and from
+the transient. The datasheet gives them per corner (HAZEL datasheet, Output low-pass).
+
+`sens_agree_pct` catches a fault from the demodulator on. The planted fault
+`tests/faults/demod_pmos_phase.patch` gives one demodulator switch the wrong clock phase, which the
+.ac runs with the clock held high do not see, and the model then disagrees with the transient by
+16.9 % at tt (a run by hand of the model bench on a patched copy). It cannot see a fault ahead of the
+demodulator, because the model's Cf and gain come from the chain's own .ac, which moves with the
+fault. For example, with the trim pins in reverse bit order (`tests/faults/trim_bits_reversed.patch`)
+the output at code 53 falls by 18 %, and the model still agrees with the transient to 0.09 % at tt
+(`signoff sim signoff/hazel.toml model --corner tt` by hand on a patched copy of commit cb6a465).
+Such a fault must be caught by the DC output rows, as `func_level_tt` catches this one in the
+sign-off.
 
 The production trim procedure (`python3 -m hazel.trim procedure`) reads tester readings, computes and
-verifies a code, and writes a record; the trim and drift benches run the same procedure with the
-chain in ngspice as the tester. doc/trim.md describes it, and doc/datasheet.md is written for the
-engineer who integrates the macro.
+verifies a code, and writes a record. The trim and drift benches run the same procedure with the
+chain in ngspice as the tester. Production trim describes it, and the HAZEL datasheet is written for
+the engineer who integrates the macro.
 
 ## Layout of the amplifier core
 
@@ -159,8 +147,8 @@ The chain benches simulate the extracted core. `make extract` takes Magic's netl
 extract signoff/core.toml hazel_core` and `tools/merge_parallel.py` merges the parallel fingers, strips
 and cells into instances with m = N (and the kit's mult = N, so each merged device draws its mismatch as
 N separate ones would on average), drops the shorted dummies and keeps every parasitic capacitor. The
-merged netlist gives the same chain output as Magic's own to five digits (19.278 mV at tt), and one
-chain transient takes a third of the time.
+merged netlist gives the same chain output as Magic's own to five digits at tt, and one chain
+transient takes a third of the time.
 
 ## Running it
 
@@ -172,7 +160,7 @@ make demo     # the chain at tt: DC output at 0 and +100 deg/s
 make check    # pytest, then signoff run on each configuration in signoff/ (what .ci/run calls)
 ```
 
-Two longer runs are kept out of CI and recorded in doc/sweeps/ with their commit and verdict.
+Two longer runs are kept out of CI and recorded under doc/sweeps/ with their commit and verdict.
 `make mc` trims 100 mismatch samples at tt (tools/mc.toml, about 20 minutes on 8 cores), and
 `make sweeps` runs the datasheet's curves (tools/sweeps.toml: sensitivity against code, linearity,
 phase over corners and mismatch, quadrature, and the model at every corner) and writes the plots in
@@ -231,6 +219,6 @@ the layout, its sign-off and the chain sign-off (the second on an otherwise idle
 | tests/ | pytest cases; tests/cases holds inputs written here, tests/faults the planted faults |
 | doc/ | the datasheet, the trim procedure, the design review table, the design failures, the corner and sweep records and the plots |
 
-The block-level decisions are in the subcircuits' comments, the reviews in doc/design_review.rst,
-every failure met on the way in doc/failures.md and the crossed corners and other mismatch draws in
-doc/corners.md.
+The block-level decisions are in the subcircuits' comments, the reviews in Design review of the plan,
+every failure met on the way in Design failures, and the crossed corners and other mismatch draws in
+Crossed corners and other mismatch draws.

@@ -55,72 +55,8 @@ came out as follows (worst sample of each run).
 The gain stage's high-pass corner is the row with the least margin over draws (73.7 Hz in one seed 7
 sample at ff_hot, against 53.7 Hz at most with the default seeds).
 
-The two tables below list every row of the two runs, written by `python3 tools/corners_table.py
-build/signoff/hazel/spec` after each.
-
-### Seed 7
-
-| Row | Limit | Worst | Unit | Where | Result |
-|---|---|---|---|---|---|
-| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | 19.95 | mV | tt rate=100 | pass |
-| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | -0.0017182 | mV | tt rate=0 sample 70005 | pass |
-| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | 23.937 | mV | ff_hot rate=100 | pass |
-| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | -6.9698e-07 | mV | tt rate=0 | pass |
-| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | 0.3985 | % | ss_cold temp=27 vdd=1.8 sample 70002 | pass |
-| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | -0.492 | % | ss_cold sens=1.66 temp=27 vdd=1.8 sample 70001 | pass |
-| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | 0.5485 | % | ss_cold temp=70 vdd=1.9 | pass |
-| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | no limit | -0.7797 | deg | tt | printed |
-| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 | -0.3753 | deg | ff_hot | pass |
-| smallest phase at 10 kHz over the corners; judged by the goal phase_below_typ | at least -180 | -1.0059 | deg | ss_cold | pass |
-| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | 0.060988 | aF/rtHz | ff_hot | pass |
-| stretch goal for the input-referred noise at 10 kHz | at most 0.07 | 0.060988 | aF/rtHz | ff_hot | pass |
-| mean supply current from a transient, clock running, transistors | at most 60 | 50.424 | uA | tt | pass |
-| phase margin of the charge amplifier's differential loop | at least 45 | 119.1 | deg | ss_cold | pass |
-| phase margin of the charge amplifier's common-mode loop | at least 45 | 134.4 | deg | ff_hot | pass |
-| phase margin of the gain stage's differential loop | at least 45 | 121.1 | deg | ff_hot | pass |
-| phase margin of the gain stage's common-mode loop | at least 45 | 68.74 | deg | ff_hot | pass |
-| phase margin of the MRC control generator's replica loop | at least 45 | 60.11 | deg | ss_cold | pass |
-| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | 1.672 | ms | ss_cold | pass |
-| change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | 4.198e-06 | % | tt rate=100 | pass |
-| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 | 51.657 |  | ff_hot | pass |
-| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | 73.658 | Hz | ff_hot sample 70005 | pass |
-| largest voltage across an MRC device at the operating point | at most 5 | 2.5529 | mV | ff_hot | pass |
-| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 | 0.081332 | aF/rtHz | ss_cold | pass |
-| phase margin of the control generator's vcm buffer | at least 45 | 58.25 | deg | ff_hot | pass |
-| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | -2.8286 | mV | ss_cold quad=10 | pass |
-| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | -0.28943 | mV | ss_cold quad=1 | pass |
-
-### Seed 11
-
-| Row | Limit | Worst | Unit | Where | Result |
-|---|---|---|---|---|---|
-| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | 19.95 | mV | tt rate=100 | pass |
-| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | 0.0015358 | mV | tt rate=0 sample 110005 | pass |
-| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | 23.937 | mV | ff_hot rate=100 | pass |
-| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | -6.9698e-07 | mV | tt rate=0 | pass |
-| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | -0.3848 | % | ss_cold temp=27 vdd=1.8 sample 110005 | pass |
-| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | -0.4326 | % | ss_cold sens=1.66 temp=27 vdd=1.8 sample 110001 | pass |
-| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | 0.5485 | % | ss_cold temp=70 vdd=1.9 | pass |
-| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | no limit | -0.7797 | deg | tt | printed |
-| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 | -0.3753 | deg | ff_hot | pass |
-| smallest phase at 10 kHz over the corners; judged by the goal phase_below_typ | at least -180 | -1.0059 | deg | ss_cold | pass |
-| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | 0.060988 | aF/rtHz | ff_hot | pass |
-| stretch goal for the input-referred noise at 10 kHz | at most 0.07 | 0.060988 | aF/rtHz | ff_hot | pass |
-| mean supply current from a transient, clock running, transistors | at most 60 | 50.424 | uA | tt | pass |
-| phase margin of the charge amplifier's differential loop | at least 45 | 119.1 | deg | ss_cold | pass |
-| phase margin of the charge amplifier's common-mode loop | at least 45 | 134.4 | deg | ff_hot | pass |
-| phase margin of the gain stage's differential loop | at least 45 | 121.1 | deg | ff_hot | pass |
-| phase margin of the gain stage's common-mode loop | at least 45 | 68.74 | deg | ff_hot | pass |
-| phase margin of the MRC control generator's replica loop | at least 45 | 60.11 | deg | ss_cold | pass |
-| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | 1.672 | ms | ss_cold | pass |
-| change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | 4.198e-06 | % | tt rate=100 | pass |
-| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 | 51.657 |  | ff_hot | pass |
-| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | 48.08 | Hz | ff_hot sample 110009 | pass |
-| largest voltage across an MRC device at the operating point | at most 5 | 2.5529 | mV | ff_hot | pass |
-| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 | 0.081332 | aF/rtHz | ss_cold | pass |
-| phase margin of the control generator's vcm buffer | at least 45 | 58.25 | deg | ff_hot | pass |
-| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | -2.8286 | mV | ss_cold quad=10 | pass |
-| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | -0.28943 | mV | ss_cold quad=1 | pass |
+The rows without samples draw no mismatch, so they gave the same values in both runs, and only the
+sampled rows are kept here.
 
 ## Crossed corners, every value
 

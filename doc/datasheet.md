@@ -13,15 +13,27 @@ Every figure below says where it comes from:
 
 - **extracted**: a transistor run with the amplifier core from its extracted layout (Magic,
   capacitance only) and the other blocks as schematics with junction areas and estimated wire loads.
-- **schematic**: a transistor run with every block as a schematic.
+- **schematic**: a transistor run with every block as a schematic, or a run of the low-pass alone,
+  which is not drawn.
 - **model**: the Python model of the chain (hazel/model.py), with its parameters from block runs at
   the same corner.
 
 The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 26a5939,
-and `make mc` and `make sweeps` are the runs at commit fda8f6e recorded in doc/sweeps/, with every
-value they gave. Noise comes from ngspice's .noise. The demodulator is a clocked circuit and ngspice
-has no periodic noise analysis, so every noise figure after the demodulator is an estimate from
-.noise.
+and `make mc` and `make sweeps` are the runs at commit fda8f6e recorded under doc/sweeps/, with every
+value they gave. `signoff sim signoff/hazel.toml model --corner CORNER` is the model bench alone at
+one corner, run at commit cb6a465 for the output low-pass. Noise comes from ngspice's .noise. The
+demodulator is a clocked circuit and ngspice has no periodic noise analysis, so every noise figure
+after the demodulator is an estimate from .noise.
+
+The model takes Cf, the gains and the poles from an .ac run of the whole chain at the same corner, and
+the low-pass from a copy of hazel_lpf in the same deck. Its agreement with a chain transient (row
+model_agreement) therefore checks the demodulator, which the .ac run does not exercise. It cannot see
+a fault ahead of the demodulator, because the model's Cf and gain come from the chain's own .ac, which
+moves with the fault. With the trim pins in reverse bit order, for example, the output at code 53
+falls by 18 % and the model still agrees with the transient to 0.09 % at tt (`signoff sim
+signoff/hazel.toml model --corner tt` by hand on a copy of commit cb6a465 patched with
+tests/faults/trim_bits_reversed.patch). Such a fault must be caught by the DC output rows, as
+func_level_tt catches this one in the sign-off.
 
 ## Main figures
 
@@ -48,7 +60,7 @@ otherwise.
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | sense electrodes, the CSA's summing nodes, held at vcm (0.75 V) |
-| outp, outn | output | demodulated output, +20.0 mV per +100 deg/s after trim (outp minus outn), common mode near 0.75 V, 3.7 Mohm source resistance a side |
+| outp, outn | output | demodulated output, +20.0 mV per +100 deg/s after trim (outp minus outn), common mode near 0.75 V, one low-pass leg a side (Output low-pass) |
 | clk | input | 10 kHz drive clock, CMOS levels, high while the Coriolis force is positive |
 | ibias | input | 1.00 uA reference current into the pin |
 | trim0 to trim6 | input | gain trim code, static CMOS levels, trim6 is the MSB |
@@ -66,9 +78,36 @@ otherwise.
 | Pads | | 1.5 pF and ESD junctions a side |
 | Output load | high impedance, at most a few pF | 1 pF a side |
 
-The output is the low-pass capacitor behind two 3.7 Mohm legs. A resistive load R across the outputs
-divides the output by R / (R + 7.4 Mohm), so it must be read by a high-impedance input such as a
-sampling ADC or a buffer.
+## Output low-pass
+
+The demodulator's outputs reach outp and outn through a res_high_po leg each, with MIM across the
+outputs (hazel_lpf). The low-pass is not drawn, so every figure below comes from the schematic
+low-pass at the corner's temperature and res and cap corner. The model bench measures it on a copy
+of hazel_lpf in its block deck. An operating point with 5 mV on each output gives each leg, and a
+1 kHz .ac gives the capacitance across the outputs, which holds the MIM and the legs' own share to the
+substrate. The same deck gives the corner of the chain's own low-pass, which agreed with the copy's
+within 0.2 % at every corner.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Leg resistance, each side | 3.99 Mohm | 4.30 Mohm | 3.60 Mohm | schematic |
+| Differential source resistance, both legs | 7.97 Mohm | 8.60 Mohm | 7.20 Mohm | schematic |
+| Capacitance across the outputs | 9.59 pF | 10.78 pF | 8.46 pF | schematic |
+| Corner, no load | 2.08 kHz | 1.72 kHz | 2.61 kHz | schematic |
+| Corner with 1 pF on each output | 1.98 kHz | 1.64 kHz | 2.46 kHz | schematic |
+| 20 kHz ripple at 100 deg/s, code 53, 1 pF on each output | 2.53 mV p-p | 1.78 mV p-p | 3.74 mV p-p | model, schematic low-pass |
+| The same from the chain transient | 2.53 mV p-p | 1.77 mV p-p | 3.74 mV p-p | extracted core, schematic low-pass |
+
+Every figure is from `signoff sim signoff/hazel.toml model --corner CORNER` at commit cb6a465, one run
+a corner. The model's ripple is the second harmonic of the demodulated carrier, 4 / (3 pi) of its
+amplitude, through the first-order low-pass. The transient's is the 20 kHz component of outp - outn
+over the last 0.5 ms of the same bench's chain transient. The ripple scales with the signal, so a
+trimmed part shows 2.2 to 3.3 mV p-p at 100 deg/s over the corners (scaled by hand from the same runs).
+
+A capacitive load C_L on each output moves the corner to 1 / (2 pi Rs (C + C_L / 2)), with Rs the
+differential source resistance and C the capacitance across the outputs. A resistive load R across
+the outputs divides the output by R / (R + Rs), so the output must be read by a high-impedance input
+such as a sampling ADC or a buffer.
 
 ## Connecting the sensor
 
@@ -91,50 +130,21 @@ For a positive rate the capacitance at inp rises while clk is high, that is
 C(inp) - C(inn) = S x rate x cos(wt) with clk high for cos(wt) > 0, and outp - outn is positive. The
 clock's phase against the Coriolis signal matters twice. An error of p degrees scales the output by
 cos(p), and it lets the quadrature signal through as sin(p) of its amplitude. The chain's own phase at
-10 kHz is -0.85 deg at tt and stays within 1 deg of it over the corners and mismatch (extracted,
-`make sweeps`).
+10 kHz (Main figures) stays within 1 deg of its typical value over the corners and mismatch
+(extracted, `make sweeps`).
 
 ## Trim procedure
 
 The part is trimmed at 27 C and 1.8 V with a known rate. The feedback capacitance is
 Cf = Cu (90 + code) with Cu one 12 fF cell, so 1/vout is a straight line in the code. The procedure
 measures at code 53, guesses a code from the nominal ratio, measures there, solves the straight line
-through both points, and steps one code at a time until the error changes sign, keeping the better of
-the last two codes. It usually needs two to four measurements. The sensitivity at a code is the output
-per 100 deg/s, with a reading at rate 0 subtracted as the offset where there is one.
-
-The tester's readings are a CSV file with the columns code, rate_dps and output_mv:
-
-```
-code,rate_dps,output_mv
-53,0,0.0827
-53,100,16.6864
-29,0,0.0349
-29,100,19.9820
-28,0,0.0716
-28,100,20.1840
-```
-
-```
-$ python3 -m hazel.trim procedure --readings part.csv --record part.json
-code = 29
-predicted_err_pct = -0.2644
-sens_err_pct = -0.2644
-verdict = pass
-```
-
-In this example (a synthetic part with the MIM at its high corner, from
-tests/cases/trim/high_208_noisy.csv) code 53 reads 16.60 mV. The first guess is 29, code 29 reads
-19.95 mV and code 28 reads 20.11 mV, so the error changes sign and 29 is kept. The record (JSON) holds
-the code, the predicted and measured errors, every reading and the verdict, which passes within
-plus or minus 1 %. The command exits 0 on a pass, 3 on a fail with the record written, and 1 with no
-record when the readings cannot be used (a missing column, text or NaN in a number, readings in V,
-the wrong polarity, readings that do not fall with the code, codes outside 0 to 127, or one code and
-rate read twice with different results). doc/trim.md describes the file, the record and every check.
+through both points, and steps one code at a time until the error changes sign. It usually needs two
+to four measurements. The command is `python3 -m hazel.trim procedure --readings part.csv --record
+part.json`. Production trim describes the readings file, the record and every check on the readings,
+and works through an example (Production trim, Example).
 
 The sign-off's trim and drift benches run the same procedure with the chain in ngspice as the tester.
-Over 100 mismatch samples at tt the chosen codes were 47 to 49 and every error was within 0.35 %
-(extracted, `make mc`).
+Over 100 mismatch samples at tt the chosen codes were 47 to 49 (extracted, `make mc`).
 
 ## Results over corners
 
@@ -175,8 +185,8 @@ the same values (a stretch bar, the other side of a spread) is not repeated. The
 | DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -2.697 | -2.903 | -1.783 | extracted |
 | DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.2825 | -0.2961 | -0.1909 | extracted |
 
-The phase at 10 kHz spreads +0.36 and -0.20 deg about its typical -0.85 deg over the corners (limit
-plus or minus 3 deg). The same run applied the two planted circuit faults to copies and saw both
+The phase at 10 kHz spreads +0.36 and -0.20 deg about its typical value over the corners (limit plus
+or minus 3 deg). The same run applied the two planted circuit faults to copies and saw both
 caught: trim pins in reverse bit order fail the typical DC output, and a demodulator switch on the
 wrong clock phase fails the model's agreement with the transistors.
 
@@ -213,28 +223,27 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 
 ## Behaviour to note
 
-- **Output ripple.** The low-pass corner is 2.1 kHz. At 100 deg/s the demodulated signal leaves about
-  2.7 mV peak to peak at 20 kHz (model bench at tt, `make sweeps`). The gain stage's output offset, ten times the OTA's own
-  because of the T-network that feeds its MRC, is chopped by the demodulator into a 10 kHz ripple of 4
-  to 35 mV peak to peak over mismatch (schematic, 40 samples at tt, the run recorded under RV-2 in
-  doc/design_review.rst). The DC output is not affected. A
-  reading circuit must average over whole clock periods or filter further.
-- **Quadrature.** Quadrature of ten times the full-scale signal gives at most -2.9 mV at zero rate
-  (extracted, ss_cold, `signoff run signoff/hazel.toml`), within the 3 deg equivalent of 10.5 mV.
+- **Output ripple.** The demodulated signal leaves a 20 kHz ripple at the output (Output low-pass).
+  The gain stage's output offset, ten times the OTA's own because of the T-network that feeds its MRC,
+  is chopped by the demodulator into a 10 kHz ripple of 4 to 35 mV peak to peak over mismatch
+  (schematic, 40 samples at tt, the run recorded under RV-2 in Design review of the plan, Review of
+  the gain stage's DC path). The DC output is not affected. A reading circuit must average over whole
+  clock periods or filter further.
+- **Quadrature.** Quadrature of ten times the full-scale signal leaks into the DC output well within
+  the 10.5 mV that 3 deg of phase error would give (Results over corners).
 - **Noise.** The gain stage adds noise comparable to the CSA's own, mostly flicker noise of its load
   mirror at its input. The specification's noise row is taken at the CSA's output. The SNR is computed
   from the gain stage's output.
 - **Start-up.** The CSA's input common mode is reached through the MRC, which turns on exponentially
-  while the input is low. The output is within 1 % of its final value 1.72 ms after the supply ramp at
-  the slowest corner (extracted, `signoff run signoff/hazel.toml`).
+  while the input is low, so the output settles within 1 % well inside the 10 ms limit (Main figures).
 - **Extraction.** Magic's extraction adds about 0.35 fF across each MIM cell of Cf0, which lowers the
-  untrimmed sensitivity by 3.4 % against the schematic (19.28 against 19.95 mV at tt, the runs
-  recorded in doc/failures.md). The trim absorbs it.
+  untrimmed sensitivity by 3.4 % against the schematic at tt (the runs recorded in Design failures,
+  Drawn core). The trim absorbs it.
 
 ## Layout
 
 ![Amplifier core layout](core_layout.png)
 
-The amplifier core (OTA, both MRC pairs, control generator and Cf0) measures 285 um by 224 um. Every
-port is labelled on metal 3 at the bottom edge, which faces the pads. The trim array, gain stage,
+The amplifier core holds the OTA, both MRC pairs, the control generator and Cf0 (its area is among
+the main figures). Every port is labelled on metal 3 at the bottom edge, which faces the pads. The trim array, gain stage,
 demodulator, low-pass and bias are not drawn, and every run simulates them as schematics.
