@@ -1,4 +1,4 @@
-HAZEL operating point: voltage across each MRC device
+HAZEL operating point: voltage across each MRC device and the saturation margins
 .param rate = 0
 .param code = 53
 
@@ -32,5 +32,8 @@ echo "mrc_drop_mv = $&worst"
 echo "input_cm_mv = $&in_cm"
 echo "# charge amplifier devices $&csa_p $&csa_n mV"
 echo "# gain-stage stacks $&gain_p $&gain_n mV, output to summing node $&out_p $&out_n mV"
+
+* every transistor's vds and vdsat, for the saturation margins (hazel.headroom)
+show m : vds vdsat id
 .endc
 .end

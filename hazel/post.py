@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import headroom, measure
 from .spicedata import SpiceDataError, read_wrdata
 
 WINDOW_S = 0.5e-3
@@ -145,10 +145,23 @@ def sensor(folder):
     print(f"ring_pct = {abs(last / first - 1.0) * 100:.4g}")
 
 
+def mrc_drop(folder):
+    listing = (folder / "run.log").read_text(errors="replace")
+    netlist = "\n".join((folder / name).read_text(errors="replace") for name in ("run.sp", "cells.spice"))
+    try:
+        rows = headroom.margins(listing, netlist)
+    except headroom.HeadroomError as error:
+        raise SpiceDataError(str(error)) from error
+    print(f"sat_margin_mv = {rows[0][0] * 1e3:.4g}")
+    for margin, name, vds, vdsat, current, nets in rows[:4]:
+        print(f"# {name} ({nets}): {margin * 1e3:.1f} mV, vds {abs(vds):.3f} V, vdsat {abs(vdsat):.3f} V, "
+              f"{abs(current) * 1e6:.3g} uA")
+
+
 def main(argv=None):
     benches = {"chain": chain, "idd": idd, "phase": phase, "loops": loops, "noise": noise,
                "startup": startup, "sensor": sensor, "quadrature": quadrature, "ibias": ibias,
-               "psrr": psrr}
+               "psrr": psrr, "mrc_drop": mrc_drop}
     parser = argparse.ArgumentParser(description="Figures of a HAZEL bench run")
     parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
