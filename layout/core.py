@@ -12,12 +12,13 @@ LABEL = {M3: (70, 5)}
 
 PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg".split()
 
-# Left channel, from the stack to Cf0. The CSA nets are mirrored about a vss column, each
-# OTA gate sits beside its summing node, and vss columns shield the gain stage's summing
-# nodes from the OTA's bias nets and from the CSA nets.
+# Left channel, from the stack to Cf0. The CSA nets are mirrored about a vss column, and
+# each OTA gate sits beside its summing node. The gain stage's summing nodes lie between
+# vss columns, away from the divider taps, whose coupling acts as feedback capacitance
+# (a tap beside gsp lowered the gain by 0.9 %), and from ib_ota, which follows vdd.
 LEFT_ORDER = ["vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "cmsense", "pbias", "nbias", "nstack",
               "pstack", "degd", "degn", "degp", "foldn", "foldp", "cmdrain", "cmfg", "cmfb", "vcm",
-              "vc", "n", "p", "vss:gain", "gsp", "gtn", "gtp", "gsn", "vss:csa",
+              "vc", "n", "p", "gtn", "gtp", "vss:tap", "gsp", "vss:sum", "gsn", "vss:csa",
               "csn", "cgp", "inp", "vss", "inn", "cgn", "csp"]
 
 SD = 0.29          # source/drain contact strip between gates
@@ -473,7 +474,7 @@ def ota_and_mrc():
             resistors.append((low, high) if k % 2 == 0 else (high, low))
     return [
         ("nfet", "vss", [("mos", mrc_row, ["n", "p", "csn", "inp", "vss", "inn", "csp"], ["vc", "vss"])]),
-        ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], ["gtn", "gsp", "vss", "gsn", "gtp"], ["vc", "vss"])]),
+        ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], ["gsp", "gsn", "vss", "gtn", "gtp"], ["vc", "vss"])]),
         ("pfet_lvt", "tail", [("mos", [(15, 2, pair_a)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"]),
                               ("mos", [(15, 2, pair_b)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"])]),
         ("pfet_lvt", "cmtail", [("mos", [(2, 1, cmfb)], ["cmtail", "cmsense", "cmfb"],

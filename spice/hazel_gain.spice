@@ -128,10 +128,11 @@ XMref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd
 XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 * The offset reaches the demodulator times the divider's ratio, where a clock
 * off 50 % duty turns it into output, so pair and load are large.
-* 2 uA in weak inversion, 960 um2 against the lvt's large Vt mismatch
-XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=240 L=4 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* 2 uA in weak inversion, 640 um2 against the lvt's large Vt mismatch; larger, its gate
+* capacitance lowers the loop gain at 10 kHz below what the loaded gain needs
+XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=160 L=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * matched to XM1
-XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=240 L=4 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=160 L=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * Each load is a fixed long device that carries most of the current and a
 * small one that the CMFB steers. Long loads on cmi put a pole at the diode
 * node inside the common-mode loop and left it 4 deg of margin at ff_hot.

@@ -1,0 +1,25 @@
+HAZEL output with the drive clock stopped high, at zero rate
+.param rate = 0
+.param code = 53
+
+.include $ROOT/spice/hazel_core.spice
+.include $ROOT/spice/hazel.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/stimulus.spice
+
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
+.control
+set num_threads=1
+* The clock source starts high, so the operating point is the state of a
+* clock that stopped high. The demodulator then passes the gain stage's
+* output offset straight to the low-pass.
+op
+let stopped = (v(outp) - v(outn))*1e3
+let gain_offset = (v(xdut.gop) - v(xdut.gon))*1e3
+echo "vout_stopped_mv = $&stopped"
+echo "# gain-stage output offset $&gain_offset mV"
+.endc
+.end
