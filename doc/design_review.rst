@@ -73,7 +73,7 @@ Review of the gain stage's DC path
 
 The gain stage's MRC was moved onto the taps of an output divider (a T-network), and its CMFB was
 made to sense the divider's centre, after quadrature of ten times full scale was found to leak into
-the output (see doc/failures.md). One reviewer who had no part in the change read it against the
+the output (see Design failures). One reviewer who had no part in the change read it against the
 specification and the plan, worked the cases by hand and with decks of their own at tt, ss_cold and
 ff_hot, and did not run the sign-off. Each finding below has its fix and the run that covers it.
 
@@ -133,3 +133,136 @@ The reviewer also found the lock-up fix sound (the taps stay within about 0.1 V 
 at ten times quadrature small (15.7 mV, 0.6 Ut), the leakage drop at 70 C lower than before (at most
 1.5 mV over 40 samples), and the added noise negligible (about 0.003 aF/rtHz). Loop margins, the
 noise, phase, trim and drift rows and anything extracted were left to the sign-off run.
+
+Review of the chain as a wearable patch drives it
+=================================================
+
+With every row of the specification met, the chain was driven the way a wearable patch will drive
+it: a clock that is not exactly 50 % duty, supply ripple at the drive frequency, a reference current
+that is not exactly 1 uA, and tester files made outside the project. The netlists, the extracted core
+and the trim procedure were read as a designer and a test engineer would. The findings DR-8, DR-9 and
+DR-12 of the plan's review of its robustness part apply here. Each finding below has its fix and the
+row or test that covers it; the figures after each fix are from ``signoff run signoff/hazel.toml`` at
+commit 5958e02 (extracted core, other blocks schematic) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR-1
+     - The loops bench broke the CSA's common-mode loop at the OTA gates, where the output-sense
+       devices of the CMFB keep an inner common-mode path closed, and printed 135 deg. Broken at their
+       gates the margin was 35 to 43 deg, with both paths open 28 deg at 1.6 MHz (tt, schematic), and a
+       20 nA common-mode step rang with each swing 0.4 of the one before.
+     - serious
+     - The sink gates come out of the core as their own port (cmfg), and the bench breaks the loop
+       there with Tian's two injections, where both sense paths end. Miller capacitors of 0.4 pF from
+       each output to the diode node split the poles: 70.8 to 80.9 deg. Every other break was read
+       again: the CSA's differential break at the OTA gates opens every differential path (the CMFB
+       sense devices see the two inputs as common mode), the gain stage's differential break at its
+       gates and its common-mode break between the CM amplifier's output and the load gates are the
+       only paths of those loops, and the generator's two loops each have one path, through vc and
+       through bmg.
+     - Locked row ``pm_csa_cm`` at the new break; ``cm_step_ratio`` printed by the loops bench from a
+       20 nA step into both outputs (at most 0.010); ``tests/test_measure.py`` for the swing ratio.
+   * - PR-2
+     - The divider that keeps the gain stage's MRC linear gave the gain OTA's offset a DC gain of 10:
+       -43 to +62 mV at the demodulator over 40 samples at tt. At 51 % duty a sample gave -1.24 mV at
+       zero rate, six times the zero-rate row. Chopping or auto-zeroing from clk makes it worse
+       (DR-8).
+     - serious
+     - A larger pair (640 um2 a side), loads split into a fixed long device and a steered part, mult
+       on every multi-unit device so the schematic draws mismatch as the units would, and a divider
+       of 8. The output with the clock stopped, which is that offset, spans -4.1 to +1.4 mV over 5
+       samples at each corner. Each step of the fix and what it broke is in Design failures.
+     - Row ``duty_zero`` (49 and 51 % duty, 5 samples at every corner): at most 0.082 mV; printed
+       row ``clock_stopped``; ``gain_pole`` (at most 74 Hz over 10 samples at ff_hot), ``quad_leak``,
+       the phase rows and the noise rows.
+   * - PR-3
+     - In the extracted core gsp coupled to ib_ota through 3.1 fF, and ib_ota follows vdd: 30 mV/V at
+       the gain stage's outputs from 10 kHz on vdd, where full scale is 30 mV peak. A supply test at
+       one phase would miss a current path into a summing node, which comes out at 90 deg (DR-12).
+     - serious
+     - The left channel is ordered by hand: ib_ota beside vdd at the far side, the gain stage's
+       summing nodes between vss columns, a vss column between the divider taps and the CSA nets.
+       gsp to ib_ota is now 0.06 fF (extracted).
+     - Rows ``psrr_dc`` (0.016 mV worst over the corners) and ``psrr_dc_mc`` (0.042 mV worst over 5
+       samples at tt), each the root sum of squares of the changes at 0 and 90 deg.
+   * - PR-4
+     - The feedback parasitics of the two halves differed: csn to inp 62.9 fF against csp to inn
+       70.5 fF, cross terms 6.6 and 10.1 fF, an effective differential feedback 4.1 fF apart (0.23 %
+       of Cf at code 53). The channel sorted the nets by name, and the MRC row's tracks ran inp, inn,
+       csn, csp. The OTA gates met the summing nodes 22 um away, in a strap that is neither drawn nor
+       extracted.
+     - minor
+     - Mirrored order csn, cgp, inp, vss, inn, cgn, csp in the channel and n, p, csn, inp, vss, inn,
+       csp under the MRC row, and symmetric track orders in the CMFB and cascode rows. Extracted after
+       the fix: csn to inp 67.8 fF, csp to inn 68.9 fF, cross terms 6.29 and 6.31 fF, an effective
+       difference of 1.0 fF (0.05 % of Cf); each OTA gate's column is beside its summing node, 0.8 um
+       apart, so the strap at the top level is about 1 um. The remaining 1.0 fF was not traced
+       further.
+     - Read from the extracted netlist before and after (``signoff extract signoff/core.toml
+       hazel_core``); ``psrr_dc``, ``func_zero_tt``.
+   * - PR-5
+     - At ss_cold and 1.00 uA the CSA tail had 19 mV between vds and vdsat and the gain stage's CM
+       tails 21 mV. vcm = I R rises 75 mV at 1.1 uA, which puts both into triode (DR-9).
+     - serious
+     - vcm at 0.70 V, PMOS mirror units three times wider in the OTA (W = 6) and the gain stage
+       (W = 12), wider CMFB sense devices in the gain stage. Least margin at ss_cold with 1.1 uA:
+       52.6 mV, at the fold sinks.
+     - Rows ``ibias_range`` (-1.75 to +1.52 % at 0.9 and 1.1 uA) and ``sat_margin`` (the mrc_drop
+       bench prints the least margin from ngspice's device listing, ``tests/test_headroom.py``).
+   * - PR-6
+     - The trim procedure subtracted a zero-rate reading only at the codes that had one. A
+       2.30 aF/(deg/s) part with 0.3 mV of offset, read at zero rate at code 53 only, passed at
+       +0.19 % with a true error of -1.31 %, and a 3 mV offset with no zero-rate reading passed at
+       -0.13 % for a code about 15 % off.
+     - serious
+     - Every code the search uses must be read at the rates of code 53, which include 0 deg/s or
+       two rates; the sensitivity is a least-squares slope with an offset term. Anything else is
+       refused with no record.
+     - ``offset_some_codes``, ``offset_no_zero``, ``offset_mixed_rates`` (refused),
+       ``offset_every_code``, ``offset_two_rates`` in ``tests/test_trim.py``.
+   * - PR-7
+     - A strict fall between neighbouring codes, 0.7 % apart, refused 12, 39 and 77 of 400 synthetic
+       parts at 0.05, 0.07 and 0.1 mV rms of reading noise, and at 0.07 mV passed 5 parts whose true
+       error was over 1 %.
+     - serious
+     - Repeated readings are averaged; the falling check and the search allow half a code step; the
+       tester keeps each reading at or below 0.05 mV rms. Over 400 parts 99.5 % end within 1 % at
+       0.05 mV, 88.0 % at 0.1 mV with single readings and 99.8 % with four averaged.
+     - ``test_population_with_reading_noise`` prints the shares (no 100 % bar).
+   * - PR-8
+     - Readings in uV gave code 127 and a fail record, 1e300 printed an error 300 digits long, and a
+       repeated column name was accepted.
+     - minor
+     - Plausible ranges (output within 1900 mV, rate within 1000 deg/s, sensitivity 1 to 400 mV per
+       100 deg/s), repeated names refused, numbers printed to 4 digits.
+     - ``microvolts``, ``volts``, ``absurd``, ``huge_output``, ``huge_rate``, ``repeated_column``.
+   * - PR-9
+     - The model typed the low-pass leg as 3.71 Mohm against 3.99, 4.30 and 3.60 Mohm at tt, ss_cold
+       and ff_hot, and the datasheet repeated a 2.7 mV ripple that its cited run does not hold.
+     - minor
+     - The model bench measures a copy of hazel_lpf in its block deck at the corner and checks its
+       corner against the chain's own within 2 %. The datasheet's low-pass table comes from those
+       runs.
+     - ``tests/test_model.py``, ``tests/test_modelbench.py``; the model bench at every corner.
+   * - PR-10
+     - ``model_agreement`` cannot see a fault ahead of the demodulator, because the model's Cf and
+       gain come from the chain's own .ac: with the trim bits reversed it agreed to 0.09 % while the
+       output fell 18 %.
+     - minor
+     - Stated in the datasheet and the README. The DC output rows catch such faults.
+     - The fault ``trim_bits_reversed.patch``, caught by ``func_level_tt``.
+   * - PR-11
+     - Numbers were given several times: the README's result tables, the trim example in two
+       documents, seed tables in the corner record that repeat its summary.
+     - minor
+     - The README keeps the verdict and headline figures, the example lives in Production trim only,
+       and the seed tables are gone.
+     - Read again after the fix.

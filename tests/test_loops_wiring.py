@@ -4,24 +4,12 @@ from pathlib import Path
 
 import pytest
 
+from hazel.headroom import logical_lines as spice_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # top-level ports as the bench names them
 PORT_NETS = {"vss": "0"}
-
-
-def spice_lines(text):
-    """Logical lines, with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 def top_instances(text):

@@ -1,7 +1,7 @@
 # HAZEL
 
 HAZEL is a production-trimmed capacitive readout for the sense channel of a z-axis MEMS gyroscope, on
-SKY130 at about 91 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
+SKY130 at about 93 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
 demodulated differential DC voltage of 20.0 mV per 100 deg/s. A continuous-time charge amplifier (CSA)
 converts charge to voltage. Its gigaohm DC feedback is a MOS resistive circuit (MRC) whose gate voltage
 comes from a replica-biased generator, so the resistance tracks a res_high_po resistor and the CSA's
@@ -23,15 +23,15 @@ low-pass.
 
 | Block | Contents |
 |---|---|
-| hazel_bias | 1 uA reference mirror, self-cascoded 1 uA sinks for the other blocks, vcm = I x res_high_po (0.75 V at tt) with a 5 pF filter |
-| hazel_ota | CSA amplifier: folded cascode, lvt PMOS input pair at 9 uA a side, CMFB that weighs the input common mode two thirds and the output one third |
+| hazel_bias | 1 uA reference mirror, self-cascoded 1 uA sinks for the other blocks, vcm = I x res_high_po (0.70 V at tt) with a 5 pF filter |
+| hazel_ota | CSA amplifier: folded cascode, lvt PMOS input pair at 9 uA a side, CMFB that weighs the input common mode two thirds and the output one third, 0.4 pF Miller capacitors from the outputs to the CMFB's diode node, sink gates on their own port |
 | hazel_cf0 | Cf0, 90 cells of 12 fF a side |
 | hazel_trimcap | 7-bit array a side, bit k is 2^k cells of 12 fF, transmission gates to the CSA output, off bits to vss |
 | hazel_mrc | CSA MRC pair, one NMOS a side on the substrate, 0.30 Gohm at vcm |
-| hazel_mrc_gain | gain-stage MRC pair, two NMOS in series a side from the output divider's tap, about 5.6 Gohm (56 Gohm of feedback) |
+| hazel_mrc_gain | gain-stage MRC pair, two NMOS in series a side from the output divider's tap, about 5.6 Gohm (45 Gohm of feedback) |
 | hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string held at vcm by a buffer, two-stage loop amplifier driving vc |
 | hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator; layout/core.py draws it |
-| hazel_gain | C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, 2 Mohm output divider a side whose tap feeds the MRC and whose centre the CMFB senses |
+| hazel_gain | C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, a 640 um2 lvt input pair and loads split into a fixed and a CMFB-steered half, 2 Mohm output divider of 8 a side whose tap feeds the MRC and whose centre the CMFB senses |
 | hazel_demod | clock buffer and four transmission gates |
 | hazel_lpf | 4 Mohm res_high_po legs and 9.6 pF of MIM across the outputs |
 | hazel_wires | estimated wire and bottom-plate loads of the top-level nets outside the core |
@@ -41,45 +41,49 @@ The gain-stage MRC is its own cell, because the sign-off tool takes one subcircu
 devices are short (L = 0.25) and small in area, because the kit's BSIM4 charge model gives a large MRC
 a negative capacitance across its ends (Design failures, Chain and benches).
 
-The gain stage's MRC sits on a tap that carries a tenth of the output swing, so that the feedback
+The gain stage's MRC sits on a tap that carries an eighth of the output swing, so that the feedback
 resistance stays linear with ten times full-scale quadrature at the input (315 mV differential peak at
-the outputs). The feedback resistance is ten times the MRC's, which keeps the high-pass corner near
-30 Hz. The same divider's centre is the output common mode that the gain stage's CMFB senses. The
-price is that the gain OTA's offset appears ten times at its outputs (up to about 74 mV over mismatch),
-which the demodulator chops into a 10 kHz ripple at the low-pass output and which leaves the DC output
-alone.
+the outputs). The feedback resistance is eight times the MRC's, which keeps the high-pass corner near
+35 Hz. The same divider's centre is the output common mode that the gain stage's CMFB senses. The
+gain OTA's offset appears eight times at its outputs, and the demodulator cancels it only at exactly
+50 % clock duty, so the OTA has a large input pair and long loads to keep that offset to a few
+millivolts (HAZEL datasheet, Clock, supply and reference tolerance).
 
 ## Results
 
-`signoff run signoff/hazel.toml` at commit 26a5939 ended in SIGNOFF PASS, and `signoff/pending` is
-empty, so every row of the specification is built and met. The amplifier core is simulated from its
-extracted layout (Magic, capacitance only, parallel fingers merged). The bias, trim array, gain stage,
-demodulator and low-pass are schematics with junction areas and estimated wire loads. The headline
-figures of that run are below. The datasheet's table (HAZEL datasheet, Results over corners) gives
-every row at each corner with its source.
+`signoff run signoff/hazel.toml` and `signoff run signoff/core.toml` at commit 5958e02 both ended in
+SIGNOFF PASS, and `signoff/pending` is empty, so every row of the specification is built and met. The
+amplifier core is simulated from its extracted layout (Magic, capacitance only, parallel fingers
+merged). The bias, trim array, gain stage, demodulator and low-pass are schematics with junction areas
+and estimated wire loads. The headline figures of that run are below. The datasheet's table (HAZEL
+datasheet, Results over corners) gives every row at each corner with its source.
 
 | Figure | Limit | Worst | Source |
 |---|---|---|---|
-| DC output at +100 deg/s before trim, code 53 | 14 to 26 mV | 16.29 mV (ss_cold) | extracted core |
-| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | 0.31 % (ss_cold) | extracted core |
-| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.55 % (ss_cold) | extracted core |
-| Input-referred noise at 10 kHz | 0.10 aF/rtHz | 0.062 aF/rtHz (ff_hot) | extracted core, .noise |
-| SNR in 40 Hz at 100 deg/s | 43 dB | 48.54 dB (ss_cold) | model, noise estimate from .noise |
-| Model against transistors, code 53 | -2 to 2 % | 0.11 % (tt) | model against extracted core |
-| Supply current, clock running, tt | 60 uA | 50.4 uA | extracted core |
+| DC output at +100 deg/s before trim, code 53 | 14 to 26 mV | 16.19 mV (ss_cold) | extracted core |
+| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | 0.39 % (ss_cold) | extracted core |
+| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.52 % (ss_cold) | extracted core |
+| Input-referred noise at 10 kHz | 0.10 aF/rtHz | 0.061 aF/rtHz (ff_hot) | extracted core, .noise |
+| SNR in 40 Hz at 100 deg/s | 43 dB | 50.3 dB (ff_hot) | model, noise estimate from .noise |
+| Model against transistors, code 53 | -2 to 2 % | 0.12 % (tt) | model against extracted core |
+| Supply current, clock running, tt | 60 uA | 51.7 uA | extracted core |
+| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.082 mV (ff_hot) | extracted core |
+| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.042 mV (tt, sample 1) | extracted core |
+| Output at ibias 0.9 and 1.1 uA against 1.0 uA | -3 to 3 % | -1.75 % (ff_hot, 0.9 uA) | extracted core |
+| CSA common-mode phase margin, broken at the sink gates | 45 deg | 70.8 deg (ss_cold) | extracted core |
 
 Noise is input-referred from .noise at the charge amplifier's output, which is not clocked.
 
-The drawn core alone (`signoff run signoff/core.toml`, in the clean-clone CI runs at 1d577d6 and
-5c504d4) ends in SIGNOFF PASS. It passes DRC, LVS and extraction, and its noise row, with Cf0 as the
-only feedback capacitance, gives 0.050, 0.045 and 0.057 aF/rtHz at tt, ss_cold and ff_hot (limit
-0.10, extracted). Its planted layout fault, half of the replica row drawn at L = 0.30 um, is caught
-by LVS.
+The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS and extraction, and its noise
+row, with Cf0 as the only feedback capacitance, gives 0.045 to 0.057 aF/rtHz over the corners (limit
+0.10, extracted). Its planted layout fault, half of the replica row drawn at L = 0.30 um, is caught by LVS.
 
 Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high)
 and ff_hot (ff, 1.9 V, 70 C, res and cap low). The crossings that the specification's ranges allow
-and two other mismatch draws were run outside CI on the schematic, and are recorded in Crossed corners
-and other mismatch draws. The trim over 100 mismatch samples at tt (`make mc`) is recorded in Trim
+and two other mismatch draws were run outside CI on the schematic of the design at commit 324d143,
+before the changes of the review in Design review of the plan (Review of the chain as a wearable patch
+drives it), and are recorded in Crossed corners and other mismatch draws; they were not run again on
+the present design. The trim over 100 mismatch samples at tt (`make mc`) is recorded in Trim
 over 100 mismatch samples at tt, under doc/sweeps/.
 
 ## Model
@@ -128,9 +132,9 @@ the engineer who integrates the macro.
 `layout/core.py` draws hazel_core with klayout.db into build/gds/hazel_core.gds (`make gds`; the GDS is
 not committed). It places rows of devices inside guard rings in two stacks, with the charge
 amplifier's OTA and both MRC pairs on the left, the control generator on the right and Cf0 with the
-generator's two MIM capacitors between them. Each row has its own M2 tracks, each stack a channel of M3
+generator's two MIM capacitors and the CSA's two common-mode Miller capacitors between them. Each row has its own M2 tracks, each stack a channel of M3
 columns, and every port is labelled on M3 at the bottom edge, which faces the pads. The core measures
-285 um by 224 um (63 899 um2). `signoff run signoff/core.toml` holds it to zero DRC errors in the
+291 um by 235 um (68 325 um2). `signoff run signoff/core.toml` holds it to zero DRC errors in the
 kit's KLayout deck and Magic's rules, an LVS match with spice/hazel_core.spice and its five leaf cells,
 a capacitance-only extraction, and the core-alone noise row. `layout/plot.py` writes the picture.
 
@@ -142,6 +146,13 @@ middle. The two CSA MRC devices sit in the middle of the generator's twelve repl
 two-finger island, with a dummy at each end of the row, so the replica tracks the devices it copies.
 The gain-stage MRC stacks sit side by side between dummies. Cf0 is 12 rows of 15 cells in ABBA row
 order inside a full ring of dummy cells tied to vss.
+
+The left channel is ordered by hand (LEFT_ORDER in the script). The CSA nets run csn, cgp, inp, vss,
+inn, cgn, csp, mirrored about a vss column with each OTA gate beside its summing node, so the strap
+that joins them at the top level is about 1 um. The gain stage's summing nodes lie between vss
+columns, away from the divider taps and from ib_ota, which follows vdd. The tracks under the MRC row
+run n, p, csn, inp, vss, inn, csp. Extracted, the two halves' feedback parasitics differ by 1.0 fF
+(Design review of the plan, PR-4).
 
 The chain benches simulate the extracted core. `make extract` takes Magic's netlist from `signoff
 extract signoff/core.toml hazel_core` and `tools/merge_parallel.py` merges the parallel fingers, strips
@@ -186,16 +197,19 @@ and every run uses gmin = 1e-15.
 | Bench | Kind | Figures | CPU at one corner |
 |---|---|---|---|
 | chain | transient, 3 ms | vout_mv | 29 s (T) |
-| trim | command: measure at code 53, guess, measure, solve, step | sens_err_pct, code | 2 to 4 T |
-| drift | command: trim at 27 C and 1.8 V, hold, measure | sens_drift_pct | 3 to 5 T |
+| trim | command: measure at code 53, guess, measure, solve, step, at 0 and 100 deg/s | sens_err_pct, code | 4 to 6 T |
+| drift | command: trim at 27 C and 1.8 V, hold, measure | sens_drift_pct | 6 to 8 T |
 | quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale | quad_leak_mv, gain_dc_mv | 44 s |
 | phase | .ac | phase_deg | 2 s |
 | noise | .noise | noise_af, noise_chain_af | 4 s |
 | idd | transient, 1.5 ms | idd_ua | 18 s |
-| loops | .ac, Tian's two injections at each break | pm_*_deg | 16 s |
+| loops | .ac, Tian's two injections at each break, and a 20 nA common-mode step at the CSA outputs | pm_*_deg, cm_step_ratio | 16 s |
 | startup | supply ramp, 15 ms transient | t_ready_ms | 123 s |
 | gainstage | .ac in the chain | gain_cl, hp_pole_hz | 3 s |
-| mrc_drop | operating point | mrc_drop_mv, input_cm_mv | 3 s |
+| mrc_drop | operating point, ngspice's device listing | mrc_drop_mv, input_cm_mv, sat_margin_mv | 3 s |
+| psrr | three 3 ms transients at zero rate: ripple at 0 deg, at 90 deg, none | psrr_dc_mv | 3 T |
+| ibias | two 3 ms transients at +100 deg/s: ibias at 0.9 or 1.1 uA, and at 1.0 uA | ibias_dev_pct | 2 T |
+| clock_stopped | operating point with the clock held high | vout_stopped_mv | 3 s |
 | sensor_steady | the sensor model alone, 3 ms | ring_pct | 2 s |
 | model | command: block runs at codes 53 and 0, one chain transient | snr_db, sens_agree_pct | 30 s |
 | core_noise (signoff/core.toml) | .noise of the core alone | noise_af | 4 s |

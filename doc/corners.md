@@ -1,5 +1,9 @@
 # Crossed corners and other mismatch draws
 
+These runs were made on the design at commit 324d143. The circuit changes that followed the review of
+the chain as a wearable patch drives it (Design review of the plan) came later, and the crossings were
+not run again on the present design.
+
 The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high) and ff_hot
 (ff, 1.9 V, 70 C, res and cap low). Every row of the sign-off runs there. The specification's ranges
 also allow the crossings below, so each block's shortest bench was run once at each of them, outside

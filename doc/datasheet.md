@@ -3,7 +3,7 @@
 HAZEL reads the sense channel of a z-axis MEMS gyroscope. It takes the two sense electrodes of the
 element, converts their differential capacitance change of 2.08 aF per deg/s on a 10 kHz carrier into
 a demodulated differential DC voltage, and is trimmed in production to 20.0 mV per 100 deg/s. It is an
-analog macro for SKY130 with no logic. It draws about 50 uA from 1.8 V.
+analog macro for SKY130 with no logic. It draws about 52 uA from 1.8 V.
 
 The chain is a continuous-time charge amplifier (CSA) with a trimmed MIM feedback array and a MOS
 resistive feedback held by a replica-biased generator, an AC-coupled gain stage of 52, a
@@ -18,8 +18,8 @@ Every figure below says where it comes from:
 - **model**: the Python model of the chain (hazel/model.py), with its parameters from block runs at
   the same corner.
 
-The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 26a5939,
-and `make mc` and `make sweeps` are the runs at commit fda8f6e recorded under doc/sweeps/, with every
+The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 5958e02,
+and `make mc` and `make sweeps` are the runs at the commits recorded under doc/sweeps/, with every
 value they gave. `signoff sim signoff/hazel.toml model --corner CORNER` is the model bench alone at
 one corner, run at commit cb6a465 for the output low-pass. Noise comes from ngspice's .noise. The
 demodulator is a clocked circuit and ngspice has no periodic noise analysis, so every noise figure
@@ -42,25 +42,25 @@ otherwise.
 
 | Figure | Value | Source |
 |---|---|---|
-| Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.35 % over 100 mismatch samples | extracted, `make mc` |
-| Sensitivity before trim, code 53 | 19.28 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
-| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.6 % | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.36 % over 100 mismatch samples | extracted, `make mc` |
+| Sensitivity before trim, code 53 | 19.13 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.52 % | extracted, `signoff run signoff/hazel.toml` |
 | Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
-| Input-referred noise at 10 kHz, gain-stage output | 0.081 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
-| Output noise density at baseband | 11.1 uV/rtHz (0.058 deg/s/rtHz) | model, estimate from .noise, `make sweeps` |
-| SNR in 40 Hz at 100 deg/s | 48.8 dB | model, `signoff run signoff/hazel.toml` |
-| Phase at 10 kHz, CSA and gain stage | -0.85 deg | extracted, `signoff run signoff/hazel.toml` |
-| Supply current, clock running, with the 1 uA reference | 50.4 uA | extracted, `signoff run signoff/hazel.toml` |
-| Start-up from a supply ramp to within 1 % | 1.24 ms (1.72 ms at ss_cold) | extracted, `signoff run signoff/hazel.toml` |
-| Core area (OTA, both MRC pairs, generator, Cf0) | 285 um x 224 um | drawn layout, `make gds` |
+| Input-referred noise at 10 kHz, gain-stage output | 0.064 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
+| Output noise density at baseband | 8.9 uV/rtHz (0.046 deg/s/rtHz at code 53) | model, estimate from .noise, `make sweeps` |
+| SNR in 40 Hz at 100 deg/s | 50.7 dB | model, `make sweeps` |
+| Phase at 10 kHz, CSA and gain stage | -1.12 deg | extracted, `signoff run signoff/hazel.toml` |
+| Supply current, clock running, with the 1 uA reference | 51.7 uA | extracted, `signoff run signoff/hazel.toml` |
+| Start-up from a supply ramp to within 1 % | 0.73 to 1.67 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Core area (OTA, both MRC pairs, generator, Cf0, Miller capacitors) | 291 um x 235 um | drawn layout, `make gds` |
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| inp, inn | input | sense electrodes, the CSA's summing nodes, held at vcm (0.75 V) |
-| outp, outn | output | demodulated output, +20.0 mV per +100 deg/s after trim (outp minus outn), common mode near 0.75 V, one low-pass leg a side (Output low-pass) |
+| inp, inn | input | sense electrodes, the CSA's summing nodes, held at vcm (0.70 V at tt) |
+| outp, outn | output | demodulated output, +20.0 mV per +100 deg/s after trim (outp minus outn), common mode near 0.70 V, one low-pass leg a side (Output low-pass) |
 | clk | input | 10 kHz drive clock, CMOS levels, high while the Coriolis force is positive |
 | ibias | input | 1.00 uA reference current into the pin |
 | trim0 to trim6 | input | gain trim code, static CMOS levels, trim6 is the MSB |
@@ -69,12 +69,12 @@ otherwise.
 
 | Condition | Range | Tested with |
 |---|---|---|
-| Supply | 1.7 to 1.9 V | corners at 1.7, 1.8 and 1.9 V |
+| Supply | 1.7 to 1.9 V, ripple at the drive frequency up to 10 mV peak | corners at 1.7, 1.8 and 1.9 V, 10 mV peak of 10 kHz |
 | Temperature | -20 to 70 C | corners at -20, 27 and 70 C |
-| Reference current | 1.00 uA into ibias | 1 uA source with 100 Mohm across it |
-| Clock | 10 kHz, 50 % duty, CMOS levels | 1 kohm source, 10 ns edges |
+| Reference current | 1.00 uA into ibias, within plus or minus 10 % | 0.9, 1.0 and 1.1 uA from a source with 100 Mohm across it |
+| Clock | 10 kHz, 49 to 51 % duty, CMOS levels | 49, 50 and 51 % from a 1 kohm source, 10 ns edges |
 | Sensor | 6.20 pF static a side, 1.66 to 2.50 aF per deg/s, 12 kHz sense resonance | Q = 200 |
-| Proof-mass bias | 5.00 V below vcm (-4.25 V) | 10 kohm and 100 nF |
+| Proof-mass bias | 5.00 V below the nominal vcm (-4.30 V) | 10 kohm and 100 nF |
 | Pads | | 1.5 pF and ESD junctions a side |
 | Output load | high impedance, at most a few pF | 1 pF a side |
 
@@ -95,11 +95,11 @@ within 0.2 % at every corner.
 | Capacitance across the outputs | 9.59 pF | 10.78 pF | 8.46 pF | schematic |
 | Corner, no load | 2.08 kHz | 1.72 kHz | 2.61 kHz | schematic |
 | Corner with 1 pF on each output | 1.98 kHz | 1.64 kHz | 2.46 kHz | schematic |
-| 20 kHz ripple at 100 deg/s, code 53, 1 pF on each output | 2.53 mV p-p | 1.78 mV p-p | 3.74 mV p-p | model, schematic low-pass |
-| The same from the chain transient | 2.53 mV p-p | 1.77 mV p-p | 3.74 mV p-p | extracted core, schematic low-pass |
+| 20 kHz ripple at 100 deg/s, code 53, 1 pF on each output | 2.52 mV p-p | 1.77 mV p-p | 3.71 mV p-p | model, schematic low-pass |
+| The same from the chain transient | 2.51 mV p-p | 1.76 mV p-p | 3.70 mV p-p | extracted core, schematic low-pass |
 
-Every figure is from `signoff sim signoff/hazel.toml model --corner CORNER` at commit cb6a465, one run
-a corner. The model's ripple is the second harmonic of the demodulated carrier, 4 / (3 pi) of its
+Every figure is from the model bench of `signoff run signoff/hazel.toml` at commit 5958e02, one run a
+corner. The model's ripple is the second harmonic of the demodulated carrier, 4 / (3 pi) of its
 amplitude, through the first-order low-pass. The transient's is the 20 kHz component of outp - outn
 over the last 0.5 ms of the same bench's chain transient. The ripple scales with the signal, so a
 trimmed part shows 2.2 to 3.3 mV p-p at 100 deg/s over the corners (scaled by hand from the same runs).
@@ -119,9 +119,9 @@ such as a sampling ADC or a buffer.
  drive clock --------------- clk  (high while the Coriolis force is positive)
 ```
 
-The sense electrodes connect straight to inp and inn. The CSA holds both at vcm, 0.75 V at tt. vcm is
+The sense electrodes connect straight to inp and inn. The CSA holds both at vcm, 0.70 V at tt. vcm is
 the 1 uA reference through a res_high_po resistor, so it follows the poly's temperature coefficient,
-about plus or minus 17 mV over the temperature range (by hand from the kit's tc1). The proof mass is
+about plus or minus 16 mV over the temperature range (by hand from the kit's tc1). The proof mass is
 biased 5.00 V below the nominal vcm from a low-impedance source. The detection bias VB (vcm minus the proof mass)
 sets the gain directly, so a 1 % error in it is a 1 % gain error before trim, and its drift after trim
 adds to the sensitivity drift one for one.
@@ -133,23 +133,51 @@ cos(p), and it lets the quadrature signal through as sin(p) of its amplitude. Th
 10 kHz (Main figures) stays within 1 deg of its typical value over the corners and mismatch
 (extracted, `make sweeps`).
 
+## Clock, supply and reference tolerance
+
+The demodulator multiplies the gain stage's output by the clock's sign. At exactly 50 % duty a DC
+offset at its input averages out, and at a duty d it leaves (2 d - 1) of itself at the output. That
+offset is eight times the gain OTA's input offset, because of the divider that feeds its MRC, so the
+gain OTA has a 640 um2 input pair and long loads. The table gives what a wearable's clock, supply and
+reference do to the output, from `signoff run signoff/hazel.toml` at commit 5958e02 (extracted core,
+other blocks schematic).
+
+| Condition | Output | Row |
+|---|---|---|
+| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.082 to +0.082 mV (limit plus or minus 0.2 mV) | duty_zero |
+| Clock stopped high, zero rate, 5 mismatch samples at each corner | -4.1 to +1.4 mV, the gain stage's output offset | clock_stopped (printed) |
+| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | at most 0.016 mV over the corners, 0.042 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
+| ibias at 0.9 and 1.1 uA, +100 deg/s, code 53 | -1.75 to +1.52 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
+
+A stopped clock therefore shows up as a zero-rate output of a few millivolts, not as silence. The
+reference current sets vcm and so the detection bias VB, which is why the output follows it by about
+a seventh. The trim takes out the part present at test, and a later change of the reference current
+moves the sensitivity by that seventh of its own change. With 1.1 uA at ss_cold, where vcm is highest
+and the supply lowest, every biased transistor keeps at least 52.6 mV between vds and vdsat (row
+sat_margin, the least at the CSA's fold sinks). The lower units of the self-cascodes, the triode feet
+of the OTA's cascode-bias stacks and the sinks of its cascode-bias branches work in triode by design
+and are not counted.
+
 ## Trim procedure
 
 The part is trimmed at 27 C and 1.8 V with a known rate. The feedback capacitance is
 Cf = Cu (90 + code) with Cu one 12 fF cell, so 1/vout is a straight line in the code. The procedure
 measures at code 53, guesses a code from the nominal ratio, measures there, solves the straight line
-through both points, and steps one code at a time until the error changes sign. It usually needs two
-to four measurements. The command is `python3 -m hazel.trim procedure --readings part.csv --record
+through both points, and steps one code at a time until the error is within half a code step or
+changes sign. Every code it uses is read at the same rates as code 53, which include 0 deg/s or two
+rates, so the offset comes out at each code. Each reading must carry at most 0.05 mV rms of noise, for
+example the mean of four readings of the chip's 70 uV rms in 40 Hz. It usually needs two to four
+codes. The command is `python3 -m hazel.trim procedure --readings part.csv --record
 part.json`. Production trim describes the readings file, the record and every check on the readings,
 and works through an example (Production trim, Example).
 
 The sign-off's trim and drift benches run the same procedure with the chain in ngspice as the tester.
-Over 100 mismatch samples at tt the chosen codes were 47 to 49 (extracted, `make mc`).
+Over 100 mismatch samples at tt the chosen codes were 45 to 47 (extracted, `make mc`).
 
 ## Results over corners
 
 Every row of the specification and the project's own rows, from `signoff run signoff/hazel.toml` at
-commit 26a5939, which ended in SIGNOFF PASS. The amplifier core is the extracted layout, the other
+commit 5958e02, which ended in SIGNOFF PASS. The amplifier core is the extracted layout, the other
 blocks are schematics, and the model rows come from the model bench at each corner. Where a row runs
 over mismatch samples or conditions, the cell gives the range. A second row on the same figure with
 the same values (a stretch bar, the other side of a spread) is not repeated. The table was written by
@@ -157,35 +185,42 @@ the same values (a stretch bar, the other side of a spread) is not repeated. The
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.28 |  |  | extracted |
-| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -0.001806 to 0.004106 |  |  | extracted |
-| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.28 | 16.29 | 22.96 | extracted |
-| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | -7.91e-07 | 7.677e-07 | 1.09e-06 | extracted |
-| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.1624 to 0.2341 | -0.232 to 0.3121 | -0.1125 to 0.2925 | extracted |
-| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.4002 to 0.2562 | -0.3447 to 0.3129 | -0.0848 to 0.3317 | extracted |
-| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3739 to 0.5271 | -0.4273 to 0.551 | -0.3419 to 0.4972 | extracted |
-| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -0.8526 |  |  | extracted |
-| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -0.8526 | -1.057 | -0.4888 | extracted |
-| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05605 | 0.0508 | 0.06172 | extracted |
-| mean supply current from a transient, clock running, transistors | at most 60 | uA | 50.42 |  |  | extracted |
-| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 48.75 | 48.54 | 48.84 | model |
-| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1105 | 0.082 | -0.0585 | model |
-| phase margin of the charge amplifier's differential loop | at least 45 | deg | 119.7 | 117.6 | 118.7 | extracted |
-| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 135.9 | 137.5 | 135 | extracted |
-| phase margin of the gain stage's differential loop | at least 45 | deg | 122.1 | 121.9 | 120.2 | extracted |
-| phase margin of the gain stage's common-mode loop | at least 45 | deg | 77.07 | 82.43 | 70.23 | extracted |
-| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.06 | 58.13 | 67.92 | extracted |
-| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.24 | 1.72 | 0.7876 | extracted |
-| change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | % | 4.198e-06 |  |  | sensor model alone |
-| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.71 | 51.73 | 51.64 | extracted |
-| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 13.24 to 38.02 | 12.33 to 41.94 | 19.99 to 49.13 | extracted |
-| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.03355 | 0.007489 | 2.283 | extracted |
-| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.08103 | 0.08331 | 0.07994 | extracted |
-| phase margin of the control generator's vcm buffer | at least 45 | deg | 63.02 | 69.64 | 57.34 | extracted |
-| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -2.697 | -2.903 | -1.783 | extracted |
-| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.2825 | -0.2961 | -0.1909 | extracted |
+| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.13 |  |  | extracted |
+| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -7.661e-05 to 0.0001314 |  |  | extracted |
+| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.13 | 16.19 | 22.75 | extracted |
+| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | 9.294e-07 | 4.183e-07 | -1.885e-07 | extracted |
+| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.2636 to 0.0824 | -0.3174 to 0.3939 | -0.2874 to 0.2619 | extracted |
+| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2359 to 0.2852 | -0.275 to 0.2112 | -0.3561 to 0.0817 | extracted |
+| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3466 to 0.4981 | -0.3721 to 0.5159 | -0.336 to 0.4628 | extracted |
+| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.119 |  |  | extracted |
+| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.119 | -1.385 | -0.972 | extracted |
+| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05594 | 0.05017 | 0.06063 | extracted |
+| mean supply current from a transient, clock running, transistors | at most 60 | uA | 51.72 |  |  | extracted |
+| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 50.68 | 51.25 | 50.28 | model |
+| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1218 | 0.1097 | -0.0624 | model |
+| phase margin of the charge amplifier's differential loop | at least 45 | deg | 109.6 | 109.4 | 108.6 | extracted |
+| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 72.91 | 70.82 | 80.93 | extracted |
+| phase margin of the gain stage's differential loop | at least 45 | deg | 109.2 | 110.5 | 107.3 | extracted |
+| phase margin of the gain stage's common-mode loop | at least 45 | deg | 65.64 | 71.31 | 58.31 | extracted |
+| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.29 | 58.42 | 68.12 | extracted |
+| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.194 | 1.671 | 0.7266 | extracted |
+| change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | % | 4.203e-06 |  |  | sensor model alone |
+| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.76 | 51.78 | 51.6 | extracted |
+| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 24.4 to 52.32 | 16.71 to 41.26 | 38.14 to 74.43 | extracted |
+| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.03214 | 0.00985 | 2.052 | extracted |
+| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06426 | 0.06025 | 0.06715 | extracted |
+| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.8 | 69.38 | 57.18 | extracted |
+| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -3.552 | -3.804 | -3.621 | extracted |
+| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.3691 | -0.3889 | -0.3801 | extracted |
+| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.0009073 | 0.01008 | 0.00339 | extracted |
+| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.04565 to 0.04592 | -0.04437 to 0.04367 | -0.08179 to 0.0822 | extracted |
+| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.01414 | 0.007677 | 0.01635 | extracted |
+| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.00369 to 0.04227 |  |  | extracted |
+| DC output at +100 deg/s and code 53 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.517 to 1.458 | -1.56 to 1.516 | -1.747 to 1.446 | extracted |
+| least vds - vdsat of a biased transistor at the operating point, ss_cold with ibias 1.1 uA | at least 50 | mV |  | 52.62 |  | extracted |
+| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -2.287 to 1.32 | -2.201 to 1.38 | -4.096 to 0.8748 | extracted |
 
-The phase at 10 kHz spreads +0.36 and -0.20 deg about its typical value over the corners (limit plus
+The phase at 10 kHz spreads +0.15 and -0.27 deg about its typical value over the corners (limit plus
 or minus 3 deg). The same run applied the two planted circuit faults to copies and saw both
 caught: trim pins in reverse bit order fail the typical DC output, and a demodulator switch on the
 wrong clock phase fails the model's agreement with the transistors.
@@ -224,16 +259,16 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 ## Behaviour to note
 
 - **Output ripple.** The demodulated signal leaves a 20 kHz ripple at the output (Output low-pass).
-  The gain stage's output offset, ten times the OTA's own because of the T-network that feeds its MRC,
-  is chopped by the demodulator into a 10 kHz ripple of 4 to 35 mV peak to peak over mismatch
-  (schematic, 40 samples at tt, the run recorded under RV-2 in Design review of the plan, Review of
-  the gain stage's DC path). The DC output is not affected. A reading circuit must average over whole
-  clock periods or filter further.
+  The gain stage's output offset, eight times the OTA's own because of the divider that feeds its
+  MRC, is chopped by the demodulator into a 10 kHz ripple. For the largest offset of the
+  clock_stopped row (4.1 mV) the model's expression for it, 2 (4 / pi) V |H(10 kHz)|, gives about
+  2 mV peak to peak at tt. The DC output is not affected at 50 % duty. A reading circuit must average
+  over whole clock periods or filter further.
 - **Quadrature.** Quadrature of ten times the full-scale signal leaks into the DC output well within
   the 10.5 mV that 3 deg of phase error would give (Results over corners).
-- **Noise.** The gain stage adds noise comparable to the CSA's own, mostly flicker noise of its load
-  mirror at its input. The specification's noise row is taken at the CSA's output. The SNR is computed
-  from the gain stage's output.
+- **Noise.** The gain stage adds 0.029 to 0.033 aF/rtHz of its own against the CSA's 0.050 to
+  0.061 (`make sweeps`), little because its input pair is large. The specification's noise row is
+  taken at the CSA's output. The SNR is computed from the gain stage's output.
 - **Start-up.** The CSA's input common mode is reached through the MRC, which turns on exponentially
   while the input is low, so the output settles within 1 % well inside the 10 ms limit (Main figures).
 - **Extraction.** Magic's extraction adds about 0.35 fF across each MIM cell of Cf0, which lowers the

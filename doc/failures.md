@@ -248,8 +248,8 @@ reached 135 Hz in a mismatch sample at ff_hot. Fix: half the current is steered.
 
 **A divider of 7 put the gain stage's corner near its limit.** The first cut of the offset fix
 lowered the divider's ratio from 10 to 7, which scales the high-pass corner by 10/7, and a sample at
-ff_hot reached 95 Hz against the 100 Hz row. Fix: a ratio of 8 (corner at most 87 Hz) with the
-larger pair and split loads, whose offset is about a fifth of the old one.
+ff_hot reached 95 Hz against the 100 Hz row. Fix: a ratio of 8 (corner at most 74 Hz over 10 samples at ff_hot in
+the sign-off run at 5958e02) with the larger pair and split loads.
 
 **Devices with m drew one mismatch sample.** The gain stage's loads and mirrors were written with m
 alone, so each drew the mismatch of one unit, and the steered loads gave most of the offset that the
@@ -260,3 +260,13 @@ merged extracted core does.
 gave a gain-stage corner of 35 Hz by hand and 140 Hz under signoff. The tool runs ngspice with
 ngbehavior=hsa from its own spiceinit, and the two modes draw mismatch differently. Fix: decks copied
 for design work carry the same spiceinit.
+
+**A divider tap beside a summing node lowered the gain stage's gain.** The first reroute of the core
+put gtn beside gsp in the channel. The tap carries an eighth of the output, so their coupling acts as
+feedback capacitance beside C2, and the loaded gain fell to 51.07 at ff_hot (extracted) against 51.51
+on the schematic, below the 51.5 of gain_stage_loaded. Fix: the summing nodes sit between vss columns,
+away from the taps (51.48).
+
+**The 960 um2 gain pair left too little loop gain at 10 kHz.** Its gate capacitance adds to C1 and
+lowers the feedback factor, and with the taps moved the loaded gain was still 51.48 at ff_hot. Fix:
+640 um2 a side (51.60); the offset at the demodulator stays well inside duty_zero (at most 0.082 mV).
