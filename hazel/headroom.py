@@ -80,7 +80,9 @@ def flatten(text, top_instance):
 
 
 def parse_show(text):
-    """Devices of a `show m : vds vdsat id` listing as (name, vds, vdsat, id)."""
+    """Devices of a `show m : vds vdsat id` listing as (name, path, vds, vdsat, id). The
+    model row reads "path:model" cut to the same width; path is None where the cut
+    reaches into the path."""
     rows = []
     block = {}
     for line in text.splitlines():
@@ -90,6 +92,8 @@ def parse_show(text):
         key = words[0]
         if key == "device":
             block = {"device": words[1:]}
+        elif key == "model" and "device" in block:
+            block["model"] = words[1:]
         elif key in ("vds", "vdsat", "id") and "device" in block:
             block[key] = words[1:]
             if all(k in block for k in ("vds", "vdsat", "id")):
@@ -103,7 +107,9 @@ def parse_show(text):
                         raise HeadroomError(f"unreadable value for {block['device'][k]}") from error
                     if not all(math.isfinite(value) for value in values):
                         raise HeadroomError(f"value for {block['device'][k]} is not finite")
-                    rows.append((block["device"][k].lower(), *values))
+                    model = block.get("model", [])
+                    path = model[k].lower().split(":")[0] if k < len(model) and ":" in model[k] else None
+                    rows.append((block["device"][k].lower(), path, *values))
                 block = {}
     if not rows:
         raise HeadroomError("no transistors in the listing")
@@ -119,6 +125,8 @@ def exempt(device):
     """Reason a transistor is not held to the margin, or None."""
     drain, gate, source = (local(net) for net in device["nets"])
     ends = {drain, source}
+    if device["cell"] in ("hazel_trimcap", "hazel_demod"):
+        return "switch or logic inverter"
     if device["cell"] == "hazel_bias" and device["instance"] in ("xnref", "xnib1", "xnib2", "xnib3", "xnpd"):
         return "lower unit of a self-cascode"
     if gate == "nbias" and ends & {"nstack", "pstack"} and "vss" in ends:
@@ -136,16 +144,18 @@ def margins(listing, netlist, top_instance="xdut"):
     for device in devices:
         by_name.setdefault(device["name"], []).append(device)
     rows = parse_show(listing)
-    width = max(len(name) for name, *_ in rows)
+    width = max(len(row[0]) for row in rows)
     truncated = {}
     for device in devices:
         truncated.setdefault(device["name"][:width], []).append(device)
     result = []
     prefix = f"m.{top_instance.lower()}."
-    for name, vds, vdsat, current in rows:
+    for name, path, vds, vdsat, current in rows:
         if not name.startswith(prefix):
             continue
         candidates = truncated.get(name[:width]) if len(name) == width else by_name.get(name)
+        if candidates and path:
+            candidates = [device for device in candidates if device["name"].startswith(f"m.{path}.m")]
         if not candidates:
             raise HeadroomError(f"device {name} is not in the netlist")
         reasons = {exempt(device) for device in candidates}

@@ -151,12 +151,21 @@ XM4 k2 cmi vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMfb nfix ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * diode, the XM3a unit
 XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* The load cascodes take their gate from vcm, which only sees gates here. lvt keeps
-* XM3 and XM4 out of triode at ss_cold.
 * cascode for first-stage gain
-XM3c x1 vcm k1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3c x1 ncas k1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode for first-stage gain
-XM4c x2 vcm k2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4c x2 ncas k2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode bias
+* The cascodes' gate is a copy of their source-gate voltage over 0.3 V of poly, so the
+* loads keep about 0.3 V whatever vcm does. With the gate on vcm, ss with low poly
+* (vcm 0.59 V) left the loads 42 mV and the high-pass corner went to 1.1 kHz.
+* 1 uA into the bias stack
+XMcbp ncas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* diode at the cascodes' current density
+XMcbd ncas ncas ncb vss sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.30 Mohm, the loads' headroom
+XRcb ncb vss vss sky130_fd_pr__res_high_po W=0.35 L=323
 
 * output stage
 * 6 uA class-A driver, short so that x1 stays light for the zero resistor
@@ -204,11 +213,11 @@ XMc3 cmo tc ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=
 XMc4 cref vcm ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Both diodes sit under a cascode like XM3 so that the mirror holds at equal VDS.
 * same cascode as XM3c
-XMcdc cmo vcm kd vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcdc cmo ncas kd vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 uA, as XM3 and XM4
 XMcd kd cmo vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 * same cascode as XMcdc
-XMcrc cref vcm kr vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcrc cref ncas kr vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 uA, matches XMcd
 XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 

@@ -67,3 +67,37 @@ def test_device_missing_from_the_netlist_fails():
 def test_garbled_listing_fails(listing):
     with pytest.raises(headroom.HeadroomError):
         headroom.margins(listing, NETLIST)
+
+
+def test_model_row_tells_apart_names_cut_alike():
+    netlist = NETLIST.replace("X2 vss xota_nbias xota_nstack vss sky130_fd_pr__nfet_01v8 l=8 w=0.42",
+                              "X2 vss xota_nbias xota_nstack vss sky130_fd_pr__nfet_01v8 l=8 w=0.42\n"
+                              "X2B xota_nbias xota_nbias xota_nstack vss sky130_fd_pr__nfet_01v8 l=16 w=0.42")
+    listing = LISTING.replace("     device m.xdut.xcore.x2.msky1 m.xpad.msky130_fd_pr_\n"
+                              "      model xdut.xcore.x2:nshort  xpad:nshort\n"
+                              "        vds                 0.060                 0.001\n"
+                              "      vdsat                 0.500                 0.040\n"
+                              "         id               4.6e-07               1e-06",
+                              "     device m.xdut.xcore.x2.msky1 m.xdut.xcore.x2b.msky\n"
+                              "      model xdut.xcore.x2:nshort  xdut.xcore.x2b:nshor\n"
+                              "        vds                 0.060                 0.700\n"
+                              "      vdsat                 0.500                 0.450\n"
+                              "         id               4.6e-07               5e-07")
+    rows = headroom.margins(listing, netlist)
+    assert [row[1] for row in rows] == ["m.xdut.xcore.x1.msky1", "m.xdut.xcore.x2b.msky", "m.xdut.xbias.xnrefc.m"]
+
+
+def test_switches_of_the_trim_array_are_not_held():
+    netlist = NETLIST.replace(".subckt hazel vdd vss ibias",
+                              ".subckt hazel_trimcap vdd vss t0\nXI0N t0b t0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15\n"
+                              ".ends hazel_trimcap\n.subckt hazel vdd vss ibias").replace(
+                              "XCORE vdd vss hazel_core", "XCORE vdd vss hazel_core\nXTRIM vdd vss t0 hazel_trimcap")
+    listing = LISTING + """
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xdut.xtrim.xi0n.msk
+      model xdut.xtrim.xi0n:nsho
+        vds                 0.000
+      vdsat                 0.459
+         id               1.8e-08
+"""
+    assert headroom.margins(listing, netlist)[0][0] == pytest.approx(0.060)

@@ -270,3 +270,10 @@ away from the taps (51.48).
 **The 960 um2 gain pair left too little loop gain at 10 kHz.** Its gate capacitance adds to C1 and
 lowers the feedback factor, and with the taps moved the loaded gain was still 51.48 at ff_hot. Fix:
 640 um2 a side (51.60); the offset at the demodulator stays well inside duty_zero (at most 0.082 mV).
+
+**Low poly left the gain stage's loads no room.** The crossed corners on the new design showed the
+gain stage failing at ss with low poly (-20 C, 1.7 V): vcm fell to 0.59 V, the load cascodes, whose
+gate was vcm, left the loads 42 mV, and the high-pass corner went to 1.1 kHz, the quadrature leak to
+32 mV and the common-mode margin to 28 deg. Fix: the cascodes' gate is a copy of their own
+source-gate voltage over 0.30 Mohm of poly (ncas), so the loads keep about 0.3 V at every corner (a
+corner of 50 Hz, 59 deg and 2.2 mV there).
