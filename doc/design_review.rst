@@ -143,7 +143,7 @@ that is not exactly 1 uA, and tester files made outside the project. The netlist
 and the trim procedure were read as a designer and a test engineer would. The findings DR-8, DR-9 and
 DR-12 of the plan's review of its robustness part apply here. Each finding below has its fix and the
 row or test that covers it; the figures after each fix are from ``signoff run signoff/hazel.toml`` at
-commit 5958e02 (extracted core, other blocks schematic) unless the row says otherwise.
+commit 75aa393 (extracted core, other blocks schematic) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -178,11 +178,13 @@ commit 5958e02 (extracted core, other blocks schematic) unless the row says othe
      - serious
      - A larger pair (640 um2 a side), loads split into a fixed long device and a steered part, mult
        on every multi-unit device so the schematic draws mismatch as the units would, and a divider
-       of 8. The output with the clock stopped, which is that offset, spans -4.1 to +1.4 mV over 5
+       of 8. The output with the clock stopped, which is that offset, spans -4.6 to +1.6 mV over 5
        samples at each corner. Each step of the fix and what it broke is in Design failures.
-     - Row ``duty_zero`` (49 and 51 % duty, 5 samples at every corner): at most 0.082 mV; printed
-       row ``clock_stopped``; ``gain_pole`` (at most 74 Hz over 10 samples at ff_hot), ``quad_leak``,
-       the phase rows and the noise rows.
+     - Row ``duty_zero`` (49 and 51 % duty, 5 samples at every corner): at most 0.092 mV; printed
+       row ``clock_stopped``; ``gain_pole`` (at most 60 Hz over 10 samples at ff_hot), ``quad_leak``,
+       the phase rows and the noise rows. With other mismatch draws (``--seed 11``) the offset
+       reaches 12.6 mV and duty_zero 0.253 mV, so the fix does not hold with margin over mismatch
+       (Crossed corners and other mismatch draws); it stays open for a further change.
    * - PR-3
      - In the extracted core gsp coupled to ib_ota through 3.1 fF, and ib_ota follows vdd: 30 mV/V at
        the gain stage's outputs from 10 kHz on vdd, where full scale is 30 mV peak. A supply test at
@@ -191,8 +193,9 @@ commit 5958e02 (extracted core, other blocks schematic) unless the row says othe
      - The left channel is ordered by hand: ib_ota beside vdd at the far side, the gain stage's
        summing nodes between vss columns, a vss column between the divider taps and the CSA nets.
        gsp to ib_ota is now 0.06 fF (extracted).
-     - Rows ``psrr_dc`` (0.016 mV worst over the corners) and ``psrr_dc_mc`` (0.042 mV worst over 5
-       samples at tt), each the root sum of squares of the changes at 0 and 90 deg.
+     - Rows ``psrr_dc`` (0.016 mV worst over the corners) and ``psrr_dc_mc`` (0.044 mV worst over 5
+       samples at tt), each the root sum of squares of the changes at 0 and 90 deg. Seed 7 gives
+       0.052 mV in one sample, so this too lacks margin over mismatch.
    * - PR-4
      - The feedback parasitics of the two halves differed: csn to inp 62.9 fF against csp to inn
        70.5 fF, cross terms 6.6 and 10.1 fF, an effective differential feedback 4.1 fF apart (0.23 %
@@ -213,9 +216,11 @@ commit 5958e02 (extracted core, other blocks schematic) unless the row says othe
        tails 21 mV. vcm = I R rises 75 mV at 1.1 uA, which puts both into triode (DR-9).
      - serious
      - vcm at 0.70 V, PMOS mirror units three times wider in the OTA (W = 6) and the gain stage
-       (W = 12), wider CMFB sense devices in the gain stage. Least margin at ss_cold with 1.1 uA:
+       (W = 12), wider CMFB sense devices in the gain stage, and the gain stage's load cascodes
+       biased from their own diode over 0.30 Mohm of poly rather than from vcm, which a crossed
+       corner with low poly showed to be needed. Least margin at ss_cold with 1.1 uA:
        52.6 mV, at the fold sinks.
-     - Rows ``ibias_range`` (-1.75 to +1.52 % at 0.9 and 1.1 uA) and ``sat_margin`` (the mrc_drop
+     - Rows ``ibias_range`` (-1.61 to +1.51 % at 0.9 and 1.1 uA) and ``sat_margin`` (the mrc_drop
        bench prints the least margin from ngspice's device listing, ``tests/test_headroom.py``).
    * - PR-6
      - The trim procedure subtracted a zero-rate reading only at the codes that had one. A

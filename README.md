@@ -1,7 +1,7 @@
 # HAZEL
 
 HAZEL is a production-trimmed capacitive readout for the sense channel of a z-axis MEMS gyroscope, on
-SKY130 at about 93 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
+SKY130 at about 95 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
 demodulated differential DC voltage of 20.0 mV per 100 deg/s. A continuous-time charge amplifier (CSA)
 converts charge to voltage. Its gigaohm DC feedback is a MOS resistive circuit (MRC) whose gate voltage
 comes from a replica-biased generator, so the resistance tracks a res_high_po resistor and the CSA's
@@ -31,7 +31,7 @@ low-pass.
 | hazel_mrc_gain | gain-stage MRC pair, two NMOS in series a side from the output divider's tap, about 5.6 Gohm (45 Gohm of feedback) |
 | hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string held at vcm by a buffer, two-stage loop amplifier driving vc |
 | hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator; layout/core.py draws it |
-| hazel_gain | C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, a 640 um2 lvt input pair and loads split into a fixed and a CMFB-steered half, 2 Mohm output divider of 8 a side whose tap feeds the MRC and whose centre the CMFB senses |
+| hazel_gain | C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, a 640 um2 lvt input pair, loads split into a fixed and a CMFB-steered half under cascodes biased over 0.3 Mohm of poly, 2 Mohm output divider of 8 a side whose tap feeds the MRC and whose centre the CMFB senses |
 | hazel_demod | clock buffer and four transmission gates |
 | hazel_lpf | 4 Mohm res_high_po legs and 9.6 pF of MIM across the outputs |
 | hazel_wires | estimated wire and bottom-plate loads of the top-level nets outside the core |
@@ -51,7 +51,7 @@ millivolts (HAZEL datasheet, Clock, supply and reference tolerance).
 
 ## Results
 
-`signoff run signoff/hazel.toml` and `signoff run signoff/core.toml` at commit 5958e02 both ended in
+`signoff run signoff/hazel.toml` and `signoff run signoff/core.toml` at commit 75aa393 both ended in
 SIGNOFF PASS, and `signoff/pending` is empty, so every row of the specification is built and met. The
 amplifier core is simulated from its extracted layout (Magic, capacitance only, parallel fingers
 merged). The bias, trim array, gain stage, demodulator and low-pass are schematics with junction areas
@@ -64,12 +64,12 @@ datasheet, Results over corners) gives every row at each corner with its source.
 | Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | 0.39 % (ss_cold) | extracted core |
 | Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.52 % (ss_cold) | extracted core |
 | Input-referred noise at 10 kHz | 0.10 aF/rtHz | 0.061 aF/rtHz (ff_hot) | extracted core, .noise |
-| SNR in 40 Hz at 100 deg/s | 43 dB | 50.3 dB (ff_hot) | model, noise estimate from .noise |
-| Model against transistors, code 53 | -2 to 2 % | 0.12 % (tt) | model against extracted core |
-| Supply current, clock running, tt | 60 uA | 51.7 uA | extracted core |
-| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.082 mV (ff_hot) | extracted core |
-| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.042 mV (tt, sample 1) | extracted core |
-| Output at ibias 0.9 and 1.1 uA against 1.0 uA | -3 to 3 % | -1.75 % (ff_hot, 0.9 uA) | extracted core |
+| SNR in 40 Hz at 100 deg/s | 43 dB | 50.1 dB (ff_hot) | model, noise estimate from .noise |
+| Model against transistors, code 53 | -2 to 2 % | 0.13 % (tt) | model against extracted core |
+| Supply current, clock running, tt | 60 uA | 52.8 uA | extracted core |
+| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.092 mV (ff_hot) | extracted core |
+| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.044 mV (tt, sample 1) | extracted core |
+| Output at ibias 0.9 and 1.1 uA against 1.0 uA | -3 to 3 % | -1.61 % (ff_hot, 0.9 uA) | extracted core |
 | CSA common-mode phase margin, broken at the sink gates | 45 deg | 70.8 deg (ss_cold) | extracted core |
 
 Noise is input-referred from .noise at the charge amplifier's output, which is not clocked.
@@ -80,10 +80,11 @@ row, with Cf0 as the only feedback capacitance, gives 0.045 to 0.057 aF/rtHz ove
 
 Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high)
 and ff_hot (ff, 1.9 V, 70 C, res and cap low). The crossings that the specification's ranges allow
-and two other mismatch draws were run outside CI on the schematic of the design at commit 324d143,
-before the changes of the review in Design review of the plan (Review of the chain as a wearable patch
-drives it), and are recorded in Crossed corners and other mismatch draws; they were not run again on
-the present design. The trim over 100 mismatch samples at tt (`make mc`) is recorded in Trim
+and two other mismatch draws were run outside CI at commit 75aa393, and are recorded in Crossed
+corners and other mismatch draws. The crossings meet every row but one (the whole-stack MRC drop at
+ss with hot and high poly, 5.39 mV against 5 mV), and the other draws miss duty_zero (0.253 mV, seed
+11) and psrr_dc_mc (0.052 mV, seed 7), which the default seeds meet.
+The trim over 100 mismatch samples at tt (`make mc`) is recorded in Trim
 over 100 mismatch samples at tt, under doc/sweeps/.
 
 ## Model
@@ -172,7 +173,7 @@ make check    # pytest, then signoff run on each configuration in signoff/ (what
 ```
 
 Two longer runs are kept out of CI and recorded under doc/sweeps/ with their commit and verdict.
-`make mc` trims 100 mismatch samples at tt (tools/mc.toml, about 20 minutes on 8 cores), and
+`make mc` trims 100 mismatch samples at tt (tools/mc.toml, about 15 minutes on 8 cores), and
 `make sweeps` runs the datasheet's curves (tools/sweeps.toml: sensitivity against code, linearity,
 phase over corners and mismatch, quadrature, and the model at every corner) and writes the plots in
 doc/.

@@ -3,7 +3,7 @@
 HAZEL reads the sense channel of a z-axis MEMS gyroscope. It takes the two sense electrodes of the
 element, converts their differential capacitance change of 2.08 aF per deg/s on a 10 kHz carrier into
 a demodulated differential DC voltage, and is trimmed in production to 20.0 mV per 100 deg/s. It is an
-analog macro for SKY130 with no logic. It draws about 52 uA from 1.8 V.
+analog macro for SKY130 with no logic. It draws about 53 uA from 1.8 V.
 
 The chain is a continuous-time charge amplifier (CSA) with a trimmed MIM feedback array and a MOS
 resistive feedback held by a replica-biased generator, an AC-coupled gain stage of 52, a
@@ -18,7 +18,7 @@ Every figure below says where it comes from:
 - **model**: the Python model of the chain (hazel/model.py), with its parameters from block runs at
   the same corner.
 
-The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 5958e02,
+The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 75aa393,
 and `make mc` and `make sweeps` are the runs at the commits recorded under doc/sweeps/, with every
 value they gave. `signoff sim signoff/hazel.toml model --corner CORNER` is the model bench alone at
 one corner, run at commit cb6a465 for the output low-pass. Noise comes from ngspice's .noise. The
@@ -46,11 +46,11 @@ otherwise.
 | Sensitivity before trim, code 53 | 19.13 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
 | Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.52 % | extracted, `signoff run signoff/hazel.toml` |
 | Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
-| Input-referred noise at 10 kHz, gain-stage output | 0.064 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
-| Output noise density at baseband | 8.9 uV/rtHz (0.046 deg/s/rtHz at code 53) | model, estimate from .noise, `make sweeps` |
-| SNR in 40 Hz at 100 deg/s | 50.7 dB | model, `make sweeps` |
-| Phase at 10 kHz, CSA and gain stage | -1.12 deg | extracted, `signoff run signoff/hazel.toml` |
-| Supply current, clock running, with the 1 uA reference | 51.7 uA | extracted, `signoff run signoff/hazel.toml` |
+| Input-referred noise at 10 kHz, gain-stage output | 0.065 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
+| Output noise density at baseband | 9.0 uV/rtHz (0.047 deg/s/rtHz at code 53) | model, estimate from .noise, `make sweeps` |
+| SNR in 40 Hz at 100 deg/s | 50.6 dB | model, `make sweeps` |
+| Phase at 10 kHz, CSA and gain stage | -1.14 deg | extracted, `signoff run signoff/hazel.toml` |
+| Supply current, clock running, with the 1 uA reference | 52.8 uA | extracted, `signoff run signoff/hazel.toml` |
 | Start-up from a supply ramp to within 1 % | 0.73 to 1.67 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
 | Core area (OTA, both MRC pairs, generator, Cf0, Miller capacitors) | 291 um x 235 um | drawn layout, `make gds` |
 
@@ -98,7 +98,7 @@ within 0.2 % at every corner.
 | 20 kHz ripple at 100 deg/s, code 53, 1 pF on each output | 2.52 mV p-p | 1.77 mV p-p | 3.71 mV p-p | model, schematic low-pass |
 | The same from the chain transient | 2.51 mV p-p | 1.76 mV p-p | 3.70 mV p-p | extracted core, schematic low-pass |
 
-Every figure is from the model bench of `signoff run signoff/hazel.toml` at commit 5958e02, one run a
+Every figure is from the model bench of `signoff run signoff/hazel.toml` at commit 75aa393, one run a
 corner. The model's ripple is the second harmonic of the demodulated carrier, 4 / (3 pi) of its
 amplitude, through the first-order low-pass. The transient's is the 20 kHz component of outp - outn
 over the last 0.5 ms of the same bench's chain transient. The ripple scales with the signal, so a
@@ -139,17 +139,21 @@ The demodulator multiplies the gain stage's output by the clock's sign. At exact
 offset at its input averages out, and at a duty d it leaves (2 d - 1) of itself at the output. That
 offset is eight times the gain OTA's input offset, because of the divider that feeds its MRC, so the
 gain OTA has a 640 um2 input pair and long loads. The table gives what a wearable's clock, supply and
-reference do to the output, from `signoff run signoff/hazel.toml` at commit 5958e02 (extracted core,
+reference do to the output, from `signoff run signoff/hazel.toml` at commit 75aa393 (extracted core,
 other blocks schematic).
 
 | Condition | Output | Row |
 |---|---|---|
-| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.082 to +0.082 mV (limit plus or minus 0.2 mV) | duty_zero |
-| Clock stopped high, zero rate, 5 mismatch samples at each corner | -4.1 to +1.4 mV, the gain stage's output offset | clock_stopped (printed) |
-| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | at most 0.016 mV over the corners, 0.042 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
-| ibias at 0.9 and 1.1 uA, +100 deg/s, code 53 | -1.75 to +1.52 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
+| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.092 to +0.092 mV (limit plus or minus 0.2 mV) | duty_zero |
+| Clock stopped high, zero rate, 5 mismatch samples at each corner | -4.6 to +1.6 mV, the gain stage's output offset | clock_stopped (printed) |
+| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | at most 0.016 mV over the corners, 0.044 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
+| ibias at 0.9 and 1.1 uA, +100 deg/s, code 53 | -1.61 to +1.51 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
 
-A stopped clock therefore shows up as a zero-rate output of a few millivolts, not as silence. The
+These are the sign-off's five mismatch samples a corner. Other draws give more: with `--seed 11` the
+output with the clock stopped reaches 12.6 mV and the output at 1 % off duty 0.25 mV, over the row's
+0.2 mV, and with `--seed 7` the supply row reaches 0.052 mV (Crossed corners and other mismatch
+draws). A stopped clock therefore shows up as a zero-rate output of several millivolts, not as
+silence. The
 reference current sets vcm and so the detection bias VB, which is why the output follows it by about
 a seventh. The trim takes out the part present at test, and a later change of the reference current
 moves the sensitivity by that seventh of its own change. With 1.1 uA at ss_cold, where vcm is highest
@@ -177,7 +181,7 @@ Over 100 mismatch samples at tt the chosen codes were 45 to 47 (extracted, `make
 ## Results over corners
 
 Every row of the specification and the project's own rows, from `signoff run signoff/hazel.toml` at
-commit 5958e02, which ended in SIGNOFF PASS. The amplifier core is the extracted layout, the other
+commit 75aa393, which ended in SIGNOFF PASS. The amplifier core is the extracted layout, the other
 blocks are schematics, and the model rows come from the model bench at each corner. Where a row runs
 over mismatch samples or conditions, the cell gives the range. A second row on the same figure with
 the same values (a stretch bar, the other side of a spread) is not repeated. The table was written by
@@ -186,41 +190,41 @@ the same values (a stretch bar, the other side of a spread) is not repeated. The
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.13 |  |  | extracted |
-| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -7.661e-05 to 0.0001314 |  |  | extracted |
-| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.13 | 16.19 | 22.75 | extracted |
-| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | 9.294e-07 | 4.183e-07 | -1.885e-07 | extracted |
-| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.2636 to 0.0824 | -0.3174 to 0.3939 | -0.2874 to 0.2619 | extracted |
-| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2359 to 0.2852 | -0.275 to 0.2112 | -0.3561 to 0.0817 | extracted |
-| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3466 to 0.4981 | -0.3721 to 0.5159 | -0.336 to 0.4628 | extracted |
-| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.119 |  |  | extracted |
-| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.119 | -1.385 | -0.972 | extracted |
+| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -5.802e-05 to 0.0001003 |  |  | extracted |
+| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.13 | 16.19 | 22.76 | extracted |
+| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | 3.169e-07 | 1.535e-06 | -6.453e-07 | extracted |
+| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.2621 to 0.1011 | -0.3279 to 0.3886 | -0.249 to 0.2532 | extracted |
+| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2326 to 0.2864 | -0.2858 to 0.1913 | -0.2852 to 0.1363 | extracted |
+| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3397 to 0.4936 | -0.3687 to 0.5172 | -0.2887 to 0.4422 | extracted |
+| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.138 |  |  | extracted |
+| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.138 | -1.4 | -1.01 | extracted |
 | input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05594 | 0.05017 | 0.06063 | extracted |
-| mean supply current from a transient, clock running, transistors | at most 60 | uA | 51.72 |  |  | extracted |
-| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 50.68 | 51.25 | 50.28 | model |
-| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1218 | 0.1097 | -0.0624 | model |
+| mean supply current from a transient, clock running, transistors | at most 60 | uA | 52.75 |  |  | extracted |
+| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 50.55 | 51.1 | 50.14 | model |
+| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.129 | 0.1127 | -0.0521 | model |
 | phase margin of the charge amplifier's differential loop | at least 45 | deg | 109.6 | 109.4 | 108.6 | extracted |
 | phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 72.91 | 70.82 | 80.93 | extracted |
 | phase margin of the gain stage's differential loop | at least 45 | deg | 109.2 | 110.5 | 107.3 | extracted |
-| phase margin of the gain stage's common-mode loop | at least 45 | deg | 65.64 | 71.31 | 58.31 | extracted |
-| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.29 | 58.42 | 68.12 | extracted |
-| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.194 | 1.671 | 0.7266 | extracted |
+| phase margin of the gain stage's common-mode loop | at least 45 | deg | 67.84 | 73.16 | 61.54 | extracted |
+| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.29 | 58.43 | 68.12 | extracted |
+| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.193 | 1.67 | 0.7252 | extracted |
 | change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | % | 4.203e-06 |  |  | sensor model alone |
-| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.76 | 51.78 | 51.6 | extracted |
-| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 24.4 to 52.32 | 16.71 to 41.26 | 38.14 to 74.43 | extracted |
-| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.03214 | 0.00985 | 2.052 | extracted |
-| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06426 | 0.06025 | 0.06715 | extracted |
-| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.8 | 69.38 | 57.18 | extracted |
-| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -3.552 | -3.804 | -3.621 | extracted |
-| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.3691 | -0.3889 | -0.3801 | extracted |
-| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.0009073 | 0.01008 | 0.00339 | extracted |
-| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.04565 to 0.04592 | -0.04437 to 0.04367 | -0.08179 to 0.0822 | extracted |
-| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.01414 | 0.007677 | 0.01635 | extracted |
-| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.00369 to 0.04227 |  |  | extracted |
-| DC output at +100 deg/s and code 53 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.517 to 1.458 | -1.56 to 1.516 | -1.747 to 1.446 | extracted |
+| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.76 | 51.78 | 51.62 | extracted |
+| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 22.22 to 44.78 | 15.49 to 35.53 | 32.78 to 60.22 | extracted |
+| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.03518 | 0.01082 | 2.324 | extracted |
+| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06525 | 0.06133 | 0.06826 | extracted |
+| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.8 | 69.37 | 57.18 | extracted |
+| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -3.623 | -3.85 | -3.792 | extracted |
+| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.3756 | -0.3931 | -0.396 | extracted |
+| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.0009061 | 0.01006 | 0.003378 | extracted |
+| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.04151 to 0.04171 | -0.04076 to 0.04135 | -0.0914 to 0.09186 | extracted |
+| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.01415 | 0.007679 | 0.01637 | extracted |
+| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.003927 to 0.04438 |  |  | extracted |
+| DC output at +100 deg/s and code 53 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.482 to 1.451 | -1.539 to 1.513 | -1.61 to 1.418 | extracted |
 | least vds - vdsat of a biased transistor at the operating point, ss_cold with ibias 1.1 uA | at least 50 | mV |  | 52.62 |  | extracted |
-| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -2.287 to 1.32 | -2.201 to 1.38 | -4.096 to 0.8748 | extracted |
+| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -2.087 to 1.63 | -2.06 to 1.593 | -4.58 to 1.536 | extracted |
 
-The phase at 10 kHz spreads +0.15 and -0.27 deg about its typical value over the corners (limit plus
+The phase at 10 kHz spreads +0.13 and -0.26 deg about its typical value over the corners (limit plus
 or minus 3 deg). The same run applied the two planted circuit faults to copies and saw both
 caught: trim pins in reverse bit order fail the typical DC output, and a demodulator switch on the
 wrong clock phase fails the model's agreement with the transistors.
@@ -261,12 +265,12 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 - **Output ripple.** The demodulated signal leaves a 20 kHz ripple at the output (Output low-pass).
   The gain stage's output offset, eight times the OTA's own because of the divider that feeds its
   MRC, is chopped by the demodulator into a 10 kHz ripple. For the largest offset of the
-  clock_stopped row (4.1 mV) the model's expression for it, 2 (4 / pi) V |H(10 kHz)|, gives about
-  2 mV peak to peak at tt. The DC output is not affected at 50 % duty. A reading circuit must average
+  clock_stopped row (4.6 mV) the model's expression for it, 2 (4 / pi) V |H(10 kHz)|, gives about
+  2.3 mV peak to peak at tt. The DC output is not affected at 50 % duty. A reading circuit must average
   over whole clock periods or filter further.
 - **Quadrature.** Quadrature of ten times the full-scale signal leaks into the DC output well within
   the 10.5 mV that 3 deg of phase error would give (Results over corners).
-- **Noise.** The gain stage adds 0.029 to 0.033 aF/rtHz of its own against the CSA's 0.050 to
+- **Noise.** The gain stage adds 0.031 to 0.035 aF/rtHz of its own against the CSA's 0.050 to
   0.061 (`make sweeps`), little because its input pair is large. The specification's noise row is
   taken at the CSA's output. The SNR is computed from the gain stage's output.
 - **Start-up.** The CSA's input common mode is reached through the MRC, which turns on exponentially
