@@ -116,8 +116,9 @@ XC2n sn op sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
 * bias reference
 * A device of m units carries mult = m, so its mismatch is drawn as m units' would be.
-* Mirrors are built from one unit per device type (PMOS 12/4, NMOS 1/6) with m, because
-* narrow lvt devices carry more current per width and a W ratio would skew the mirrors.
+* Each mirror is built from one unit with m (PMOS 12/4 for every source, NMOS 16/8 for the
+* fixed loads, 1/6 for the steered loads and the CMFB diodes), because narrow lvt devices
+* carry more current per width and a W ratio would skew the mirrors.
 * The PMOS unit is wide for a low vdsat, because the tails sit at vcm plus a
 * source-gate voltage and need 50 mV of margin at ss_cold with 1.1 uA.
 * 1 uA diode, long for mirror matching
@@ -133,7 +134,7 @@ XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48
 XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=160 L=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * matched to XM1
 XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=160 L=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* Each load is a fixed long device that carries most of the current and a
+* Each load is a fixed long device that carries half the current and a
 * small one that the CMFB steers. Long loads on cmi put a pole at the diode
 * node inside the common-mode loop and left it 4 deg of margin at ff_hot.
 * 1 uA from nfix, 128 um2 so its share of the offset is small

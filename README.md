@@ -218,8 +218,11 @@ and every run uses gmin = 1e-15.
 The CPU column is ngspice's user time for the tt deck of the clean-clone run at 1d577d6, one thread a
 run. T, one chain transient on the extracted core, took 29 s alone on an idle machine, against 16 s for
 the all-schematic chain of the first cut. The other decks were timed together, eight at once on the
-8 cores, so they read a little high; sensor_steady is from the first cut, and model from `signoff sim signoff/hazel.toml model --corner tt` at fda8f6e on an idle machine. `.ci/run` in a clean clone took 925 s of wall time on 8 cores at 1d577d6 and 421 s at 3fe1326, with
-the layout, its sign-off and the chain sign-off (the second on an otherwise idle machine).
+8 cores, so they read a little high; sensor_steady is from the first cut, and model from `signoff sim signoff/hazel.toml model --corner tt` at fda8f6e on an idle machine. The trim count in T is from `signoff sim signoff/hazel.toml trim --corner tt` at ae5dc4b; the drift
+count is an estimate from it, because the drift bench was not timed alone. psrr and ibias are counted
+in chain transients by construction. `.ci/run` in a clean clone took
+925 s of wall time on 8 cores at 1d577d6, 421 s at 3fe1326 and 543 s at 6d0f336, with the layout, its
+sign-off and the chain sign-off (the last two on an otherwise idle machine).
 
 ## Layout of the repository
 

@@ -20,8 +20,8 @@ Every figure below says where it comes from:
 
 The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 75aa393,
 and `make mc` and `make sweeps` are the runs at the commits recorded under doc/sweeps/, with every
-value they gave. `signoff sim signoff/hazel.toml model --corner CORNER` is the model bench alone at
-one corner, run at commit cb6a465 for the output low-pass. Noise comes from ngspice's .noise. The
+value they gave. The output low-pass figures come from the model bench inside that sign-off run.
+Noise comes from ngspice's .noise. The
 demodulator is a clocked circuit and ngspice has no periodic noise analysis, so every noise figure
 after the demodulator is an estimate from .noise.
 
