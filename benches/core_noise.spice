@@ -32,7 +32,8 @@ Vinj injp 0 DC 0 AC 1
 Cinj injp inp 1f
 
 * the loop-gain break ports are joined here, as at the top level
-XDUT vdd 0 inp inn inp inn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vc bm bm cmfb cmfb hazel_core
+* hold switches open, as in operation
+XDUT vdd 0 inp inn inp inn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vc bm bm cmfb cmfb 0 hazel_core
 
 * gain stage seen from the core: C1 on each output and on each summing node,
 * the output taps to vcm through the divider
