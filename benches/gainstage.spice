@@ -11,7 +11,7 @@ HAZEL gain stage in the chain: closed-loop gain at 10 kHz and high-pass corner
 Vinj injp 0 DC 0 AC 1
 Cinj injp inp 1f
 
-XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

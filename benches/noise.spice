@@ -12,7 +12,7 @@ HAZEL input-referred noise at 10 kHz
 Vinj injp 0 DC 0 AC 1
 Cinj injp inp 1f
 
-XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

@@ -15,7 +15,7 @@ Vinjn injn 0 DC 0 AC 1 180
 Cinjp injp inp 1f
 Cinjn injn inn 1f
 
-XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

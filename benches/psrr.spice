@@ -9,7 +9,7 @@ HAZEL chain: zero-rate DC output with 10 kHz on the supply at 0 and 90 deg
 .param ripple_mv = 10
 .param ripple_deg = 0
 
-XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

@@ -11,7 +11,7 @@ HAZEL chain: demodulated DC output with a quadrature input and no rate
 * quad in multiples of full scale, 100 deg/s of the nominal element (208 aF)
 .param quad_af = {quad*208}
 
-XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

@@ -8,7 +8,7 @@ HAZEL start-up from a supply ramp at +100 deg/s
 .include $ROOT/benches/stimulus.spice
 .param supply_start = 0
 
-XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 

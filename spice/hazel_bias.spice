@@ -1,32 +1,55 @@
 * hazel_bias: reference mirror, block bias sinks and vcm
 
-.subckt hazel_bias vdd vss ibias vcm ib1 ib2 ib3
+.subckt hazel_bias vdd vss ibias vcm ib1 ib2 ib3 ib4 pd
+
+* power-down
+* The reference current stays connected in power-down and is steered into the
+* vcm string, so the pin never floats and vcm holds the summing nodes.
+XIPD pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XINPD pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pin to the reference diode while running, a few mV at 1 uA
+XSPASS ibias pdb ibn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pin to vcm in power-down, the reference current through the string
+XSSTEER ibias pd vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror gates to vss in power-down
+XSOFF ibn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* block bias nets and the PMOS diode to vdd in power-down, so every PMOS mirror is off
+XSUP1 ib1 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSUP2 ib2 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSUP3 ib3 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSUP4 ib4 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSUPD pdiode pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSUPC cascbias pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference and block sinks
 * Every sink is a self-cascode (long unit under a wide unit, one gate), so ib1 to ib3 and the
 * vcm mirror keep their current over the drain range without a separate cascode bias.
 * long unit, 1 uA at about 0.25 V overdrive
-XNREF xref ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNREF xref ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide upper unit of the self-cascode
-XNREFC ibias ibias xref vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNREFC ibn ibn xref vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * copy of the reference, 1 uA
-XNIB1 x1 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIB1 x1 ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * upper unit
-XNIB1C ib1 ibias x1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNIB1C ib1 ibn x1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * copy of the reference, 1 uA
-XNIB2 x2 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIB2 x2 ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * upper unit
-XNIB2C ib2 ibias x2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNIB2C ib2 ibn x2 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * copy of the reference, 1 uA
-XNIB3 x3 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIB3 x3 ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * upper unit
-XNIB3C ib3 ibias x3 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNIB3C ib3 ibn x3 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half copy, 0.5 uA for the overload detector
+XNIB4 x4 ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* upper unit
+XNIB4C ib4 ibn x4 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos mirror feeding vcm
 * copy of the reference, 1 uA into the pmos diode
-XNPD xpd ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPD xpd ibn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * upper unit
-XNPDC pdiode ibias xpd vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNPDC pdiode ibn xpd vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * long diode, 1 uA
 XPD pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to XPD
@@ -37,7 +60,7 @@ XPC vcm cascbias pcasc vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 p
 * cascode bias referred to vdd
 * The cascode gate follows vdd, so the drain of XPO does too and vcm does not move with supply.
 * about 0.5 uA
-XNCB cascbias ibias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNCB cascbias ibn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * weak lvt diode, 0.45 V more than the cascode gate drive
 XPCB cascbias cascbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

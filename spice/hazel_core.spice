@@ -1,6 +1,6 @@
 * HAZEL amplifier core: the drawn part of the charge amplifier
 
-.subckt hazel_core vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst
+.subckt hazel_core vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst pd
 
 * charge amplifier, fed back from csn to inp and from csp to inn
 XOTA vdd vss cgp cgn csp csn vcm ib_ota cmfb cmfg hazel_ota
@@ -8,7 +8,7 @@ XCF0 inp csn inn csp hazel_cf0
 XMRC csn inp csp inn vc vss hazel_mrc
 
 * hold in power-down, reset after an overload
-XHOLD inp inn csp csn vcm rst vss hazel_hold
+XHOLD inp inn csp csn vcm rst pd vss hazel_hold
 
 * DC path of the gain stage, from its output taps to its summing nodes
 XMRG gtn gsp gtp gsn vc vss hazel_mrc_gain

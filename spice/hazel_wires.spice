@@ -1,7 +1,7 @@
 * Estimated wire loads of the top-level nets outside the drawn core
 * The core's own wiring and Cf0's bottom plates come from its extracted netlist.
 
-.subckt hazel_wires vss inp inn csp csn gsp gsn gop gon gtp gtn vcm
+.subckt hazel_wires vss inp inn csp csn gsp gsn gop gon gtp gtn vcm rst
 
 * summing nodes, pad to core and the trim array's top plates
 CWIP inp vss 60f
@@ -24,5 +24,8 @@ CWGTN gtn vss 20f
 
 * common-mode reference from the bias block to the core and the gain stage
 CWVCM vcm vss 20f
+
+* reset line from the detector to the core and the gain stage
+CWRST rst vss 30f
 
 .ends hazel_wires

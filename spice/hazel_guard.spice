@@ -1,0 +1,51 @@
+* hazel_guard: overload detector and reset timing
+.subckt hazel_guard vdd vss op on ib pd rst
+
+* bias from ib, 0.5 uA a unit
+xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, one unit
+
+* window on op - on
+* Two tails and a poly resistor between the sources. A side trips when its
+* current falls below a quarter of a tail, which takes |op - on| of about
+* 0.75 x 0.5 uA x 1.7 Mohm plus the pair's own 70 mV. That is near 0.7 V,
+* twice the linear range (10 times full-scale quadrature with 3 times
+* full-scale rate).
+xta sa ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA tail
+xtb sb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xta
+xda da op sa sa sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for room under the tail at ss_cold
+xdb db on sb sb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xda
+xrs1 sa rs1 vss sky130_fd_pr__res_high_po w=0.35 l=425 $ four strips, 1.7 Mohm
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=425
+xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=425
+xrs4 rs3 sb vss sky130_fd_pr__res_high_po w=0.35 l=425
+xma da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, takes the side's current
+xmb db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xma
+
+* trip levels, rail to rail
+* Each side's current is compared with a quarter of a tail, so ta and tb
+* sit at vss in range and rise to vdd on a trip.
+xca ta da vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the side's current
+xcb tb db vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xca
+xua ta ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ a quarter unit, 0.125 uA
+xub tb ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xua
+
+* hold timer
+* A trip or pd discharges the hold node, and a 5 nA source recharges it, so
+* rst stays high for about 0.18 ms after the outputs are back in range or
+* after pd falls. With no reference current the node stays low and the
+* switches hold the CSA at vcm until the bias is there.
+xha hold ta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 pF in a few 100 ns; long, so its leakage at 70 C is far below 5 nA
+xhb hold tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xha
+xhp hold pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xha
+xhs1 hs1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four of the longest units in series, about 5 nA
+xhs2 hs2 ib hs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhs1
+xhs3 hs3 ib hs2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhs1
+xhs4 hold ib hs3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhs1
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+
+* reset driver
+* Long devices keep the crowbar current to about a microamp while the hold node ramps through the threshold.
+xrp rst hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn rst hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends hazel_guard
