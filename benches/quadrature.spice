@@ -1,4 +1,4 @@
-HAZEL chain: demodulated DC output with a quadrature input and no rate
+HAZEL chain: demodulated DC output with a quadrature input
 .param rate = 0
 .param quad = 10
 .param code = 53
@@ -15,11 +15,30 @@ XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
+* With a rate, runs at a third of it and at zero rate give the linearity of
+* the output with the quadrature present, its own DC leak taken out. Those
+* rows draw no mismatch samples, because reset after alterparam would draw
+* new ones.
+.csparam rate_given = {rate}
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.gop) v(xdut.gon)
+save v(outp) v(outn) v(xdut.gop) v(xdut.gon) v(xdut.rst)
 tran 0.2u 3m 0 0.5u
-linearize v(outp) v(outn) v(xdut.gop) v(xdut.gon)
-wrdata quadrature.dat v(outp,outn) v(xdut.gop,xdut.gon)
+linearize v(outp) v(outn) v(xdut.gop) v(xdut.gon) v(xdut.rst)
+wrdata quadrature.dat v(outp,outn) v(xdut.gop,xdut.gon) v(xdut.rst)
+if rate_given > 0
+  let third = rate_given/3
+  alterparam rate = $&third
+  reset
+  tran 0.2u 3m 0 0.5u
+  linearize v(outp) v(outn) v(xdut.rst)
+  wrdata quadrature_third.dat v(outp,outn) v(xdut.rst)
+  alterparam rate = 0
+  reset
+  tran 0.2u 3m 0 0.5u
+  linearize v(outp) v(outn) v(xdut.rst)
+  wrdata quadrature_zero.dat v(outp,outn) v(xdut.rst)
+end
 .endc
 .end

@@ -2,14 +2,15 @@
 * Parameters: vdd, code (0..127), supply_start (0 ramps the supply up in 10 us),
 * iref_ua (reference current), iref_delay_ms (its arrival after t = 0, in 10 us),
 * duty (clock high time in % of the period), ripple_mv and ripple_deg (10 kHz
-* on the supply, its phase from the clock), pd (1 holds the macro powered down),
-* pd_fall_ms (pd falls then, in 10 ns, where pd is 1).
+* on the supply, its phase from the clock), pd (1 powers the macro down from
+* t = 0), pd_rise_ms and pd_fall_ms (pd rises and falls then, in 10 ns).
 
 .param supply_start = 1
 .param iref_ua = 1
 .param iref_delay_ms = 0
 .param pd = 0
-.param pd_fall_ms = 1000
+.param pd_rise_ms = 1000
+.param pd_fall_ms = 2000
 .param duty = 50
 .param ripple_mv = 0
 .param ripple_deg = 0
@@ -44,6 +45,7 @@ Rtrim4 trim4_src trim4 1k
 Rtrim5 trim5_src trim5 1k
 Rtrim6 trim6_src trim6 1k
 
-* power-down pin through 1 kohm, a static level that may fall once
-Vpd pd_src 0 PWL(0 {vdd*pd} {pd_fall_ms*1m} {vdd*pd} {pd_fall_ms*1m + 10n} 0)
+* power-down pin through 1 kohm
+Vpd pd_src 0 PWL(0 {vdd*pd} {pd_rise_ms*1m} {vdd*pd} {pd_rise_ms*1m + 10n} {vdd}
++ {pd_fall_ms*1m} {vdd} {pd_fall_ms*1m + 10n} 0)
 Rpd pd_src pd 1k

@@ -167,3 +167,50 @@ def swing_ratio(time, value, step_time, settle_fraction=0.2):
     if len(swings) < 2:
         return 0.0
     return swings[1] / swings[0]
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 2:
+        raise SpiceDataError("record too short for an edge")
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_edge(time, value, level, rising=True):
+    found = crossings(time, value, level, rising)
+    if found.size == 0:
+        raise SpiceDataError(f"no {'rising' if rising else 'falling'} edge through {level}")
+    return float(found[0])
+
+
+def events(time, value, level):
+    """Number of times value goes above level, counting a record that starts above it."""
+    starts_high = int(np.asarray(value, dtype=float)[0] > level)
+    return starts_high + int(crossings(time, value, level, rising=True).size)
+
+
+def recovery_time(time, value, event, tolerance, width, before):
+    """Time from event until the trailing mean over width stays within tolerance of
+    the mean over the window of length before that ends at the event.
+
+    Returns (recovery in seconds, reference value). A record that ends outside the
+    band raises SpiceDataError.
+    """
+    reference = window_mean(time, value, event - before, event)
+    if reference == 0:
+        raise SpiceDataError("zero output before the event")
+    ends, means = moving_mean(time, value, width)
+    outside = np.nonzero((np.abs(means - reference) > tolerance * abs(reference)) & (ends > event))[0]
+    if outside.size == 0:
+        return 0.0, reference
+    if outside[-1] == len(means) - 1:
+        raise SpiceDataError("output still outside the band at the end of the run")
+    return float(ends[outside[-1] + 1] - event), reference

@@ -20,6 +20,8 @@ DRIVE_HZ = 10e3
 INJECTION_F = 1e-15
 SENSOR_RAMP_S = 100e-6
 CM_STEP_S = 2e-6
+MIN_OUTPUT_V = 5e-3
+RESET_LEVEL_V = 0.9
 
 
 def run_dir():
@@ -65,20 +67,77 @@ def psrr(folder):
 
 
 def quadrature(folder):
-    time, (vout, vgain) = read_wrdata(folder / "quadrature.dat", 2)
+    time, (vout, vgain, reset) = read_wrdata(folder / "quadrature.dat", 3)
     means = measure.window_means(time, vout, WINDOW_S)
     if len(means) < 2:
         raise SpiceDataError("quadrature run shorter than two windows")
     gain_dc = measure.window_means(time, vgain, WINDOW_S)[-1]
+    trips = measure.events(time, reset, RESET_LEVEL_V)
     print(f"quad_leak_mv = {means[-1] * 1e3:.5g}")
     print(f"gain_dc_mv = {gain_dc * 1e3:.5g}")
     print(f"# windows_mv: {' '.join(f'{m * 1e3:.4f}' for m in means)}")
+    if (folder / "quadrature_third.dat").exists():
+        outputs = []
+        for name in ("quadrature_third.dat", "quadrature_zero.dat"):
+            time, (vout_run, reset_run) = read_wrdata(folder / name, 2)
+            outputs.append(measure.window_means(time, vout_run, WINDOW_S)[-1])
+            trips += measure.events(time, reset_run, RESET_LEVEL_V)
+        at_third, at_zero = outputs
+        if at_third == at_zero:
+            raise SpiceDataError("no output change at a third of the rate")
+        error = (means[-1] - at_zero) / (3.0 * (at_third - at_zero)) - 1.0
+        print(f"rate_err_pct = {error * 100:.4g}")
+        print(f"# output at a third of the rate {at_third * 1e3:.4f} mV, at zero rate {at_zero * 1e3:.4f} mV")
+    print(f"trips = {trips}")
 
 
 def idd(folder):
-    time, (current,) = read_wrdata(folder / "idd.dat", 1)
-    means = measure.window_means(time, current, WINDOW_S)
-    print(f"idd_ua = {-means[-1] * 1e6:.5g}")
+    time, (supply, macro) = read_wrdata(folder / "idd.dat", 2)
+    print(f"idd_ua = {-measure.window_means(time, supply, WINDOW_S)[-1] * 1e6:.5g}")
+    print(f"idd_macro_ua = {measure.window_means(time, macro, WINDOW_S)[-1] * 1e6:.5g}")
+
+
+def wakeup(folder):
+    time, (vout, pd) = read_wrdata(folder / "wakeup.dat", 2)
+    fall = measure.first_edge(time, pd, 0.5 * float(np.max(pd)), rising=False)
+    final = measure.window_means(time, vout, WINDOW_S)[-1]
+    if abs(final) < MIN_OUTPUT_V:
+        raise SpiceDataError(f"output {final * 1e3:.3f} mV after wake-up, no signal")
+    ready = measure.settling_time(time, vout, final, 0.01, CLOCK_PERIOD_S)
+    print(f"t_wake_ms = {(ready - fall) * 1e3:.4g}")
+    print(f"# pd falls at {fall * 1e3:.4f} ms, final_mv: {final * 1e3:.4f}")
+
+
+def shock_event(time, shock):
+    return measure.first_edge(time, shock, 0.01 * float(np.max(shock)))
+
+
+def overload(folder, open_loop=False):
+    time, (vout, shock) = read_wrdata(folder / "overload.dat", 2)
+    event = shock_event(time, shock)
+    before = measure.window_mean(time, vout, event - WINDOW_S, event)
+    if abs(before) < MIN_OUTPUT_V:
+        raise SpiceDataError(f"output {before * 1e3:.3f} mV before the event, no signal")
+    ends, means = measure.moving_mean(time, vout, CLOCK_PERIOD_S)
+    after = ends > event
+    peak = float(np.max(np.abs(means[after] - before)))
+    print(f"# event at {event * 1e3:.4f} ms, output before {before * 1e3:.4f} mV, "
+          f"largest excursion {peak * 1e3:.3f} mV")
+    if open_loop:
+        last = measure.window_mean(time, vout, time[-1] - WINDOW_S, time[-1])
+        print(f"dev_end_pct = {(last / before - 1.0) * 100:.4g}")
+    try:
+        recovery, _ = measure.recovery_time(time, vout, event, 0.01, CLOCK_PERIOD_S, WINDOW_S)
+    except SpiceDataError:
+        if not open_loop:
+            raise
+        print(f"# not back within 1 % by {(time[-1] - event) * 1e3:.2f} ms after the event")
+        return
+    print(f"t_recover_ms = {recovery * 1e3:.4g}")
+
+
+def overload_open(folder):
+    overload(folder, open_loop=True)
 
 
 def phase(folder):
@@ -161,7 +220,8 @@ def mrc_drop(folder):
 def main(argv=None):
     benches = {"chain": chain, "idd": idd, "phase": phase, "loops": loops, "noise": noise,
                "startup": startup, "sensor": sensor, "quadrature": quadrature, "ibias": ibias,
-               "psrr": psrr, "mrc_drop": mrc_drop}
+               "psrr": psrr, "mrc_drop": mrc_drop, "wakeup": wakeup, "overload": overload,
+               "overload_open": overload_open}
     parser = argparse.ArgumentParser(description="Figures of a HAZEL bench run")
     parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)

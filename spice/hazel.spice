@@ -2,7 +2,7 @@
 
 .subckt hazel vdd vss inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd
 
-XBIAS vdd vss ibias vcm ib_ota ib_gain ib_gen ib_guard pd hazel_bias
+XBIAS vdd vss ibias vcm ib_ota ib_gain ib_gen ib_guard pd vc hazel_bias
 
 * The core's OTA gates, its common-mode sink gates, the generator's amplifier
 * output and its buffer's feedback input come out apart from the nets they
@@ -18,7 +18,7 @@ XDEM vdd vss clk pd gon gop dmp dmn hazel_demod
 XLPF dmp dmn outp outn vss hazel_lpf
 
 * overload and power-down reset of both stages
-XGUARD vdd vss gop gon ib_guard pd rst hazel_guard
+XGUARD vdd vss gop gon ib_guard pd rst vcm hazel_guard
 
 XWIRE vss inp inn csp csn gsp gsn gop gon gtp gtn vcm rst hazel_wires
 

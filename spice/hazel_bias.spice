@@ -1,6 +1,6 @@
 * hazel_bias: reference mirror, block bias sinks and vcm
 
-.subckt hazel_bias vdd vss ibias vcm ib1 ib2 ib3 ib4 pd
+.subckt hazel_bias vdd vss ibias vcm ib1 ib2 ib3 ib4 pd vc
 
 * power-down
 * The reference current stays connected in power-down and is steered into the
@@ -20,6 +20,11 @@ XSUP3 ib3 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1
 XSUP4 ib4 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSUPD pdiode pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSUPC cascbias pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MRC control voltage to vcm in power-down
+* Left floating, the generator's output stage takes vc to vdd, and on waking
+* it slews back down at about 0.4 V/ms with the MRCs far too strong. From vcm
+* it has only the 0.35 V of the MRC's gate drive to rise.
+XSVC vc pd vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference and block sinks
 * Every sink is a self-cascode (long unit under a wide unit, one gate), so ib1 to ib3 and the

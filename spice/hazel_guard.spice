@@ -1,5 +1,5 @@
 * hazel_guard: overload detector and reset timing
-.subckt hazel_guard vdd vss op on ib pd rst
+.subckt hazel_guard vdd vss op on ib pd rst vcm
 
 * bias from ib, 0.5 uA a unit
 xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, one unit
@@ -42,6 +42,13 @@ xhs2 hs2 ib hs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 
 xhs3 hs3 ib hs2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhs1
 xhs4 hold ib hs3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhs1
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+
+* gain-stage outputs to vcm in power-down
+* With the reset switches, this holds the whole gain-stage network at vcm.
+* Left floating, the output sources' leakage takes it towards vdd, where the
+* summing nodes sit above the input pair's range and the stage cannot recover.
+xpo op pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the outputs carry no signal in power-down
+xpn on pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xpo
 
 * reset driver
 * Long devices keep the crowbar current to about a microamp while the hold node ramps through the threshold.

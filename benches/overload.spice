@@ -1,0 +1,23 @@
+HAZEL overload: a charge event at the inputs at +100 deg/s
+.param rate = 100
+.param code = 53
+.param charge_pc = 0.5
+
+.include $ROOT/spice/hazel_core.spice
+.include $ROOT/spice/hazel.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/shock.spice
+
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(shock_p)
+tran 0.2u 4.5m 0 0.5u
+linearize v(outp) v(outn) v(shock_p)
+wrdata overload.dat v(outp,outn) v(shock_p)
+.endc
+.end
