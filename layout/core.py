@@ -10,14 +10,15 @@ M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13)
 LABEL = {M3: (70, 5)}
 
-PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg".split()
+PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst".split()
 
 # Left channel, from the stack to Cf0. The CSA nets are mirrored about a vss column, and
 # each OTA gate sits beside its summing node. The gain stage's summing nodes lie between
 # vss columns, away from the divider taps, whose coupling acts as feedback capacitance
 # (a tap beside gsp lowered the gain by 0.9 %), and from ib_ota, which follows vdd.
-LEFT_ORDER = ["vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "cmsense", "pbias", "nbias", "nstack",
-              "pstack", "degd", "degn", "degp", "foldn", "foldp", "cmdrain", "cmfg", "cmfb", "vcm",
+# The reset line swings the whole supply, so it takes the column at the stack end.
+LEFT_ORDER = ["rst", "vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "cmsense", "pbias", "nbias",
+              "nstack", "pstack", "degd", "degn", "degp", "foldn", "foldp", "cmdrain", "cmfg", "cmfb", "vcm",
               "vc", "n", "p", "gtn", "gtp", "vss:tap", "gsp", "vss:sum", "gsn", "vss:csa",
               "csn", "cgp", "inp", "vss", "inn", "cgn", "csp"]
 
@@ -436,7 +437,14 @@ def chain(first, last, count, name, flip=False):
 
 
 def ota_and_mrc():
-    """Left stack: MRC row, gain-stage MRC, OTA devices and the sink resistors."""
+    """Left stack: hold switches, MRC row, gain-stage MRC, OTA devices and the sink resistors."""
+    # Hold switches take one island each, because two 0.15 um gates on a shared strip
+    # would put their poly heads closer than the poly spacing.
+    tied, hold_l = ["vss"] * 3, 0.15
+    hold_row = [(1, hold_l, islands(tied, ["csn", "rst", "vcm"])),
+                (0.42, hold_l, islands(["inp", "rst", "vcm"], ["vcm", "rst", "inn"])),
+                (1, hold_l, islands(["vcm", "rst", "csp"], tied))]
+
     # CSA MRC pair between the generator's twelve replica units, all one unit
     dummy, rep = ["vss"] * 5, ["p", "vc", "n", "vc", "p"]
     mrc_l = 0.25
@@ -473,6 +481,7 @@ def ota_and_mrc():
             low, high = nodes[k], nodes[k + 1]
             resistors.append((low, high) if k % 2 == 0 else (high, low))
     return [
+        ("nfet", "vss", [("mos", hold_row, ["vcm", "csn", "inp", "vss", "inn", "csp"], ["rst", "vss"])]),
         ("nfet", "vss", [("mos", mrc_row, ["n", "p", "csn", "inp", "vss", "inn", "csp"], ["vc", "vss"])]),
         ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], ["gsp", "gsn", "vss", "gtn", "gtp"], ["vc", "vss"])]),
         ("pfet_lvt", "tail", [("mos", [(15, 2, pair_a)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"]),
