@@ -10,14 +10,15 @@ M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13)
 LABEL = {M3: (70, 5)}
 
-PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst".split()
+PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst pd".split()
 
 # Left channel, from the stack to Cf0. The CSA nets are mirrored about a vss column, and
 # each OTA gate sits beside its summing node. The gain stage's summing nodes lie between
 # vss columns, away from the divider taps, whose coupling acts as feedback capacitance
 # (a tap beside gsp lowered the gain by 0.9 %), and from ib_ota, which follows vdd.
-# The reset line swings the whole supply, so it takes the column at the stack end.
-LEFT_ORDER = ["rst", "vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "cmsense", "pbias", "nbias",
+# The reset and power-down lines swing the whole supply, so they take the columns at the
+# stack end.
+LEFT_ORDER = ["rst", "pd", "vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "cmsense", "pbias", "nbias",
               "nstack", "pstack", "degd", "degn", "degp", "foldn", "foldp", "cmdrain", "cmfg", "cmfb", "vcm",
               "vc", "n", "p", "gtn", "gtp", "vss:tap", "gsp", "vss:sum", "gsn", "vss:csa",
               "csn", "cgp", "inp", "vss", "inn", "cgn", "csp"]
@@ -191,9 +192,16 @@ def track(side, net, y, x1, x2):
 
 def connect(side, pins, y_low, y_high, below, above, pitch=PITCH):
     """M1 strips from each pin to its net's M2 track, below or above the devices;
-    returns the top of the last track above."""
+    returns the top of the last track above. A net named twice above gets a bare
+    track across the row at its second place, as a shield."""
     y_below = {net: y_low - 0.55 - i * pitch for i, net in enumerate(below)}
-    y_above = {net: y_high + 0.55 + i * pitch for i, net in enumerate(above)}
+    levels = [y_high + 0.55 + i * pitch for i in range(len(above))]
+    y_above = {}
+    for net, y in zip(above, levels):
+        if net in y_above:
+            track(side, net, y, min(pin[1] for pin in pins) - 0.2, max(pin[1] for pin in pins) + 0.2)
+        else:
+            y_above[net] = y
     spans = {}
     for direction, xc, net, y_pin in pins:
         if net.startswith("_"):
@@ -210,7 +218,7 @@ def connect(side, pins, y_low, y_high, below, above, pitch=PITCH):
         spans.setdefault((net, y_track), []).append(xc)
     for (net, y_track), xs in spans.items():
         track(side, net, y_track, min(xs) - 0.2, max(xs) + 0.2)
-    return max(y_above.values(), default=y_high) + 0.5
+    return max(levels, default=y_high) + 0.5
 
 
 def block(y1, kind, body, rows, side, edge, channel=None, pitch=PITCH):
@@ -440,10 +448,13 @@ def ota_and_mrc():
     """Left stack: hold switches, MRC row, gain-stage MRC, OTA devices and the sink resistors."""
     # Hold switches take one island each, because two 0.15 um gates on a shared strip
     # would put their poly heads closer than the poly spacing.
-    tied, hold_l = ["vss"] * 3, 0.15
-    hold_row = [(1, hold_l, islands(tied, ["csn", "rst", "vcm"])),
-                (0.42, hold_l, islands(["inp", "rst", "vcm"], ["vcm", "rst", "inn"])),
-                (1, hold_l, islands(["vcm", "rst", "csp"], tied))]
+    # The n side's tracks lie nearer the row. Every track runs right to the channel, so
+    # no strip then crosses a track of the other side. The gate lines lie between two
+    # vss tracks, and the outer one keeps them from the MRC row's csp track.
+    tied = ["vss"] * 3
+    hold_row = [(0.42, 0.15, islands(tied, ["csn", "rst", "inp"], ["inp", "pd", "vcm"],
+                                     ["vcm", "pd", "inn"], ["inn", "rst", "csp"], tied))]
+    hold_below, hold_above = ["vcm", "csp", "inn", "vss", "inp", "csn"], ["vss", "rst", "pd", "vss"]
 
     # CSA MRC pair between the generator's twelve replica units, all one unit
     dummy, rep = ["vss"] * 5, ["p", "vc", "n", "vc", "p"]
@@ -481,7 +492,7 @@ def ota_and_mrc():
             low, high = nodes[k], nodes[k + 1]
             resistors.append((low, high) if k % 2 == 0 else (high, low))
     return [
-        ("nfet", "vss", [("mos", hold_row, ["vcm", "csn", "inp", "vss", "inn", "csp"], ["rst", "vss"])]),
+        ("nfet", "vss", [("mos", hold_row, hold_below, hold_above)]),
         ("nfet", "vss", [("mos", mrc_row, ["n", "p", "csn", "inp", "vss", "inn", "csp"], ["vc", "vss"])]),
         ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], ["gsp", "gsn", "vss", "gtn", "gtp"], ["vc", "vss"])]),
         ("pfet_lvt", "tail", [("mos", [(15, 2, pair_a)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"]),
