@@ -33,7 +33,7 @@ Cinj injp inp 1f
 
 * the loop-gain break ports are joined here, as at the top level
 * hold switches open, as in operation
-XDUT vdd 0 inp inn inp inn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vc bm bm cmfb cmfb 0 0 hazel_core
+XDUT vdd 0 inp inn inp inn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vc bm bm cmfb cmfb 0 0 vdd hazel_core
 
 * gain stage seen from the core: C1 on each output and on each summing node,
 * the output taps to vcm through the divider

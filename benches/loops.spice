@@ -9,11 +9,11 @@ HAZEL loop gains by Tian's two injections at each break
 * The chain as in the top level, with each joined break opened by a probe:
 * a voltage source from the driving net x to the driven net y and a current
 * source into x. Both are zero at DC, so the operating point is the real one.
-XBIAS vdd 0 ibias vcm ib_ota ib_gain ib_gen ib_guard pd vc hazel_bias
+XBIAS vdd 0 ibias vcm ib_ota ib_gain ib_gen ib_guard pd vc pdb hazel_bias
 XCORE vdd 0 inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg
-+ rst pd hazel_core
++ rst pd pdb hazel_core
 XTRIM vdd 0 inp csn inn csp trim0 trim1 trim2 trim3 trim4 trim5 trim6 hazel_trimcap
-XGAIN vdd 0 csp csn gsp gsn ggp ggn gop gon gtp gtn vcm ib_gain cmo cmi rst hazel_gain
+XGAIN vdd 0 csp csn gsp gsn ggp ggn gop gon gtp gtn vcm ib_gain cmo cmi rst pd hazel_gain
 XDEM vdd 0 clk pd gon gop dmp dmn hazel_demod
 XLPF dmp dmn outp outn 0 hazel_lpf
 XGUARD vdd 0 gop gon ib_guard pd rst vcm hazel_guard

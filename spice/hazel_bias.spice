@@ -1,6 +1,6 @@
 * hazel_bias: reference mirror, block bias sinks and vcm
 
-.subckt hazel_bias vdd vss ibias vcm ib1 ib2 ib3 ib4 pd vc
+.subckt hazel_bias vdd vss ibias vcm ib1 ib2 ib3 ib4 pd vc pdb
 
 * power-down
 * The reference current stays connected in power-down and is steered into the

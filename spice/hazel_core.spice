@@ -1,6 +1,6 @@
 * HAZEL amplifier core: the drawn part of the charge amplifier
 
-.subckt hazel_core vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst pd
+.subckt hazel_core vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst pd pdb
 
 * charge amplifier, fed back from csn to inp and from csp to inn
 XOTA vdd vss cgp cgn csp csn vcm ib_ota cmfb cmfg hazel_ota
@@ -14,6 +14,6 @@ XHOLD inp inn csp csn vcm rst pd vss hazel_hold
 XMRG gtn gsp gtp gsn vc vss hazel_mrc_gain
 
 * control voltage for both pairs
-XGEN vdd vss vcm ib_gen vc vca bm bmg hazel_mrcgen
+XGEN vdd vss vcm ib_gen vc vca bm bmg pdb hazel_mrcgen
 
 .ends hazel_core

@@ -1,6 +1,6 @@
 * hazel_gain: AC-coupled gain stage, G = 52
 
-.subckt hazel_gain vdd vss ip in sp sn gp gn op on tp tn vcm ib cmo cmi rst
+.subckt hazel_gain vdd vss ip in sp sn gp gn op on tp tn vcm ib cmo cmi rst pd
 
 * reset switches
 * They short the MRC from each divider tap to its summing node, so that C1 and
@@ -9,6 +9,12 @@
 * C2 would make it a unity-gain follower. Small drains sit on the summing nodes.
 XRSp sp rst tn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRSn sn rst tp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output drivers off in power-down
+* x1 and x2 float with the first stage unbiased, and a driver left to turn on
+* would pull its output against the switch that holds it at vcm.
+XPDp x1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDn x2 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input capacitors
 * 52 unit cells a side, drawn apart so that C1/C2 is a count of equal cells

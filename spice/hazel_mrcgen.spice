@@ -1,5 +1,5 @@
 * MRC control generator
-.subckt hazel_mrcgen vdd vss vcm ib vc vca bm bmg
+.subckt hazel_mrcgen vdd vss vcm ib vc vca bm bmg pdb
 
 * bias from ib
 xp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten units take the 1 uA
@@ -61,5 +61,11 @@ xp6 dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=1
 xp7 x dm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xp6
 xp8 vca x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four loads, 8 nA
 xc1 x vca sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF Miller, crossover near 1 kHz
+
+* output stages off in power-down
+* Left floating, x or xb can drift low over a long power-down, and xp8 or xp9
+* would then drive microamps into vc or the string against their clamps to vcm.
+xux x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a static pull-up
+xuxb xb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xux
 
 .ends hazel_mrcgen

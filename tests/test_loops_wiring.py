@@ -74,7 +74,7 @@ def test_loop_bench_matches_the_top_level():
 
 
 def test_swapped_nets_are_found():
-    bench = read("benches/loops.spice").replace("XDEM vdd 0 clk gon gop", "XDEM vdd 0 clk gop gon")
+    bench = read("benches/loops.spice").replace("XDEM vdd 0 clk pd gon gop", "XDEM vdd 0 clk pd gop gon")
     found = mismatches(read("spice/hazel.spice"), bench)
     assert len(found) == 1 and found[0].startswith("XDEM")
 

@@ -142,3 +142,54 @@ def test_swing_ratio_fails_without_a_response_or_samples():
         measure.swing_ratio(time, np.zeros_like(time), 1e-6)
     with pytest.raises(SpiceDataError):
         measure.swing_ratio(time, np.ones_like(time), 11e-6)
+
+
+def test_crossings_find_each_edge_in_its_direction():
+    time = np.linspace(0.0, 1.0, 1001)
+    square = np.where((time > 0.2) & (time < 0.7), 1.0, 0.0)
+    rising = measure.crossings(time, square, 0.5)
+    falling = measure.crossings(time, square, 0.5, rising=False)
+    assert rising == pytest.approx([0.2005], abs=1e-3)
+    assert falling == pytest.approx([0.6995], abs=1e-3)
+    assert measure.first_edge(time, square, 0.5, rising=False) == pytest.approx(0.6995, abs=1e-3)
+
+
+def test_crossing_is_interpolated_on_a_ramp():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.crossings(time, np.array([0.0, 0.0, 4.0]), 1.0) == pytest.approx([1.25])
+
+
+def test_first_edge_fails_without_one():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(SpiceDataError):
+        measure.first_edge(time, np.zeros(11), 0.5)
+
+
+def test_events_count_a_record_that_starts_high():
+    time = np.linspace(0.0, 0.99, 991)
+    pulses = np.where((time % 0.25) < 0.1, 1.8, 0.0)
+    # high over [0, 0.1), then rising at 0.25, 0.5 and 0.75
+    assert measure.events(time, pulses, 0.9) == 4
+    late = np.where(time > 0.5, pulses, 0.0)
+    assert measure.events(time, late, 0.9) == 2
+    assert measure.events(time, np.zeros(time.shape), 0.9) == 0
+
+
+def test_recovery_time_of_a_decaying_excursion():
+    time = np.arange(0.0, 6e-3, 1e-6)
+    tau = 0.4e-3
+    after = np.clip(time - 2e-3, 0.0, None)
+    value = 0.02 + np.where(time > 2e-3, 0.01 * np.exp(-after / tau), 0.0)
+    recovery, reference = measure.recovery_time(time, value, 2e-3, 0.01, 1e-4, 0.5e-3)
+    assert reference == pytest.approx(0.02)
+    # 0.01 exp(-t / tau) falls to 0.2 mV, plus half the trailing window
+    assert recovery == pytest.approx(tau * np.log(50) + 0.05e-3, abs=0.01e-3)
+    negative = 0.02 - (value - 0.02)
+    assert measure.recovery_time(time, negative, 2e-3, 0.01, 1e-4, 0.5e-3)[0] == pytest.approx(recovery, abs=1e-6)
+
+
+def test_recovery_time_fails_when_the_output_moves_for_good():
+    time = np.arange(0.0, 4e-3, 1e-6)
+    value = np.where(time > 2e-3, 0.0204, 0.02)
+    with pytest.raises(SpiceDataError):
+        measure.recovery_time(time, value, 2e-3, 0.01, 1e-4, 0.5e-3)
