@@ -10,7 +10,7 @@ M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, NPC, LVTN, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13)
 LABEL = {M3: (70, 5)}
 
-PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst pd".split()
+PORTS = "vdd vss inp inn cgp cgn csp csn gsp gsn gtp gtn vcm ib_ota ib_gen vc vca bm bmg cmfb cmfg rst pd pdb".split()
 
 # Left channel, from the stack to Cf0. The CSA nets are mirrored about a vss column, and
 # each OTA gate sits beside its summing node. The gain stage's summing nodes lie between
@@ -22,6 +22,10 @@ LEFT_ORDER = ["rst", "pd", "vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "c
               "nstack", "pstack", "degd", "degn", "degp", "foldn", "foldp", "cmdrain", "cmfg", "cmfb", "vcm",
               "vc", "n", "p", "gtn", "gtp", "vss:tap", "gsp", "vss:sum", "gsn", "vss:csa",
               "csn", "cgp", "inp", "vss", "inn", "cgn", "csp"]
+
+# The generator's power-down line takes the outer column of the right channel, with vdd
+# between it and vcm.
+RIGHT_LAST = ["pdb"]
 
 SD = 0.29          # source/drain contact strip between gates
 BREAK = 0.40       # gap between diffusion islands in a row
@@ -358,7 +362,8 @@ def route(stacks, starts):
         if index == 0:
             order = [net for net in nets if net not in LEFT_ORDER] + LEFT_ORDER
         else:
-            order = [net for net in nets if net in stubs] + [net for net in nets if net not in stubs]
+            order = ([net for net in nets if net in stubs]
+                     + [net for net in nets if net not in stubs and net not in RIGHT_LAST] + RIGHT_LAST)
         for net in order:
             if net.startswith("vss:"):
                 x += COLUMN
@@ -560,8 +565,9 @@ def generator():
         ("pfet", "vdd", [("mos", [(2, 2, xp_a + ["|"] + xp_b), (2, 8, ["nq", "nq", "vdd"]),
                                   (2.25, 8, ["vdd", "nq", "nbs"])],
                           ["vdd", "ib_gen", "nbt", "nq", "nbs"], ["ib_gen", "nq"]),
-                         ("mos", [(8, 20, ["dmb", "dmb", "vdd", "dmb", "xb", "|", "dm", "dm", "vdd", "dm", "x"])],
-                          ["dmb", "xb", "dm", "x", "vdd"], ["dmb", "dm"]),
+                         ("mos", [(0.42, 0.15, islands(["xb", "pdb", "vdd"], ["vdd", "pdb", "x"])),
+                                  (8, 20, ["dmb", "dmb", "vdd", "dmb", "xb", "|", "dm", "dm", "vdd", "dm", "x"])],
+                          ["dmb", "xb", "dm", "x", "vdd"], ["dmb", "dm", "pdb"]),
                          ("mos", [(8, 20, pairs("vdd", "xb", "p", 4))], ["vdd", "p"], ["xb"]),
                          ("mos", [(8, 20, pairs("vdd", "x", "vca", 4))], ["vdd", "vca"], ["x"])]),
     ], ("res", "vss", [("res", [70] * 10 + [71.8] * 10, strings, ["pz", "p", "nref"], ["bm"])])
