@@ -14,6 +14,6 @@ XHOLD inp inn csp csn vcm rst pd vss hazel_hold
 XMRG gtn gsp gtp gsn vc vss hazel_mrc_gain
 
 * control voltage for both pairs
-XGEN vdd vss vcm ib_gen vc vca bm bmg pdb hazel_mrcgen
+XGEN vdd vss vcm ib_gen vc vca bm bmg pd pdb hazel_mrcgen
 
 .ends hazel_core

@@ -1,5 +1,5 @@
 * MRC control generator
-.subckt hazel_mrcgen vdd vss vcm ib vc vca bm bmg pdb
+.subckt hazel_mrcgen vdd vss vcm ib vc vca bm bmg pd pdb
 
 * bias from ib
 xp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten units take the 1 uA
@@ -67,5 +67,11 @@ xc1 x vca sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF Miller, crossover near 1 k
 * would then drive microamps into vc or the string against their clamps to vcm.
 xux x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a static pull-up
 xuxb xb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xux
+
+* reference string and replica to vcm in power-down
+* Left floating, the replica's drain n can wake above nref, where the loop
+* turns the replica off and n then falls at the 0.7 nA of xn8 for milliseconds.
+xsbm bm pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the string carries no current in power-down
+xsn n pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsbm
 
 .ends hazel_mrcgen

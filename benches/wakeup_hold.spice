@@ -1,0 +1,22 @@
+HAZEL power-down from the running state, for the wake-up bench
+.param rate = 100
+.param code = 53
+
+.include $ROOT/spice/hazel_core.spice
+.include $ROOT/spice/hazel.spice
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/stimulus.spice
+.param pd_rise_ms = 0.05
+
+XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
+* Three drive periods, so the sensor and the clock end where they start
+.control
+set num_threads=1
+set filetype=ascii
+tran 0.2u 0.3m 0.2996m 0.5u
+write state.raw all
+.endc
+.end
