@@ -68,6 +68,125 @@ covers it. Figures quoted from runs are schematic figures from the runs named in
      - Keep the chain transient (T) at 40 s or less; keep the MRC devices few.
      - The bench table in the README (T measured) and the CI wall time in each closing record.
 
+Review of the robustness and modes plan
+=======================================
+
+The plan's part on robustness and modes was reviewed by hand against the specification and the
+landed design, for faults at limits, errors and mode changes. The fixes went into the plan and then
+into the circuits. DR-8, DR-9 and DR-12 were taken up first with the review repairs below (PR-2, PR-3,
+PR-5), and DR-10 and DR-11 with the power-down and overload work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-8
+     - Chopping or auto-zeroing the gain OTA from clk puts its offset on the square wave that the
+       demodulator multiplies by, and the noise gain of 53 brings it to the output as DC (7.4 mV of
+       offset would give about 0.39 V).
+     - serious
+     - Neither is used. The offset is kept small by the pair and the loads, and the divider's ratio
+       is 8 (PR-2).
+     - ``duty_zero`` and ``func_zero`` over mismatch at every corner.
+   * - DR-9
+     - At 1.1 uA vcm rises 75 mV, and the PMOS tails above it go into triode at ss_cold.
+     - serious
+     - vcm at 0.70 V, wider PMOS units and the gain stage's cascode bias from its own diode (PR-5).
+     - ``ibias_range``; ``sat_margin`` at ss_cold with 1.1 uA.
+   * - DR-10
+     - With every bias off in power-down, vcm decays in about 4 us and the summing nodes drift to a
+       clamp, and a bench with a short pd pulse sees only a few mV of that drift.
+     - serious
+     - The reference current is steered into the vcm string in power-down. Switches hold the summing
+       nodes, the CSA outputs, vc, the generator's string and replica and the gain-stage network at
+       vcm, and hold every current source's gate off, so only the generator amplifiers' tails float.
+       The wake-up bench starts from every node voltage of a powered-down run, with those tails at
+       either rail. ``idd_pd`` is the current into the macro's own vdd pin.
+     - ``wake_up`` (both rails) and ``idd_pd``, ``idd_pd_corners`` at every corner.
+   * - DR-11
+     - A DC servo at the gain OTA's input would move the high-pass corner by 53 times its own
+       bandwidth.
+     - minor
+     - No servo is used. The overload detector resets both stages instead, and the offset work takes
+       the plan's other directions.
+     - ``gain_pole`` over mismatch, ``duty_zero``, ``overload``.
+   * - DR-12
+     - A supply-ripple row at one phase misses a current into a summing node, which comes out at
+       90 deg.
+     - serious
+     - ``psrr_dc`` runs 0 and 90 deg and holds their root sum of squares (PR-3).
+     - ``psrr_dc``, ``psrr_dc_mc``.
+
+The power-down and overload circuits were then driven past their nominal benches: a reset with the
+OTA running, a wake-up from rails, the detector's bias and threshold at the corners, and both event
+sizes at every corner. What that found is below, with the fix. The figures are schematic runs of the
+project's benches unless a row says otherwise, and each failure has its note in Design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MD-1
+     - Holding the CSA's summing nodes and outputs at vcm while its OTA runs drives the OTA's
+       common-mode current into vcm, which rose 0.17 V.
+     - serious
+     - On an overload the CSA's switches short its feedback (a unity-gain follower), and only
+       power-down ties the summing nodes to vcm.
+     - ``overload`` at every corner.
+   * - MD-2
+     - A switch across C2 would make the gain stage a unity-gain follower, with its loop crossing
+       near the OTA's 25 MHz GBW, beyond its output pole.
+     - serious
+     - The gain stage's reset switches short its MRC from each tap to its summing node. C1 and C2
+       recharge through the divider in about a microsecond, and above 140 kHz the feedback is still
+       C2's, so the loop crosses where it does in use.
+     - ``overload`` at every corner; ``pm_gain`` with the switches off.
+   * - MD-3
+     - Over a long power-down the output sources' leakage can take the gain-stage network to vdd,
+       where the summing nodes lie above the input pair's range and the NMOS reset switches cannot
+       pull them down. The stage then stays in reset.
+     - serious
+     - The gain stage's outputs are held at vcm and its drivers' gates at vss in power-down.
+     - ``wake_up``.
+   * - MD-4
+     - Left floating, the generator's x or xb can drift low in power-down, and xp8 or xp9 would then
+       drive microamps into vc or the string against their switches to vcm, and into the reference
+       current's path.
+     - serious
+     - x and xb are pulled to vdd in power-down.
+     - ``idd_pd_corners``; read in the netlist.
+   * - MD-5
+     - A replica drain that wakes above nref makes the loop turn the replica off, and the MRCs stay
+       off for 1.8 ms (ss_cold).
+     - serious
+     - bm and n are held at vcm in power-down.
+     - ``wake_up`` with the generator amplifiers' tails at either rail.
+   * - MD-6
+     - The linearity row as first written compared the output at +300 deg/s with three times that at
+       +100 deg/s, and the 3.4 mV leak of ten times quadrature, in both, made it 13.8 %.
+     - minor
+     - The quadrature bench also runs at zero rate, and ``quad_rate_linear`` compares the changes from
+       that output.
+     - ``quad_rate_linear``; ``tests/test_post.py``.
+   * - MD-7
+     - The detector must never act in the linear range, and its threshold follows the reference
+       current and the poly (about 0.7 V differential at tt against 0.35 V of linear swing).
+     - note
+     - The planted fault ``guard_threshold.patch`` puts one strip of the detector's resistor between
+       the tails, which trips near 0.25 V.
+     - ``overload_false`` (zero events at +300 deg/s with ten times quadrature at every corner)
+       catches the fault.
+
 Review of the gain stage's DC path
 ==================================
 

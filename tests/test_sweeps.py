@@ -2,6 +2,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -89,3 +90,28 @@ def test_corner_table_with_an_unknown_row_fails(tmp_path):
     (spec / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,1,dB,schematic\n")
     with pytest.raises(sweeps.RunError):
         sweeps.corner_table(tmp_path, config)
+
+
+def overload_folders(tmp_path, skip=None):
+    time = np.arange(0.0, 4.5e-3, 1e-6)
+    shock = np.clip((time - 1.5e-3) / 20e-6, 0.0, 1.0) * 5.0
+    vout = 0.02 - np.where(time > 1.5e-3, 0.02 * np.exp(-np.clip(time - 1.5e-3, 0, None) / 3e-4), 0.0)
+    for bench in ("overload", "overload_open"):
+        for charge in ("0.5", "5"):
+            if (bench, charge) == skip:
+                continue
+            folder = tmp_path / "spec" / bench / f"tt_charge_pc_{charge}"
+            folder.mkdir(parents=True)
+            np.savetxt(folder / "overload.dat", np.column_stack([time, vout, time, shock]))
+
+
+def test_overload_plot_is_written(tmp_path):
+    overload_folders(tmp_path)
+    sweeps.overload_plot(tmp_path, tmp_path / "overload.png")
+    assert (tmp_path / "overload.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_overload_plot_without_a_run_fails(tmp_path):
+    overload_folders(tmp_path, skip=("overload_open", "5"))
+    with pytest.raises(sweeps.RunError):
+        sweeps.overload_plot(tmp_path, tmp_path / "overload.png")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Records in doc/sweeps/ and the datasheet's plots from the runs of tools/mc.toml and tools/sweeps.toml."""
+"""Records in doc/sweeps/ and the datasheet's plots from the runs of tools/mc.toml, tools/sweeps.toml
+and, for the overload plot, signoff/hazel.toml."""
 
 import argparse
 import csv
@@ -388,9 +389,41 @@ def corner_table(run, config):
     return "\n".join(lines)
 
 
+# The overload events, from the sign-off run
+
+def overload_plot(run, target):
+    """Output after the 0.5 and 5 pC events at tt, with the detector and blind."""
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    styles = {"overload": "-", "overload_open": "--"}
+    labels = {"overload": "detector", "overload_open": "detector blind"}
+    for bench in ("overload", "overload_open"):
+        for charge, colour in (("0.5", "#2060c0"), ("5", "#d04020")):
+            path = Path(run) / "spec" / bench / f"tt_charge_pc_{charge}" / "overload.dat"
+            if not path.is_file():
+                raise RunError(f"{path}: no such file")
+            data = np.loadtxt(path)
+            if data.ndim != 2 or data.shape[1] != 4:
+                raise RunError(f"{path}: expected two vectors")
+            time, vout, shock = data[:, 0], data[:, 1], data[:, 3]
+            event = time[np.argmax(shock > 0.01 * shock.max())]
+            period = int(round(1e-4 / (time[1] - time[0])))
+            mean = np.convolve(vout, np.ones(period) / period, mode="valid")
+            shown = time[period - 1:] - event
+            keep = shown > -0.5e-3
+            axis.plot(shown[keep] * 1e3, mean[keep] * 1e3, styles[bench], color=colour,
+                      label=f"{charge} pC, {labels[bench]}")
+    axis.set_xlabel("time after the event (ms)")
+    axis.set_ylabel("outp - outn, 0.1 ms mean (mV)")
+    axis.set_title("Overload at +100 deg/s, tt (extracted core, other blocks schematic)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, target, "signoff run signoff/hazel.toml")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["mc", "datasheet", "corners", "stamp-mc", "stamp-sweeps"])
+    parser.add_argument("record", choices=["mc", "datasheet", "corners", "overload", "stamp-mc", "stamp-sweeps"])
     parser.add_argument("--doc", default="doc", type=Path)
     parser.add_argument("--run", default="build/signoff/hazel", type=Path,
                         help="sign-off run folder, for corners")
@@ -405,6 +438,8 @@ def main(argv=None):
             mc_record(Path("build/signoff/mc"), args.doc / "sweeps" / "mc.md")
         elif args.record == "datasheet":
             datasheet_records(Path("build/signoff/sweeps"), args.doc)
+        elif args.record == "overload":
+            overload_plot(args.run, args.doc / "overload.png")
         else:
             print(corner_table(args.run, "signoff/hazel.toml"))
     except (RunError, OSError, KeyError) as error:

@@ -23,17 +23,19 @@ low-pass.
 
 | Block | Contents |
 |---|---|
-| hazel_bias | 1 uA reference mirror, self-cascoded 1 uA sinks for the other blocks, vcm = I x res_high_po (0.70 V at tt) with a 5 pF filter |
+| hazel_bias | 1 uA reference mirror, self-cascoded 1 uA sinks for the other blocks, vcm = I x res_high_po (0.70 V at tt) with a 5 pF filter, and the power-down switches: the reference current into the vcm string, every block's bias net to vdd, vc to vcm |
 | hazel_ota | CSA amplifier: folded cascode, lvt PMOS input pair at 9 uA a side, CMFB that weighs the input common mode two thirds and the output one third, 0.4 pF Miller capacitors from the outputs to the CMFB's diode node, sink gates on their own port |
 | hazel_cf0 | Cf0, 90 cells of 12 fF a side |
 | hazel_trimcap | 7-bit array a side, bit k is 2^k cells of 12 fF, transmission gates to the CSA output, off bits to vss |
 | hazel_mrc | CSA MRC pair, one NMOS a side on the substrate, 0.30 Gohm at vcm |
 | hazel_mrc_gain | gain-stage MRC pair, two NMOS in series a side from the output divider's tap, about 5.6 Gohm (45 Gohm of feedback) |
-| hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string held at vcm by a buffer, two-stage loop amplifier driving vc |
-| hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator; layout/core.py draws it |
+| hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string held at vcm by a buffer, two-stage loop amplifier driving vc; in power-down its string and replica are held at vcm and its output stages off |
+| hazel_hold | the CSA's hold and reset switches: summing nodes to vcm in power-down, each summing node to its output on a reset |
+| hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator, hold switches; layout/core.py draws it |
 | hazel_gain | C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, a 640 um2 lvt input pair, loads split into a fixed and a CMFB-steered half under cascodes biased over 0.3 Mohm of poly, 2 Mohm output divider of 8 a side whose tap feeds the MRC and whose centre the CMFB senses |
-| hazel_demod | clock buffer and four transmission gates |
+| hazel_demod | clock buffer, whose input stage is a NOR with pd, and four transmission gates |
 | hazel_lpf | 4 Mohm res_high_po legs and 9.6 pF of MIM across the outputs |
+| hazel_guard | overload detector on the gain stage's outputs (a degenerated pair that trips near 0.7 V differential), the hold timer that keeps rst high for about 60 us after the outputs return or pd falls, and the gain-stage outputs' switches to vcm in power-down |
 | hazel_wires | estimated wire and bottom-plate loads of the top-level nets outside the core |
 | hazel | the chain, with the pins of the plan |
 
@@ -200,12 +202,15 @@ and every run uses gmin = 1e-15.
 | chain | transient, 3 ms | vout_mv | 29 s (T) |
 | trim | command: measure at code 53, guess, measure, solve, step, at 0 and 100 deg/s | sens_err_pct, code | 4 to 6 T |
 | drift | command: trim at 27 C and 1.8 V, hold, measure | sens_drift_pct | 6 to 8 T |
-| quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale | quad_leak_mv, gain_dc_mv | 44 s |
+| quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale; with a rate, again at a third of it and at zero | quad_leak_mv, gain_dc_mv, trips, rate_err_pct | 44 s a run |
 | phase | .ac | phase_deg | 2 s |
 | noise | .noise | noise_af, noise_chain_af | 4 s |
-| idd | transient, 1.5 ms | idd_ua | 18 s |
+| idd | transient, 1.5 ms, the supply and the macro's own vdd pin | idd_ua, idd_macro_ua | 18 s |
 | loops | .ac, Tian's two injections at each break, and a 20 nA common-mode step at the CSA outputs | pm_*_deg, cm_step_ratio | 16 s |
-| startup | supply ramp, 15 ms transient | t_ready_ms | 123 s |
+| startup | supply ramp, 15 ms transient, the reference current at once or 2 ms later | t_ready_ms | 123 s |
+| wakeup | command: a powered-down run from the running state, then a wake-up run from its node voltages with the generator amplifiers' tails at either rail, pd falling at 0.1 ms, 3.6 ms | t_wake_ms | about 1.3 T |
+| overload | transient, 4.5 ms, 0.5 or 5 pC into inp and out of inn in 20 us at 1.5 ms | t_recover_ms | about 1.5 T |
+| overload_open | as overload with the detector's inputs on vcm, 12 ms | dev_end_pct, t_recover_ms | about 4 T |
 | gainstage | .ac in the chain | gain_cl, hp_pole_hz | 3 s |
 | mrc_drop | operating point, ngspice's device listing | mrc_drop_mv, input_cm_mv, sat_margin_mv | 3 s |
 | psrr | three 3 ms transients at zero rate: ripple at 0 deg, at 90 deg, none | psrr_dc_mv | 3 T |

@@ -277,3 +277,50 @@ gate was vcm, left the loads 42 mV, and the high-pass corner went to 1.1 kHz, th
 32 mV and the common-mode margin to 28 deg. Fix: the cascodes' gate is a copy of their own
 source-gate voltage over 0.30 Mohm of poly (ncas), so the loads keep about 0.3 V at every corner (a
 corner of 50 Hz, 59 deg and 2.2 mV there).
+
+## Power-down and overload recovery
+
+**The first reset lifted vcm by 0.17 V.** The first reset switches held the CSA's summing nodes and
+its outputs at vcm while the OTA ran. The OTA's common-mode current then flowed into vcm, which is
+695 kohm and 5 pF, and lifted it by 0.17 V, and the summing nodes took 0.5 ms to come back after the
+release (tt, 0.5 pC). Fix: on an overload the CSA's switches short its feedback, so it runs as a
+unity-gain follower that takes up the event's charge itself. Only power-down ties the summing nodes to
+vcm, with the OTA off.
+
+**The detector sat at vdd.** Each side of the first detector drove a quarter-tail sink and nothing
+else. The rest of the tail current had nowhere to go, so both tails left saturation, both drains sat
+at 1.77 V, and the detector tripped only when one output passed about 1.45 V, whatever the other did.
+Fix: each side runs into a diode, and a copy of its current is compared with a quarter-tail source.
+
+**The hold timer's source had no model.** Two W = 0.42, L = 40 devices in series stopped ngspice with
+"could not find a valid modelname", because the kit's pfet bins end at L = 20. Fix: four L = 20 units
+in series.
+
+**vc slewed down from vdd after power-down.** With the generator's output left floating, its output
+stage took vc to vdd during power-down. On waking the loop brought it back at about 0.4 V/ms with the
+MRCs far too strong, and the output stayed near zero for 2.4 ms (wake-up 2.6 ms at tt, schematic).
+Fix: vc is held at vcm in power-down.
+
+**The wake-up bench started from a false state.** The first wake-up deck started from an operating
+point with pd high, which does not converge, because many nodes float. ngspice's transient start
+left the proof mass at -1.07 V instead of -4.30 V, and as it relaxed with its 1 ms time constant it
+pulled the summing nodes down through the sensor's capacitance. At ss_cold the detector fired again
+after every release, ten times in 3 ms. Fix: the wake-up bench takes every node voltage from a run
+that starts running and then powers down, and starts the wake-up run from them with uic.
+
+**The gain stage locked up above its input range.** A wake-up from a gain-stage network left at vdd
+(where its output sources' leakage takes it) put the summing nodes above the input pair's range. The
+NMOS reset switches cannot pull a node down from above vdd less a threshold, the first stage was off
+and could not turn the drivers on, and the detector held the stage in reset for good. Fix: in
+power-down the outputs are held at vcm and the drivers' gates at vss, so the whole network sits at
+vcm.
+
+**The replica loop woke the wrong way.** With the replica's drain n started at a rail after power-down,
+n sat above nref, so the loop turned vc to 0 and the replica off, and n then fell at the 0.7 nA of
+xn8. The MRCs stayed off for 1.8 ms and the wake-up took 2.7 ms at ss_cold (schematic). Fix: the
+string's centre bm and n are held at vcm in power-down, and the output stages' gates x and xb at vdd,
+so only the amplifiers' tails float (wake-up 1.6 ms there).
+
+**The linearity row first read 13.8 %.** The output at +300 deg/s was compared with three times the
+output at +100 deg/s, both with ten times full-scale quadrature, whose 3.4 mV leak is in both. Fix:
+the quadrature bench also runs at zero rate, and the row compares the changes from that output.
