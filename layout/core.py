@@ -23,9 +23,13 @@ LEFT_ORDER = ["rst", "pd", "vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "c
               "vc", "n", "p", "gtn", "gtp", "vss:tap", "gsp", "vss:sum", "gsn", "vss:csa",
               "csn", "cgp", "inp", "vss", "inn", "cgn", "csp"]
 
-# The generator's power-down line takes the outer column of the right channel, with vdd
-# between it and vcm.
-RIGHT_LAST = ["pdb"]
+# The generator's power-down lines take the outer columns of the right channel, with vdd
+# between them and vcm.
+RIGHT_LAST = ["pd", "pdb"]
+
+# Bridges run in name order, but pd runs between the supply bridges to keep its full-width
+# bridge away from p and vcm. vss stays the lowest, where the shield columns tie to it.
+BRIDGE_LAST = ["vdd", "pd", "vss"]
 
 SD = 0.29          # source/drain contact strip between gates
 BREAK = 0.40       # gap between diffusion islands in a row
@@ -354,7 +358,7 @@ def route(stacks, starts):
     for net, found in stubs.items():
         for *_, index in found:
             count[index][net] = count[index].get(net, 0) + 1
-    shared = sorted(set(count[0]) & set(count[1]))
+    shared = [net for net in sorted(set(count[0]) & set(count[1])) if net not in BRIDGE_LAST] + BRIDGE_LAST
     columns, shields, ends = [{}, {}], [], []
     for index in (0, 1):
         x = starts[index]
@@ -552,6 +556,9 @@ def generator():
 
     big = ["dmb", "bmg", "tail1", "vcm", "xb", "vcm", "tail1", "bmg", "dmb", "|",
            "dm", "n", "tail2", "nref", "x", "nref", "tail2", "n", "dm"]
+    # The clamp on n has its drain at the channel end and the track nearest the row, so
+    # no other strip crosses that track.
+    clamps = islands(["n", "pd", "vcm"], ["vcm", "pd", "bm"])
     xp_a = ["vdd", "ib_gen", "ib_gen", "ib_gen", "vdd", "ib_gen", "ib_gen", "ib_gen", "vdd", "ib_gen", "nbt"]
     xp_b = ["ib_gen", "ib_gen", "vdd", "ib_gen", "ib_gen", "ib_gen", "vdd", "ib_gen", "ib_gen", "ib_gen",
             "vdd", "ib_gen", "ib_gen"]
@@ -559,7 +566,8 @@ def generator():
     strings = (chain("pz", "p", 10, "a") + chain("p", "bm", 5, "b") + chain("bm", "nref", 5, "c", flip=True))
     return [
         ("nfet", "vss", [("mos", [(10, 10, big)], ["dmb", "tail1", "xb", "dm", "tail2", "x"],
-                          ["bmg", "vcm", "n", "nref"])]),
+                          ["bmg", "vcm", "n", "nref"]),
+                         ("mos", [(0.42, 0.15, clamps)], ["n", "vcm", "bm"], ["pd"])]),
         ("nfet", "vss", [mirror("nbt", 1, line) for line in lines_w1]),
         ("nfet", "vss", [mirror("nbs", 2, line) for line in nbs]),
         ("pfet", "vdd", [("mos", [(2, 2, xp_a + ["|"] + xp_b), (2, 8, ["nq", "nq", "vdd"]),
