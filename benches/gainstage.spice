@@ -6,6 +6,7 @@ HAZEL gain stage in the chain: closed-loop gain at 10 kHz and high-pass corner
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 
 * test charge into inp alone; the clock source holds the demodulator in one state
 Vinj injp 0 DC 0 AC 1

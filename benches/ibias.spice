@@ -6,6 +6,7 @@ HAZEL chain: DC output at a reference current against the output at 1.00 uA
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 .param iref_ua = 1.1
 
 XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel

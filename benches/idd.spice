@@ -6,6 +6,7 @@ HAZEL supply current with the clock running
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 
 * The macro's own supply pin through a 0 V sense source. i(vdd) also counts
 * the reference current that the bench's source draws from the same supply.

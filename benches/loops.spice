@@ -17,6 +17,7 @@ XGAIN vdd 0 csp csn gsp gsn ggp ggn gop gon gtp gtn vcm ib_gain cmo cmi rst pd h
 XDEM vdd 0 clk pd gon gop dmp dmn hazel_demod
 XLPF dmp dmn outp outn 0 hazel_lpf
 XGUARD vdd 0 gop gon ib_guard pd rst vcm hazel_guard
+.nodeset v(xguard.hold) = {vdd} v(rst) = 0
 XWIRE 0 inp inn csp csn gsp gsn gop gon gtp gtn vcm rst hazel_wires
 Cloadp outp 0 1p
 Cloadn outn 0 1p

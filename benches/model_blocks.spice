@@ -7,6 +7,7 @@ HAZEL model: block runs of the charge amplifier, gain stage and low-pass
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 
 * 1 fF a side in antiphase stands in for the dynamic capacitance. The clock
 * stays high, so the demodulator and low-pass load the gain stage as in use.

@@ -6,6 +6,7 @@ HAZEL operating point: voltage across each MRC device and the saturation margins
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 
 XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel
 Cloadp outp 0 1p

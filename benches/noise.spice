@@ -6,6 +6,7 @@ HAZEL input-referred noise at 10 kHz
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 
 * Test charge through 1 fF into inp alone: the differential output answers to
 * C(inp) - C(inn), so the input-referred source maps to aF of that difference.

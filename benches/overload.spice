@@ -7,6 +7,7 @@ HAZEL overload: a charge event at the inputs at +100 deg/s
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 .include $ROOT/benches/shock.spice
 
 XDUT vdd 0 inp inn outp outn clk ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd hazel

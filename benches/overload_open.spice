@@ -6,6 +6,7 @@ HAZEL overload with the detector's inputs on vcm, for the datasheet
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 .include $ROOT/benches/shock.spice
 
 * The top level with one change, the overload detector's inputs on vcm, so it

@@ -6,6 +6,7 @@ HAZEL phase at 10 kHz through the charge amplifier and gain stage
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 
 * Small-signal stand-in for the dynamic capacitance: charge injected through
 * 1 fF on each side in antiphase. The clock stays high, so the demodulator

@@ -6,6 +6,7 @@ HAZEL chain: zero-rate DC output with 10 kHz on the supply at 0 and 90 deg
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 .param ripple_mv = 10
 .param ripple_deg = 0
 

@@ -7,6 +7,7 @@ HAZEL chain: demodulated DC output with a quadrature input
 .include $ROOT/spice/hazel.spice
 .include $ROOT/benches/sensor.spice
 .include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/running.spice
 
 * quad in multiples of full scale, 100 deg/s of the nominal element (208 aF)
 .param quad_af = {quad*208}

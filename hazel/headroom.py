@@ -127,8 +127,13 @@ def exempt(device):
     ends = {drain, source}
     if device["cell"] in ("hazel_trimcap", "hazel_demod"):
         return "switch or logic inverter"
-    if device["cell"] == "hazel_bias" and device["instance"] in ("xnref", "xnib1", "xnib2", "xnib3", "xnpd"):
+    if device["cell"] == "hazel_bias" and device["instance"] in ("xnref", "xnib1", "xnib2", "xnib3", "xnib4",
+                                                                 "xnpd"):
         return "lower unit of a self-cascode"
+    if gate in ("pd", "pdb", "rst"):
+        return "power-down or reset switch"
+    if device["cell"] == "hazel_guard" and drain in ("ta", "tb"):
+        return "current comparator, which sits at a rail by design"
     if gate == "nbias" and ends & {"nstack", "pstack"} and "vss" in ends:
         return "triode foot of a cascode-bias stack"
     if ends == {"pbias", "pstack"} or (device["cell"] == "hazel_bias" and device["instance"] == "xncb"):

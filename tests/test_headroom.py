@@ -101,3 +101,27 @@ def test_switches_of_the_trim_array_are_not_held():
          id               1.8e-08
 """
     assert headroom.margins(listing, netlist)[0][0] == pytest.approx(0.060)
+
+
+def test_power_down_switches_and_the_detector_comparators_are_not_held():
+    netlist = NETLIST.replace("XNREFC ibias ibias xref vss sky130_fd_pr__nfet_01v8 W=4 L=2",
+                              "XNREFC ibias ibias xref vss sky130_fd_pr__nfet_01v8 W=4 L=2\n"
+                              "XSPASS ibias pdb ibn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15").replace(
+                              ".subckt hazel vdd vss ibias",
+                              ".subckt hazel_guard vdd vss da\nxca ta da vss vss sky130_fd_pr__nfet_01v8 w=1 l=8\n"
+                              "xma da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=8\n"
+                              ".ends hazel_guard\n.subckt hazel vdd vss ibias").replace(
+                              "XCORE vdd vss hazel_core", "XCORE vdd vss hazel_core\nXGUARD vdd vss da hazel_guard")
+    listing = LISTING + """
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xdut.xbias.xspass.m m.xdut.xguard.xca.msk m.xdut.xguard.xma.msk
+      model xdut.xbias.xspass:n xdut.xguard.xca:nsho xdut.xguard.xma:nsho
+        vds                 0.001                 0.069                 0.300
+      vdsat                 0.205                 0.199                 0.250
+         id               1.0e-06               2.8e-07               5.0e-07
+"""
+    rows = headroom.margins(listing, netlist)
+    names = [row[1] for row in rows]
+    assert "m.xdut.xbias.xspass.m" not in names and "m.xdut.xguard.xca.msk" not in names
+    assert "m.xdut.xguard.xma.msk" in names
+    assert rows[0][0] == pytest.approx(0.050)
