@@ -30,12 +30,27 @@ xua ta ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.
 xub tb ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xua
 
 * hold timer
-* A trip or pd discharges the hold node, and a 5 nA source recharges it, so
-* rst stays high for about 0.18 ms after the outputs are back in range or
-* after pd falls. With no reference current the node stays low and the
-* switches hold the CSA at vcm until the bias is there.
-xha hold ta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 pF in a few 100 ns; long, so its leakage at 70 C is far below 5 nA
-xhb hold tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xha
+* A trip discharges the hold node, and a 5 nA source recharges it, so rst
+* stays high for about 60 us after the outputs are back in range or after pd
+* falls. With no reference current the node stays low and the switches hold
+* the CSA until the bias is there.
+* Each trip reaches the timer through a capacitor, bled by a copy of the
+* tripped side's own current. The detector therefore holds the reset only
+* while that side is cut off, and has no part in the DC solution: tied
+* straight to the timer, it made the operating point fall into a latch with
+* the reset held in some mismatch samples.
+xcta ka ta sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, ten times the gate it drives
+xctb kb tb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcta
+xka ka da vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.4 of side a, empties the coupling capacitor in under a microsecond once the side conducts
+xkb kb db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xka
+* A side trips the timer only while the other side carries current, through
+* a copy of that current. With both outputs high, as when the gain stage's
+* summing nodes sit above its input range, both sides are off and nothing
+* trips.
+xha hold ka ha vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so its leakage at 70 C is far below 5 nA
+xha2 ha db vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of side b, about 1 uA on a trip, 1 pF in about 1 us
+xhb hold kb hb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xha
+xhb2 hb da vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of side a, as xha2
 xhp hold pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xha
 xhs1 hs1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four of the longest units in series, about 5 nA
 xhs2 hs2 ib hs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhs1
