@@ -17,9 +17,7 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * With a rate, runs at a third of it and at zero rate give the linearity of
-* the output with the quadrature present, its own DC leak taken out. Those
-* rows draw no mismatch samples, because reset after alterparam would draw
-* new ones.
+* the output with the quadrature present, its own DC leak taken out.
 .csparam rate_given = {rate}
 
 .control

@@ -573,7 +573,7 @@ def generator():
         ("pfet", "vdd", [("mos", [(2, 2, xp_a + ["|"] + xp_b), (2, 8, ["nq", "nq", "vdd"]),
                                   (2.25, 8, ["vdd", "nq", "nbs"])],
                           ["vdd", "ib_gen", "nbt", "nq", "nbs"], ["ib_gen", "nq"]),
-                         ("mos", [(0.42, 0.15, islands(["xb", "pdb", "vdd"], ["vdd", "pdb", "x"])),
+                         ("mos", [(0.42, 4, islands(["xb", "pdb", "vdd"], ["vdd", "pdb", "x"])),
                                   (8, 20, ["dmb", "dmb", "vdd", "dmb", "xb", "|", "dm", "dm", "vdd", "dm", "x"])],
                           ["dmb", "xb", "dm", "x", "vdd"], ["dmb", "dm", "pdb"]),
                          ("mos", [(8, 20, pairs("vdd", "xb", "p", 4))], ["vdd", "p"], ["xb"]),

@@ -12,9 +12,10 @@ XRSn sn rst tp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd
 
 * output drivers off in power-down
 * x1 and x2 float with the first stage unbiased, and a driver left to turn on
-* would pull its output against the switch that holds it at vcm.
-XPDp x1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPDn x2 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* would pull its output against the switch that holds it at vcm. They are
+* long to keep their off current on x1 and x2 small at ff_hot.
+XPDp x1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDn x2 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input capacitors
 * 52 unit cells a side, drawn apart so that C1/C2 is a count of equal cells

@@ -34,15 +34,21 @@ xub tb ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.
 * stays high for about 60 us after the outputs are back in range or after pd
 * falls. With no reference current the node stays low and the switches hold
 * the CSA until the bias is there.
-* Each trip reaches the timer through a capacitor, bled by a copy of the
-* tripped side's own current. The detector therefore holds the reset only
-* while that side is cut off, and has no part in the DC solution: tied
-* straight to the timer, it made the operating point fall into a latch with
-* the reset held in some mismatch samples.
+* Each trip reaches the timer through a capacitor, which is held empty while
+* its side is in range. The detector therefore holds the reset while the trip
+* lasts and has no part in the DC solution: tied straight to the timer, it
+* made the operating point fall into a latch with the reset held in some
+* mismatch samples. At ff_hot the far output reaches only 2 vcm, so a side
+* is not always cut off, and a bleed that followed the side's current let a
+* trip go after 3 us without a reset.
 xcta ka ta sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, ten times the gate it drives
 xctb kb tb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcta
-xka ka da vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.4 of side a, empties the coupling capacitor in under a microsecond once the side conducts
-xkb kb db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xka
+xia tan ta vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a trip rises slowly at its threshold
+xian tan ta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xia
+xib tbn tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xia
+xibn tbn tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xia
+xka ka tan vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the coupling capacitor while side a is in range
+xkb kb tbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xka
 * A side trips the timer only while the other side carries current, through
 * a copy of that current. With both outputs high, as when the gain stage's
 * summing nodes sit above its input range, both sides are off and nothing

@@ -65,8 +65,10 @@ xc1 x vca sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF Miller, crossover near 1 k
 * output stages off in power-down
 * Left floating, x or xb can drift low over a long power-down, and xp8 or xp9
 * would then drive microamps into vc or the string against their clamps to vcm.
-xux x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a static pull-up
-xuxb xb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xux
+* The pull-ups are long because x and xb run on 4 and 48 nA. At minimum
+* length their off current at ff_hot shifted vc and doubled the MRC drops.
+xux x pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off current far below the 4 nA tail
+xuxb xb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xux
 
 * reference string and replica to vcm in power-down
 * Left floating, the replica's drain n can wake above nref, where the loop

@@ -7,7 +7,8 @@ converts charge to voltage. Its gigaohm DC feedback is a MOS resistive circuit (
 comes from a replica-biased generator, so the resistance tracks a res_high_po resistor and the CSA's
 high-pass pole stays near 300 Hz over temperature. A 7-bit MIM array in the CSA feedback sets the gain in
 production, an AC-coupled gain stage of 52 follows, and a transmission-gate demodulator drives an RC
-low-pass.
+low-pass. A pin pd powers the macro down to nanoamps with its nodes held, and a detector on the gain
+stage's outputs resets both stages after a shock, with no action from the host.
 
 ```
           C(inp), C(inn)               Cf0 + trim, MRC          C1 = 52 Cu, C2 = Cu, MRC from divider tap
@@ -17,6 +18,7 @@ low-pass.
                         | cascode    |                 | Miller      |   | (clk)   |   +-----+
                         +------------+                 +-------------+   +---------+
                  vc <-- MRC control generator <-- ibias, vcm = I x res_high_po
+                 rst <-- overload detector on the gain stage's outputs, hold timer <-- pd
 ```
 
 ## Blocks
@@ -32,7 +34,7 @@ low-pass.
 | hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string held at vcm by a buffer, two-stage loop amplifier driving vc; in power-down its string and replica are held at vcm and its output stages off |
 | hazel_hold | the CSA's hold and reset switches: summing nodes to vcm in power-down, each summing node to its output on a reset |
 | hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator, hold switches; layout/core.py draws it |
-| hazel_gain | C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, a 640 um2 lvt input pair, loads split into a fixed and a CMFB-steered half under cascodes biased over 0.3 Mohm of poly, 2 Mohm output divider of 8 a side whose tap feeds the MRC and whose centre the CMFB senses |
+| hazel_gain | reset switches across its MRCs, drivers off in power-down, C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, a 640 um2 lvt input pair, loads split into a fixed and a CMFB-steered half under cascodes biased over 0.3 Mohm of poly, 2 Mohm output divider of 8 a side whose tap feeds the MRC and whose centre the CMFB senses |
 | hazel_demod | clock buffer, whose input stage is a NOR with pd, and four transmission gates |
 | hazel_lpf | 4 Mohm res_high_po legs and 9.6 pF of MIM across the outputs |
 | hazel_guard | overload detector on the gain stage's outputs (a degenerated pair that trips near 0.7 V differential), the hold timer that keeps rst high for about 60 us after the outputs return or pd falls, and the gain-stage outputs' switches to vcm in power-down |
