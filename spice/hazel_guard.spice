@@ -49,6 +49,16 @@ xib tbn tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 xibn tbn tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xia
 xka ka tan vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the coupling capacitor while side a is in range
 xkb kb tbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xka
+* A 5 nA bleed on each coupled node keeps it at vss in every DC solution. A
+* trip's step of about 1.6 V on 50 fF still lasts some 15 us against it,
+* against about 1 us that the timer needs.
+xkd1 kd1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the hold source, about 5 nA
+xkd2 kd2 ib kd1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xkd1
+xkd3 kd3 ib kd2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xkd1
+xkd4 nk ib kd3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xkd1
+xkn nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode for the bleeds
+xbla ka nk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 5 nA bleed
+xblb kb nk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xbla
 * A side trips the timer only while the other side carries current, through
 * a copy of that current. With both outputs high, as when the gain stage's
 * summing nodes sit above its input range, both sides are off and nothing

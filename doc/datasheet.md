@@ -62,8 +62,9 @@ otherwise.
 | inp, inn | input | sense electrodes, the CSA's summing nodes, held at vcm (0.70 V at tt) |
 | outp, outn | output | demodulated output, +20.0 mV per +100 deg/s after trim (outp minus outn), common mode near 0.70 V, one low-pass leg a side (Output low-pass) |
 | clk | input | 10 kHz drive clock, CMOS levels, high while the Coriolis force is positive |
-| ibias | input | 1.00 uA reference current into the pin |
+| ibias | input | 1.00 uA reference current into the pin, also in power-down |
 | trim0 to trim6 | input | gain trim code, static CMOS levels, trim6 is the MSB |
+| pd | input | power-down, static CMOS level, high turns the macro off (Power-down and overload recovery) |
 
 ## Operating conditions
 
