@@ -134,6 +134,8 @@ def exempt(device):
         return "power-down or reset switch"
     if device["cell"] == "hazel_guard" and drain in ("ta", "tb"):
         return "current comparator, which sits at a rail by design"
+    if device["cell"] == "hazel_guard" and ends & {"kd1", "kd2", "kd3", "hs1", "hs2", "hs3"}:
+        return "unit of a series stack that works as one long source"
     if gate == "nbias" and ends & {"nstack", "pstack"} and "vss" in ends:
         return "triode foot of a cascode-bias stack"
     if ends == {"pbias", "pstack"} or (device["cell"] == "hazel_bias" and device["instance"] == "xncb"):

@@ -41,12 +41,18 @@ xub tb ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.
 * mismatch samples. At ff_hot the far output reaches only 2 vcm, so a side
 * is not always cut off, and a bleed that followed the side's current let a
 * trip go after 3 us without a reset.
-xcta ka ta sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, ten times the gate it drives
-xctb kb tb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcta
+* Two inverters square each trip up, so the step on the capacitor is a full
+* swing however slowly the outputs cross the threshold.
+xcta ka tas sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, ten times the gate it drives
+xctb kb tbs sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcta
 xia tan ta vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a trip rises slowly at its threshold
 xian tan ta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xia
+xias tas tan vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the 50 fF in a few ns
+xiasn tas tan vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xias
 xib tbn tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xia
 xibn tbn tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xia
+xibs tbs tbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xias
+xibsn tbs tbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xias
 xka ka tan vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the coupling capacitor while side a is in range
 xkb kb tbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xka
 * A 5 nA bleed on each coupled node keeps it at vss in every DC solution. A
