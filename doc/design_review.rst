@@ -164,7 +164,8 @@ project's benches unless a row says otherwise, and each failure has its note in 
        current's path.
      - serious
      - x and xb are pulled to vdd in power-down.
-     - ``idd_pd_corners``; read in the netlist.
+     - ``idd_pd_corners`` and ``wake_up`` run with the pull-ups in place; a power-down long enough for x
+       to drift with them absent is not simulated.
    * - MD-5
      - A replica drain that wakes above nref makes the loop turn the replica off, and the MRCs stay
        off for 1.8 ms (ss_cold).
@@ -182,10 +183,37 @@ project's benches unless a row says otherwise, and each failure has its note in 
      - The detector must never act in the linear range, and its threshold follows the reference
        current and the poly (about 0.7 V differential at tt against 0.35 V of linear swing).
      - note
-     - The planted fault ``guard_threshold.patch`` puts one strip of the detector's resistor between
-       the tails, which trips near 0.25 V.
+     - The planted fault ``guard_threshold.patch`` draws the comparators' sources as the whole tail
+       unit instead of a quarter of it, so that each side trips at rest.
      - ``overload_false`` (zero events at +300 deg/s with ten times quadrature at every corner)
        catches the fault.
+   * - MD-8
+     - With the trips wired straight to the hold timer, the detector gave the chain a second DC
+       solution: reset held, both gain-stage outputs at vdd. Three of 30 mismatch samples of
+       ``gain_pole`` found it and measured a 7 kHz high-pass corner.
+     - serious
+     - Each trip reaches the timer through a 50 fF capacitor held at vss by a 5 nA sink, and a side
+       trips the timer only while the other side conducts, so the detector has no DC part. The
+       benches also seed the operating point from the running state.
+     - ``gain_pole`` over 30 mismatch samples at three corners.
+   * - MD-9
+     - At ff_hot the far output reaches only twice vcm, the tripped side is not fully off, and a
+       bleed that followed its current emptied the coupling capacitor before the timer had fallen.
+     - serious
+     - The capacitor is emptied only while its side is in range, through an inverter on the trip.
+     - ``overload`` at ff_hot.
+   * - MD-10
+     - A trip rising at the pace of the 10 kHz signal stepped the coupled node by 0.39 V, under the
+       timer switch's threshold, so a threshold moved into the linear range gave no reset.
+     - serious
+     - Two inverters square each trip up before the capacitor.
+     - ``guard_threshold.patch`` caught by ``overload_false``.
+   * - MD-11
+     - Minimum-length power-down pull-ups on the generator's x and xb leak at 70 C a real share of
+       those nodes' 4 and 48 nA, and the MRC drops rose to 4.6 and 5.7 mV at ff_hot (extracted core).
+     - serious
+     - The pull-ups are 4 um long.
+     - ``mrc_drop`` at ff_hot.
 
 Review of the gain stage's DC path
 ==================================
