@@ -214,6 +214,21 @@ project's benches unless a row says otherwise, and each failure has its note in 
      - serious
      - The pull-ups are 4 um long.
      - ``mrc_drop`` at ff_hot.
+   * - MD-12
+     - A mismatch draw that no bench uses (``signoff sim signoff/hazel.toml gainstage --seed 23
+       --samples 30`` at the three corners, 90 samples, d03ff5c) gave two samples at tt with a
+       7.07 kHz high-pass corner. In both, ngspice's operating point failed gmin and source stepping
+       and fell back to a 10 us transient, which ends with the hold timer still in its power-up state,
+       rst high, so the .ac measured the stage in reset. The startup bench's supply ramp with the same
+       draw (run outside the sign-off) reached the running state with rst low within 0.1 ms, so the
+       circuit starts and the operating point is what fails. Longer fallback transients, 1 ms, and
+       3 ms with a 100 us supply ramp, ended with the CSA outputs at vdd, which that ramp did not
+       reach. Removing one pull-down from the hold node let this sample converge, so the hold node,
+       fed by 5 nA, is at least part of the cause.
+     - serious
+     - Open. The .ac, .noise and operating-point benches are to take their operating point from a
+       transient of the running chain, as the wake-up bench takes its start from one.
+     - Nothing in CI yet; the seed run above. The sign-off's own draws converged in every sample.
 
 Review of the gain stage's DC path
 ==================================

@@ -1,7 +1,7 @@
 # HAZEL
 
 HAZEL is a production-trimmed capacitive readout for the sense channel of a z-axis MEMS gyroscope, on
-SKY130 at about 95 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
+SKY130 at about 99 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
 demodulated differential DC voltage of 20.0 mV per 100 deg/s. A continuous-time charge amplifier (CSA)
 converts charge to voltage. Its gigaohm DC feedback is a MOS resistive circuit (MRC) whose gate voltage
 comes from a replica-biased generator, so the resistance tracks a res_high_po resistor and the CSA's
@@ -55,26 +55,38 @@ millivolts (HAZEL datasheet, Clock, supply and reference tolerance).
 
 ## Results
 
-`signoff run signoff/hazel.toml` and `signoff run signoff/core.toml` at commit 75aa393 both ended in
-SIGNOFF PASS, and `signoff/pending` is empty, so every row of the specification is built and met. The
+`signoff run signoff/hazel.toml` at commit d03ff5c ended in SIGNOFF OPEN. Every row was met but one,
+duty_zero, which missed at ff_hot with two of its ten values there just over 0.2 mV, and stands in
+`signoff/pending` with its figure. The three planted circuit faults were caught. A mismatch draw that
+no bench uses (`--seed 23`, gain stage only) found 2 of 90 samples whose operating point ngspice
+could not solve, so that the .ac read the gain stage in reset; that finding is open (Design review of
+the plan, MD-12).
+`signoff run signoff/core.toml` at commit 6ae0f5f, whose core is the same, ended in SIGNOFF PASS. The
 amplifier core is simulated from its extracted layout (Magic, capacitance only, parallel fingers
-merged). The bias, trim array, gain stage, demodulator and low-pass are schematics with junction areas
-and estimated wire loads. The headline figures of that run are below. The datasheet's table (HAZEL
-datasheet, Results over corners) gives every row at each corner with its source.
+merged). The bias, trim array, gain stage, demodulator, low-pass and overload detector are
+schematics with junction areas and estimated wire loads. The headline figures of that run are below.
+The datasheet's table (HAZEL datasheet, Results over corners) gives every row at each corner with its
+source.
 
 | Figure | Limit | Worst | Source |
 |---|---|---|---|
-| DC output at +100 deg/s before trim, code 53 | 14 to 26 mV | 16.19 mV (ss_cold) | extracted core |
-| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | 0.39 % (ss_cold) | extracted core |
-| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.52 % (ss_cold) | extracted core |
+| DC output at +100 deg/s before trim, code 53 | 14 to 26 mV | 16.14 mV (ss_cold) | extracted core |
+| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | -0.40 % (ss_cold) | extracted core |
+| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.51 % (ss_cold) | extracted core |
 | Input-referred noise at 10 kHz | 0.10 aF/rtHz | 0.061 aF/rtHz (ff_hot) | extracted core, .noise |
 | SNR in 40 Hz at 100 deg/s | 43 dB | 50.1 dB (ff_hot) | model, noise estimate from .noise |
 | Model against transistors, code 53 | -2 to 2 % | 0.13 % (tt) | model against extracted core |
-| Supply current, clock running, tt | 60 uA | 52.8 uA | extracted core |
-| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.092 mV (ff_hot) | extracted core |
-| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.044 mV (tt, sample 1) | extracted core |
+| Supply current, clock running, tt | 60 uA | 54.9 uA | extracted core |
+| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.203 mV (ff_hot, sample 5), unmet | extracted core |
+| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.032 mV (ss_cold) | extracted core |
 | Output at ibias 0.9 and 1.1 uA against 1.0 uA | -3 to 3 % | -1.61 % (ff_hot, 0.9 uA) | extracted core |
 | CSA common-mode phase margin, broken at the sink gates | 45 deg | 70.8 deg (ss_cold) | extracted core |
+| Current into vdd with pd high | 0.1 uA at tt, 1 uA at every corner | 0.0021 uA (tt), 0.17 uA (ff_hot) | extracted core |
+| Wake-up from pd falling to within 1 % | 3 ms | 1.75 ms (ss_cold) | extracted core |
+| Start-up with the reference current 2 ms late | 10 ms | 3.64 ms (ss_cold) | extracted core |
+| Recovery from 0.5 and 5 pC to within 1 % | 3 ms | 0.58 ms (ss_cold, 5 pC) | extracted core |
+| Detector events at +300 deg/s with 10 times full-scale quadrature | 0 | 0 | extracted core |
+| Output at +300 deg/s against three times that at +100 deg/s | -1 to 1 % | -0.025 % (ff_hot) | extracted core |
 
 Noise is input-referred from .noise at the charge amplifier's output, which is not clocked.
 
@@ -84,8 +96,9 @@ row, with Cf0 as the only feedback capacitance, gives 0.045 to 0.057 aF/rtHz ove
 
 Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high)
 and ff_hot (ff, 1.9 V, 70 C, res and cap low). The crossings that the specification's ranges allow
-and two other mismatch draws were run outside CI at commit 75aa393, and are recorded in Crossed
-corners and other mismatch draws. The crossings meet every row but one (the whole-stack MRC drop at
+and two other mismatch draws were run outside CI at commit 75aa393, before the power-down and
+overload circuits, and are recorded in Crossed corners and other mismatch draws; they were not rerun
+since. The crossings meet every row but one (the whole-stack MRC drop at
 ss with hot and high poly, 5.39 mV against 5 mV), and the other draws miss duty_zero (0.253 mV, seed
 11) and psrr_dc_mc (0.052 mV, seed 7), which the default seeds meet.
 The trim over 100 mismatch samples at tt (`make mc`) is recorded in Trim
@@ -139,7 +152,7 @@ not committed). It places rows of devices inside guard rings in two stacks, with
 amplifier's OTA and both MRC pairs on the left, the control generator on the right and Cf0 with the
 generator's two MIM capacitors and the CSA's two common-mode Miller capacitors between them. Each row has its own M2 tracks, each stack a channel of M3
 columns, and every port is labelled on M3 at the bottom edge, which faces the pads. The core measures
-291 um by 235 um (68 325 um2). `signoff run signoff/core.toml` holds it to zero DRC errors in the
+294 um by 245 um (72 124 um2). `signoff run signoff/core.toml` holds it to zero DRC errors in the
 kit's KLayout deck and Magic's rules, an LVS match with spice/hazel_core.spice and its five leaf cells,
 a capacitance-only extraction, and the core-alone noise row. `layout/plot.py` writes the picture.
 
@@ -150,7 +163,11 @@ sides, and the 22 sink units alternate between the two folds over two rows with 
 middle. The two CSA MRC devices sit in the middle of the generator's twelve replica units, all the same
 two-finger island, with a dummy at each end of the row, so the replica tracks the devices it copies.
 The gain-stage MRC stacks sit side by side between dummies. Cf0 is 12 rows of 15 cells in ABBA row
-order inside a full ring of dummy cells tied to vss.
+order inside a full ring of dummy cells tied to vss. The CSA's four hold and reset switches take one
+row in their own guard ring under the MRC row, mirrored about its centre (inp's reset and hold
+switches, then inn's hold and reset switches, between vss-tied dummies), so both summing nodes see
+the same switch junctions. The generator's power-down pull-ups on x and xb sit beside their loads,
+and its clamps on bm and n inside the pair's ring.
 
 The left channel is ordered by hand (LEFT_ORDER in the script). The CSA nets run csn, cgp, inp, vss,
 inn, cgn, csp, mirrored about a vss column with each OTA gate beside its summing node, so the strap
@@ -197,13 +214,18 @@ nominal vcm through 10 kohm and 100 nF) and a pad model of 1.5 pF with ESD junct
 capacitance change is brought in over the first drive period by a raised cosine, because the operating
 point holds no signal charge. The clock comes through 1 kohm with 10 ns edges, ibias from a 1 uA source
 with 100 Mohm across it, and each output drives 1 pF. DC figures are means over whole 0.5 ms windows,
-and every run uses gmin = 1e-15.
+and every run uses gmin = 1e-15. The trim and drift benches stop the chain at 1.5 ms and read the
+window from 1.0 to 1.5 ms. Over the 45 trim and drift conditions of the sign-off run at 6ae0f5f, all
+run to 3 ms, the sensitivity read from that window was within 0.005 % of the one read from 2.5 to
+3.0 ms, and the zero-rate output within 0.2 uV (worked from the runs' saved outputs). The other chain
+benches keep 3 ms, because the quadrature leak and the supply row still move by up to 0.6 % and
+1 uV after 1.5 ms.
 
 | Bench | Kind | Figures | CPU at one corner |
 |---|---|---|---|
 | chain | transient, 3 ms | vout_mv | 29 s (T) |
-| trim | command: measure at code 53, guess, measure, solve, step, at 0 and 100 deg/s | sens_err_pct, code | 4 to 6 T |
-| drift | command: trim at 27 C and 1.8 V, hold, measure | sens_drift_pct | 6 to 8 T |
+| trim | command: measure at code 53, guess, measure, solve, step, at 0 and 100 deg/s, each chain run stopped at 1.5 ms | sens_err_pct, code | 4 to 6 runs of about half a T |
+| drift | command: trim at 27 C and 1.8 V, hold, measure, runs as in trim | sens_drift_pct | 6 to 8 runs of about half a T |
 | quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale; with a rate, again at a third of it and at zero | quad_leak_mv, gain_dc_mv, trips, rate_err_pct | 44 s a run |
 | phase | .ac | phase_deg | 2 s |
 | noise | .noise | noise_af, noise_chain_af | 4 s |
@@ -229,7 +251,12 @@ the all-schematic chain of the first cut. The other decks were timed together, e
 count is an estimate from it, because the drift bench was not timed alone. psrr and ibias are counted
 in chain transients by construction. `.ci/run` in a clean clone took
 925 s of wall time on 8 cores at 1d577d6, 421 s at 3fe1326 and 543 s at 6d0f336, with the layout, its
-sign-off and the chain sign-off (the last two on an otherwise idle machine).
+sign-off and the chain sign-off (the last two on an otherwise idle machine). The power-down and
+overload circuits made T about 20 % longer alone and about 50 % longer with eight runs at once (26 to
+31 s alone and 39 s with eight at once at d03ff5c, against 21.7 s and 25 s for the deck of b5c3598,
+ngspice on the sign-off's saved tt deck). `signoff run signoff/hazel.toml` at d03ff5c took 41 minutes
+on 8 cores, 34 of them for its rows, and the trim and drift benches were already cut to half their
+length for it (Design failures).
 
 ## Layout of the repository
 

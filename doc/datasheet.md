@@ -3,7 +3,7 @@
 HAZEL reads the sense channel of a z-axis MEMS gyroscope. It takes the two sense electrodes of the
 element, converts their differential capacitance change of 2.08 aF per deg/s on a 10 kHz carrier into
 a demodulated differential DC voltage, and is trimmed in production to 20.0 mV per 100 deg/s. It is an
-analog macro for SKY130 with no logic. It draws about 53 uA from 1.8 V.
+analog macro for SKY130 with no logic. It draws about 55 uA from 1.8 V, and 2 nA in power-down.
 
 The chain is a continuous-time charge amplifier (CSA) with a trimmed MIM feedback array and a MOS
 resistive feedback held by a replica-biased generator, an AC-coupled gain stage of 52, a
@@ -18,7 +18,7 @@ Every figure below says where it comes from:
 - **model**: the Python model of the chain (hazel/model.py), with its parameters from block runs at
   the same corner.
 
-The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 75aa393,
+The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit d03ff5c,
 and `make mc` and `make sweeps` are the runs at the commits recorded under doc/sweeps/, with every
 value they gave. The output low-pass figures come from the model bench inside that sign-off run.
 Noise comes from ngspice's .noise. The
@@ -43,16 +43,19 @@ otherwise.
 | Figure | Value | Source |
 |---|---|---|
 | Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.36 % over 100 mismatch samples | extracted, `make mc` |
-| Sensitivity before trim, code 53 | 19.13 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
-| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.52 % | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity before trim, code 53 | 19.08 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.51 % | extracted, `signoff run signoff/hazel.toml` |
 | Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
 | Input-referred noise at 10 kHz, gain-stage output | 0.065 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
 | Output noise density at baseband | 9.0 uV/rtHz (0.047 deg/s/rtHz at code 53) | model, estimate from .noise, `make sweeps` |
 | SNR in 40 Hz at 100 deg/s | 50.6 dB | model, `make sweeps` |
 | Phase at 10 kHz, CSA and gain stage | -1.14 deg | extracted, `signoff run signoff/hazel.toml` |
-| Supply current, clock running, with the 1 uA reference | 52.8 uA | extracted, `signoff run signoff/hazel.toml` |
-| Start-up from a supply ramp to within 1 % | 0.73 to 1.67 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
-| Core area (OTA, both MRC pairs, generator, Cf0, Miller capacitors) | 291 um x 235 um | drawn layout, `make gds` |
+| Supply current, clock running, with the 1 uA reference | 54.9 uA | extracted, `signoff run signoff/hazel.toml` |
+| Current into vdd with pd high | 0.0021 uA (0.17 uA at ff_hot) | extracted, `signoff run signoff/hazel.toml` |
+| Wake-up from pd falling to within 1 % | 1.16 to 1.75 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Recovery from a 0.5 or 5 pC event to within 1 %, no host action | 0.38 to 0.58 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Start-up from a supply ramp to within 1 % | 0.72 to 1.68 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Core area (OTA, both MRC pairs, generator, Cf0, Miller capacitors, hold and reset switches) | 294 um x 245 um | drawn layout, `make gds` |
 
 ## Pins
 
@@ -96,10 +99,10 @@ within 0.2 % at every corner.
 | Capacitance across the outputs | 9.59 pF | 10.78 pF | 8.46 pF | schematic |
 | Corner, no load | 2.08 kHz | 1.72 kHz | 2.61 kHz | schematic |
 | Corner with 1 pF on each output | 1.98 kHz | 1.64 kHz | 2.46 kHz | schematic |
-| 20 kHz ripple at 100 deg/s, code 53, 1 pF on each output | 2.52 mV p-p | 1.77 mV p-p | 3.71 mV p-p | model, schematic low-pass |
-| The same from the chain transient | 2.51 mV p-p | 1.76 mV p-p | 3.70 mV p-p | extracted core, schematic low-pass |
+| 20 kHz ripple at 100 deg/s, code 53, 1 pF on each output | 2.51 mV p-p | 1.76 mV p-p | 3.70 mV p-p | model, schematic low-pass |
+| The same from the chain transient | 2.50 mV p-p | 1.76 mV p-p | 3.69 mV p-p | extracted core, schematic low-pass |
 
-Every figure is from the model bench of `signoff run signoff/hazel.toml` at commit 75aa393, one run a
+Every figure is from the model bench of `signoff run signoff/hazel.toml` at commit d03ff5c, one run a
 corner. The model's ripple is the second harmonic of the demodulated carrier, 4 / (3 pi) of its
 amplitude, through the first-order low-pass. The transient's is the 20 kHz component of outp - outn
 over the last 0.5 ms of the same bench's chain transient. The ripple scales with the signal, so a
@@ -140,28 +143,93 @@ The demodulator multiplies the gain stage's output by the clock's sign. At exact
 offset at its input averages out, and at a duty d it leaves (2 d - 1) of itself at the output. That
 offset is eight times the gain OTA's input offset, because of the divider that feeds its MRC, so the
 gain OTA has a 640 um2 input pair and long loads. The table gives what a wearable's clock, supply and
-reference do to the output, from `signoff run signoff/hazel.toml` at commit 75aa393 (extracted core,
+reference do to the output, from `signoff run signoff/hazel.toml` at commit d03ff5c (extracted core,
 other blocks schematic).
 
 | Condition | Output | Row |
 |---|---|---|
-| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.092 to +0.092 mV (limit plus or minus 0.2 mV) | duty_zero |
-| Clock stopped high, zero rate, 5 mismatch samples at each corner | -4.6 to +1.6 mV, the gain stage's output offset | clock_stopped (printed) |
-| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | at most 0.016 mV over the corners, 0.044 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
-| ibias at 0.9 and 1.1 uA, +100 deg/s, code 53 | -1.61 to +1.51 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
+| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.042 to +0.042 mV at tt and ss_cold, -0.202 to +0.203 mV at ff_hot, two values over the limit of plus or minus 0.2 mV (unmet, in signoff/pending) | duty_zero |
+| Clock stopped high, zero rate, 5 mismatch samples at each corner | -10.1 to +2.6 mV, the gain stage's output offset | clock_stopped (printed) |
+| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | at most 0.032 mV over the corners, 0.022 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
+| ibias at 0.9 and 1.1 uA, +100 deg/s, code 53 | -1.61 to +1.48 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
 
-These are the sign-off's five mismatch samples a corner. Other draws give more: with `--seed 11` the
-output with the clock stopped reaches 12.6 mV and the output at 1 % off duty 0.25 mV, over the row's
-0.2 mV, and with `--seed 7` the supply row reaches 0.052 mV (Crossed corners and other mismatch
-draws). A stopped clock therefore shows up as a zero-rate output of several millivolts, not as
+These are the sign-off's five mismatch samples a corner. The devices added for power-down and
+overload recovery changed the draws that the same seed gives, and at ff_hot two of the ten values at
+1 % off duty now lie just over the row's 0.2 mV. Other draws gave more at commit 75aa393: with
+`--seed 11` the output with the clock stopped reached 12.6 mV and the output at 1 % off duty 0.25 mV,
+and with `--seed 7` the supply row reached 0.052 mV (Crossed corners and other mismatch draws). The
+offset ahead of the demodulator must come down at every corner over mismatch to hold duty_zero. A stopped clock therefore shows up as a zero-rate output of several millivolts, not as
 silence. The
 reference current sets vcm and so the detection bias VB, which is why the output follows it by about
 a seventh. The trim takes out the part present at test, and a later change of the reference current
 moves the sensitivity by that seventh of its own change. With 1.1 uA at ss_cold, where vcm is highest
-and the supply lowest, every biased transistor keeps at least 52.6 mV between vds and vdsat (row
+and the supply lowest, every biased transistor keeps at least 52.9 mV between vds and vdsat (row
 sat_margin, the least at the CSA's fold sinks). The lower units of the self-cascodes, the triode feet
 of the OTA's cascode-bias stacks and the sinks of its cascode-bias branches work in triode by design
 and are not counted.
+
+## Power-down and overload recovery
+
+### Power-down
+
+A high level on pd turns the macro off. Every bias current stops, and the demodulator's clock buffer
+holds its phase, so nothing toggles while clk keeps running. The reference current stays connected:
+in power-down the ibias pin is switched from the reference mirror into the vcm resistor string, so
+the pin never floats and vcm stays at its running value. Switches then hold the CSA's summing nodes,
+its outputs, the MRC control voltage vc, the generator's string and replica and the whole gain-stage
+network at vcm, and every current source's gate off. On waking, nothing has to come back through the
+slow start-up of the CSA's input common mode.
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| Current into the vdd pin with pd high | 0.0021 uA | 0.0032 uA | 0.17 uA | idd_pd (0.1 uA at tt), idd_pd_corners (1 uA) |
+| Reference current in power-down | 1 uA into ibias, to vss through the vcm string | | | |
+| Wake-up from pd falling to the output within 1 % at +100 deg/s | 1.39 ms | 1.75 ms | 1.17 ms | wake_up (3 ms) |
+| Start-up with the reference current 2 ms after the supply ramp, from the ramp | 3.16 ms | 3.64 ms | 2.70 ms | startup_late_ibias (10 ms) |
+
+Figures from `signoff run signoff/hazel.toml` at commit d03ff5c, extracted core, other blocks
+schematic.
+
+pd is a static CMOS level. The hold timer keeps the reset asserted for about 60 us after pd falls,
+while the bias comes up, and the output then settles through the low-pass. The wake-up bench starts
+from every node voltage of a run that powers down from the running state, with the tails of the
+generator's two amplifiers, the only nodes that set a current and are not held, at vss and at vdd in
+turn. The figures are the worse of the two. A supply ramp with pd low starts the same way: the timer
+holds the reset until the reference current has charged it, so a late reference current only delays
+the start.
+
+### Overload recovery
+
+A detector on the gain stage's outputs trips when they are more than about 0.7 V apart, twice the
+largest swing in the linear range. A trip asserts a reset that turns the CSA into a unity-gain
+follower, which takes up the charge of the event, and shorts the gain stage's MRCs, so that its
+input and feedback capacitors recharge through the output divider in about a microsecond. The reset
+is held for about 60 us after the outputs are back in range, and the output then settles through the
+low-pass. No action from the host is needed.
+
+| Event at +100 deg/s, into inp and out of inn within 20 us | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| 0.5 pC, output back within 1 % of its value before | 0.47 ms | 0.57 ms | 0.38 ms | overload (3 ms) |
+| 5 pC | 0.48 ms | 0.58 ms | 0.45 ms | overload (3 ms) |
+| 0.5 pC with the detector blind, error 10.5 ms after the event | +1.35 %, not back within 1 % (its largest excursion 79 mV) | | | overload_open (printed) |
+| 5 pC with the detector blind | -100.3 %, the output near zero, not back (its largest excursion 274 mV) | | | overload_open (printed) |
+
+Figures from `signoff run signoff/hazel.toml` at commit d03ff5c, extracted core, other blocks
+schematic. The 60 us hold and the 0.7 V threshold are the detector's design figures (a 5 nA source
+recharging a 1 pF hold node; the pair's degeneration against its tail current), not rows.
+
+![Overload recovery](overload.png)
+
+Output after the two events at tt, with the detector and with its inputs tied to vcm
+(`python3 tools/sweeps.py overload` from the sign-off run's overload and overload_open benches).
+
+The detector leaves the linear range alone. At +300 deg/s with ten times full-scale quadrature, the
+largest swing the chain is specified for, it did not trip at any corner (row overload_false), and the
+output's change from zero rate is three times that at +100 deg/s within 0.025 % (row quad_rate_linear,
+limit 1 %). The threshold follows the reference current and the poly, about 0.7 V differential at tt.
+A trip needs one side of the detector cut off while the other conducts, so both outputs high together,
+which the gain stage can reach only with its summing nodes above its input range, is not a trip. No
+bench run entered that state.
 
 ## Trim procedure
 
@@ -182,7 +250,8 @@ Over 100 mismatch samples at tt the chosen codes were 45 to 47 (extracted, `make
 ## Results over corners
 
 Every row of the specification and the project's own rows, from `signoff run signoff/hazel.toml` at
-commit 75aa393, which ended in SIGNOFF PASS. The amplifier core is the extracted layout, the other
+commit d03ff5c, which ended in SIGNOFF OPEN: duty_zero missed at ff_hot (two of ten values over
+0.2 mV) and stands in signoff/pending, and every other row was met. The amplifier core is the extracted layout, the other
 blocks are schematics, and the model rows come from the model bench at each corner. Where a row runs
 over mismatch samples or conditions, the cell gives the range. A second row on the same figure with
 the same values (a stretch bar, the other side of a spread) is not repeated. The table was written by
@@ -190,45 +259,54 @@ the same values (a stretch bar, the other side of a spread) is not repeated. The
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.13 |  |  | extracted |
-| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -5.802e-05 to 0.0001003 |  |  | extracted |
-| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.13 | 16.19 | 22.76 | extracted |
-| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | 3.169e-07 | 1.535e-06 | -6.453e-07 | extracted |
-| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.2621 to 0.1011 | -0.3279 to 0.3886 | -0.249 to 0.2532 | extracted |
-| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2326 to 0.2864 | -0.2858 to 0.1913 | -0.2852 to 0.1363 | extracted |
-| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3397 to 0.4936 | -0.3687 to 0.5172 | -0.2887 to 0.4422 | extracted |
-| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.138 |  |  | extracted |
-| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.138 | -1.4 | -1.01 | extracted |
-| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05594 | 0.05017 | 0.06063 | extracted |
-| mean supply current from a transient, clock running, transistors | at most 60 | uA | 52.75 |  |  | extracted |
-| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 50.55 | 51.1 | 50.14 | model |
-| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.129 | 0.1127 | -0.0521 | model |
+| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.08 |  |  | extracted |
+| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -0.0003202 to 7.769e-05 |  |  | extracted |
+| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.08 | 16.14 | 22.68 | extracted |
+| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | -1.973e-06 | -9.52e-09 | 3.834e-07 | extracted |
+| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.1618 to 0.1438 | -0.4023 to -0.0984 | -0.2284 to 0.2144 | extracted |
+| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2512 to 0.2705 | -0.4704 to 0.4331 | -0.2295 to 0.0761 | extracted |
+| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3391 to 0.4909 | -0.4064 to 0.513 | -0.2845 to 0.4301 | extracted |
+| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.143 |  |  | extracted |
+| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.143 | -1.408 | -1.019 | extracted |
+| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05599 | 0.05026 | 0.06071 | extracted |
+| mean supply current from a transient, clock running, transistors | at most 60 | uA | 54.95 |  |  | extracted |
+| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 50.54 | 51.08 | 50.13 | model |
+| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1297 | 0.1115 | -0.055 | model |
 | phase margin of the charge amplifier's differential loop | at least 45 | deg | 109.6 | 109.4 | 108.6 | extracted |
-| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 72.91 | 70.82 | 80.93 | extracted |
-| phase margin of the gain stage's differential loop | at least 45 | deg | 109.2 | 110.5 | 107.3 | extracted |
-| phase margin of the gain stage's common-mode loop | at least 45 | deg | 67.84 | 73.16 | 61.54 | extracted |
-| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.29 | 58.43 | 68.12 | extracted |
-| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.193 | 1.67 | 0.7252 | extracted |
+| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 72.88 | 70.78 | 80.98 | extracted |
+| phase margin of the gain stage's differential loop | at least 45 | deg | 109.2 | 110.4 | 107.3 | extracted |
+| phase margin of the gain stage's common-mode loop | at least 45 | deg | 68.08 | 73.39 | 61.74 | extracted |
+| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.2 | 58.4 | 68.05 | extracted |
+| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.197 | 1.675 | 0.7244 | extracted |
 | change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | % | 4.203e-06 |  |  | sensor model alone |
-| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.76 | 51.78 | 51.62 | extracted |
-| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 22.22 to 44.78 | 15.49 to 35.53 | 32.78 to 60.22 | extracted |
-| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.03518 | 0.01082 | 2.324 | extracted |
-| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06525 | 0.06133 | 0.06826 | extracted |
-| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.8 | 69.37 | 57.18 | extracted |
-| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -3.623 | -3.85 | -3.792 | extracted |
-| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.3756 | -0.3931 | -0.396 | extracted |
-| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.0009061 | 0.01006 | 0.003378 | extracted |
-| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.04151 to 0.04171 | -0.04076 to 0.04135 | -0.0914 to 0.09186 | extracted |
-| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.01415 | 0.007679 | 0.01637 | extracted |
-| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.003927 to 0.04438 |  |  | extracted |
-| DC output at +100 deg/s and code 53 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.482 to 1.451 | -1.539 to 1.513 | -1.61 to 1.418 | extracted |
-| least vds - vdsat of a biased transistor at the operating point, ss_cold with ibias 1.1 uA | at least 50 | mV |  | 52.62 |  | extracted |
-| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -2.087 to 1.63 | -2.06 to 1.593 | -4.58 to 1.536 | extracted |
+| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.76 | 51.78 | 51.61 | extracted |
+| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 24.03 to 50.07 | 16.32 to 39.65 | 36.11 to 67.56 | extracted |
+| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.04321 | 0.01614 | 2.646 | extracted |
+| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06535 | 0.06148 | 0.06839 | extracted |
+| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.7 | 69.22 | 57.07 | extracted |
+| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -3.623 | -3.893 | -3.829 | extracted |
+| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.3741 | -0.3947 | -0.3983 | extracted |
+| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.0009925 | 0.00939 | 0.003686 | extracted |
+| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.1518 to 0.1517 | -0.1502 to 0.1539 | -0.2021 to 0.2031 | extracted |
+| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.01477 | 0.03157 | 0.01725 | extracted |
+| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.01285 to 0.02208 |  |  | extracted |
+| DC output at +100 deg/s and code 53 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.481 to 1.452 | -1.513 to 1.477 | -1.614 to 1.419 | extracted |
+| least vds - vdsat of a biased transistor at the operating point, ss_cold with ibias 1.1 uA | at least 50 | mV |  | 52.87 |  | extracted |
+| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -7.581 to 2.615 | -7.584 to 2.47 | -10.12 to -1.339 | extracted |
+| current into the macro's vdd pin with pd high, from a transient | at most 0.1 | uA | 0.002145 |  |  | extracted |
+| current into the macro's vdd pin with pd high, every corner | at most 1 | uA | 0.002145 | 0.003237 | 0.1725 | extracted |
+| time from pd falling until the output at +100 deg/s stays within 1 % of its final value | at most 3 | ms | 1.38 to 1.386 | 1.688 to 1.754 | 1.16 to 1.166 | extracted |
+| start-up as the locked row, with the reference current arriving 2 ms after the supply ramp | at most 10 | ms | 3.161 | 3.642 | 2.698 | extracted |
+| time from a charge event into inp and out of inn until the output is back within 1 % of its value before | at most 3 | ms | 0.4746 to 0.4828 | 0.573 to 0.575 | 0.384 to 0.4542 | extracted |
+| output error 10.5 ms after the event with the overload detector blind (printed) | printed | % | -100.3 to 1.346 |  |  | extracted |
+| detector events at +300 deg/s with 10 times full-scale quadrature | at most 0 |  | 0 | 0 | 0 | extracted |
+| output change from zero rate at +300 deg/s against three times that at +100 deg/s, all with 10 times full-scale quadrature | at least -1, at most 1 | % | -0.01361 | 0.01031 | -0.0248 | extracted |
 
-The phase at 10 kHz spreads +0.13 and -0.26 deg about its typical value over the corners (limit plus
-or minus 3 deg). The same run applied the two planted circuit faults to copies and saw both
-caught: trim pins in reverse bit order fail the typical DC output, and a demodulator switch on the
-wrong clock phase fails the model's agreement with the transistors.
+The phase at 10 kHz spreads +0.12 and -0.27 deg about its typical value over the corners (limit plus
+or minus 3 deg). The same run applied the three planted circuit faults to copies and saw each
+caught: trim pins in reverse bit order fail the typical DC output, a demodulator switch on the
+wrong clock phase fails the model's agreement with the transistors, and the overload detector's
+comparators drawn with the whole tail current as their reference fail overload_false.
 
 ## Curves
 
@@ -276,6 +354,13 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
   taken at the CSA's output. The SNR is computed from the gain stage's output.
 - **Start-up.** The CSA's input common mode is reached through the MRC, which turns on exponentially
   while the input is low, so the output settles within 1 % well inside the 10 ms limit (Main figures).
+- **Overload.** After a charge event that trips the detector, the output is near zero while the
+  reset is held and comes back through the low-pass, within 1 % in 0.38 to 0.58 ms (Overload
+  recovery). The macro gives no flag for that time, so a host that must not use such readings has to
+  recognise them itself, for example by a jump of the output towards zero.
+- **Power-down.** The reset is also held for about 60 us after pd falls, so the output is near zero
+  at first and reaches its value within 1.2 to 1.8 ms (Power-down). The trim pins and the clock may
+  stay driven in power-down.
 - **Extraction.** Magic's extraction adds about 0.35 fF across each MIM cell of Cf0, which lowers the
   untrimmed sensitivity by 3.4 % against the schematic at tt (the runs recorded in Design failures,
   Drawn core). The trim absorbs it.
@@ -284,6 +369,7 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 
 ![Amplifier core layout](core_layout.png)
 
-The amplifier core holds the OTA, both MRC pairs, the control generator and Cf0 (its area is among
-the main figures). Every port is labelled on metal 3 at the bottom edge, which faces the pads. The trim array, gain stage,
-demodulator, low-pass and bias are not drawn, and every run simulates them as schematics.
+The amplifier core holds the OTA, both MRC pairs, the control generator, Cf0 and the CSA's hold and
+reset switches (its area is among the main figures). Every port is labelled on metal 3 at the bottom edge, which faces the pads. The trim array, gain stage,
+demodulator, low-pass, overload detector and bias are not drawn, and every run simulates them as
+schematics.

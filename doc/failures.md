@@ -347,3 +347,17 @@ capacitor.
 xb were of minimum length, and their off current at 70 C is a real share of the 4 and 48 nA that those
 nodes run on. The replica loop moved vc, and the MRC drops went from 1.9 and 2.3 mV to 4.6 and 5.7 mV
 against mrc_drop's 5 mV (extracted core). Fix: L = 4 (2.0 and 2.6 mV).
+
+**The sign-off took 59 minutes on 8 cores.** The run at 6ae0f5f spent 51 minutes on its rows, half of
+that in the trim and drift benches, whose 272 chain runs each simulated 3 ms to read the last 0.5 ms.
+The added blocks made a chain transient about 20 % slower alone and about 50 % slower with eight at
+once (26 to 31 s and 39 s at tt, against 21.7 s and 25 s for the same deck of b5c3598, ngspice on the
+sign-off's saved decks, outside it). Fix: the trim and drift benches stop each chain run at 1.5 ms and read the window
+from 1.0 to 1.5 ms, which moved the sensitivity by at most 0.005 % over the 45 trim and drift
+conditions of that run. The rows then took 34 minutes and the whole run 41 (d03ff5c).
+
+**A fresh mismatch draw measured the gain stage in reset.** With `--seed 23`, 2 of 90 gain_pole
+samples read 7.07 kHz (d03ff5c, tt). ngspice's Newton operating point failed for them, and its
+fallback, a 10 us transient, ended before the hold timer had released the reset. The same draw
+started normally from a supply ramp. Not fixed yet: the small-signal benches are to take their
+operating point from a transient of the running chain (Design review, MD-12).
