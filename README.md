@@ -256,7 +256,11 @@ overload circuits made T about 20 % longer alone and about 50 % longer with eigh
 31 s alone and 39 s with eight at once at d03ff5c, against 21.7 s and 25 s for the deck of b5c3598,
 ngspice on the sign-off's saved tt deck). `signoff run signoff/hazel.toml` at d03ff5c took 41 minutes
 on 8 cores, 34 of them for its rows, and the trim and drift benches were already cut to half their
-length for it (Design failures).
+length for it (Design failures). `.ci/run` in a clean clone at 3f57d19, with an empty HOME, took
+2294 s of wall time on 8 cores (38 minutes) and ended green with SIGNOFF PASS for the core and
+SIGNOFF OPEN for the chain, duty_zero pending. That is over the 30 minutes that CI is allowed. On the
+same machine the day of that run, `signoff run signoff/hazel.toml` at b5c3598, before the power-down
+and overload circuits, took 28.5 minutes.
 
 ## Layout of the repository
 
