@@ -260,7 +260,8 @@ length for it (Design failures). `.ci/run` in a clean clone at 3f57d19, with an 
 2294 s of wall time on 8 cores (38 minutes) and ended green with SIGNOFF PASS for the core and
 SIGNOFF OPEN for the chain, duty_zero pending. That is over the 30 minutes that CI is allowed. On the
 same machine the day of that run, `signoff run signoff/hazel.toml` at b5c3598, before the power-down
-and overload circuits, took 28.5 minutes.
+and overload circuits, took 28.5 minutes, with up to three other ngspice runs on the machine for
+part of that time.
 
 ## Layout of the repository
 
