@@ -190,12 +190,14 @@ project's benches unless a row says otherwise, and each failure has its note in 
    * - MD-8
      - With the trips wired straight to the hold timer, the detector gave the chain a second DC
        solution: reset held, both gain-stage outputs at vdd. Three of 30 mismatch samples of
-       ``gain_pole`` found it and measured a 7 kHz high-pass corner.
+       ``gain_pole`` found it and measured a 7 kHz high-pass corner (a sign-off run before 17bec65,
+       extracted core).
      - serious
      - Each trip reaches the timer through a 50 fF capacitor held at vss by a 5 nA sink, and a side
        trips the timer only while the other side conducts, so the detector has no DC part. The
        benches also seed the operating point from the running state.
-     - ``gain_pole`` over 30 mismatch samples at three corners.
+     - ``gain_pole`` over 30 mismatch samples at three corners, the sign-off's own draws; another draw
+       still fails (MD-12).
    * - MD-9
      - At ff_hot the far output reaches only twice vcm, the tripped side is not fully off, and a
        bleed that followed its current emptied the coupling capacitor before the timer had fallen.
@@ -210,13 +212,14 @@ project's benches unless a row says otherwise, and each failure has its note in 
      - ``guard_threshold.patch`` caught by ``overload_false``.
    * - MD-11
      - Minimum-length power-down pull-ups on the generator's x and xb leak at 70 C a real share of
-       those nodes' 4 and 48 nA, and the MRC drops rose to 4.6 and 5.7 mV at ff_hot (extracted core).
+       those nodes' 4 and 48 nA, and the MRC drops rose to 4.6 and 5.7 mV at ff_hot (a sign-off run
+       before 06b444a, extracted core).
      - serious
      - The pull-ups are 4 um long.
      - ``mrc_drop`` at ff_hot.
    * - MD-12
      - A mismatch draw that no bench uses (``signoff sim signoff/hazel.toml gainstage --seed 23
-       --samples 30`` at the three corners, 90 samples, d03ff5c) gave two samples at tt with a
+       --samples 30`` at the three corners, 90 samples, d03ff5c, extracted core) gave two samples at tt with a
        7.07 kHz high-pass corner. In both, ngspice's operating point failed gmin and source stepping
        and fell back to a 10 us transient, which ends with the hold timer still in its power-up state,
        rst high, so the .ac measured the stage in reset. The startup bench's supply ramp with the same

@@ -5,15 +5,17 @@
 * power-down
 * The reference current stays connected in power-down and is steered into the
 * vcm string, so the pin never floats and vcm holds the summing nodes.
+* pd inverter, minimum: it drives only switch gates, PMOS twice as wide for a mid-supply threshold
 XIPD pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XINPD pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pin to the reference diode while running, a few mV at 1 uA
 XSPASS ibias pdb ibn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pin to vcm in power-down, the reference current through the string
 XSSTEER ibias pd vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror gates to vss in power-down
+* mirror gates to vss in power-down, minimum: it only discharges the mirror's gates
 XSOFF ibn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* block bias nets and the PMOS diode to vdd in power-down, so every PMOS mirror is off
+* block bias nets and the PMOS diode to vdd in power-down, so every PMOS mirror is off;
+* minimum, they carry no current when on, and their drains are small on the bias nets
 XSUP1 ib1 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSUP2 ib2 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSUP3 ib3 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -23,7 +25,8 @@ XSUPC cascbias pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12
 * MRC control voltage to vcm in power-down
 * Left floating, the generator's output stage takes vc to vdd, and on waking
 * it slews back down at about 0.4 V/ms with the MRCs far too strong. From vcm
-* it has only the 0.35 V of the MRC's gate drive to rise.
+* it has only the 0.35 V of the MRC's gate drive to rise. Minimum, vc carries no
+* current in power-down and its own leakage stays small.
 XSVC vc pd vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference and block sinks

@@ -1,7 +1,8 @@
 # HAZEL
 
 HAZEL is a production-trimmed capacitive readout for the sense channel of a z-axis MEMS gyroscope, on
-SKY130 at about 99 uW from 1.8 V. It turns the sensor's 2.08 aF per deg/s sense capacitance into a
+SKY130 at about 99 uW from 1.8 V (54.9 uA at tt, extracted core, `signoff run signoff/hazel.toml` at
+d03ff5c). It turns the sensor's 2.08 aF per deg/s sense capacitance into a
 demodulated differential DC voltage of 20.0 mV per 100 deg/s. A continuous-time charge amplifier (CSA)
 converts charge to voltage. Its gigaohm DC feedback is a MOS resistive circuit (MRC) whose gate voltage
 comes from a replica-biased generator, so the resistance tracks a res_high_po resistor and the CSA's
@@ -217,7 +218,7 @@ with 100 Mohm across it, and each output drives 1 pF. DC figures are means over 
 and every run uses gmin = 1e-15. The trim and drift benches stop the chain at 1.5 ms and read the
 window from 1.0 to 1.5 ms. Over the 45 trim and drift conditions of the sign-off run at 6ae0f5f, all
 run to 3 ms, the sensitivity read from that window was within 0.005 % of the one read from 2.5 to
-3.0 ms, and the zero-rate output within 0.2 uV (worked from the runs' saved outputs). The other chain
+3.0 ms, and the zero-rate output within 0.2 uV (extracted core, worked from the runs' saved outputs). The other chain
 benches keep 3 ms, because the quadrature leak and the supply row still move by up to 0.6 % and
 1 uV after 1.5 ms.
 

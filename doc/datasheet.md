@@ -3,7 +3,8 @@
 HAZEL reads the sense channel of a z-axis MEMS gyroscope. It takes the two sense electrodes of the
 element, converts their differential capacitance change of 2.08 aF per deg/s on a 10 kHz carrier into
 a demodulated differential DC voltage, and is trimmed in production to 20.0 mV per 100 deg/s. It is an
-analog macro for SKY130 with no logic. It draws about 55 uA from 1.8 V, and 2 nA in power-down.
+analog macro for SKY130 with no logic. It draws about 55 uA from 1.8 V, and 2 nA in power-down (extracted core, `signoff run
+signoff/hazel.toml`, Main figures).
 
 The chain is a continuous-time charge amplifier (CSA) with a trimmed MIM feedback array and a MOS
 resistive feedback held by a replica-biased generator, an AC-coupled gain stage of 52, a

@@ -326,27 +326,32 @@ output at +100 deg/s, both with ten times full-scale quadrature, whose 3.4 mV le
 the quadrature bench also runs at zero rate, and the row compares the changes from that output.
 
 **The detector made the operating point fall into a latch.** With the trips wired straight to the hold
-timer, ngspice's gmin and source stepping failed in some mismatch samples (3 of 30 gain_pole runs),
+timer, ngspice's gmin and source stepping failed in some mismatch samples (3 of 30 gain_pole runs of
+a sign-off run before 17bec65, extracted core),
 and its transient start ended with the reset held, both gain-stage outputs at vdd and the summing
 nodes above the input range, a second DC solution. The .ac runs then measured a high-pass corner of
 7 kHz. A .nodeset from the running state did not help. Fix: each trip reaches the timer through a
 50 fF capacitor that a 5 nA sink keeps at vss in every DC solution, and a side trips the timer only
-while the other side conducts. The detector has no DC part now, and every sample converged.
+while the other side conducts. The detector has no DC part now, and every sample of the sign-off's
+own draws converged; another draw still fails in 2 of 90 samples (the last note of this section).
 
 **A trip at ff_hot let go without a reset.** At ff_hot vcm is 0.64 V, so the far output reaches only
 2 vcm and the detector's side is not fully cut off. A bleed that followed the side's own current
-emptied the coupling capacitor in 3 us, before the timer had fallen. Fix: the capacitor is emptied
+emptied the coupling capacitor in 3 us, before the timer had fallen (the overload bench at ff_hot,
+a run before 06b444a whose netlist source was not recorded). Fix: the capacitor is emptied
 only while its side is in range, by an inverter on the trip.
 
 **Slow crossings gave no reset.** A trip that rose at the pace of the 10 kHz signal stepped the
 coupled node by only 0.39 V, under the threshold of the timer's switch, so a planted fault that moved
-the threshold into the linear range was not caught. Fix: two inverters square each trip up before the
+the threshold into the linear range was not caught (the planted fault's quadrature run, before
+6ae0f5f, netlist source not recorded). Fix: two inverters square each trip up before the
 capacitor.
 
 **Short pull-ups doubled the MRC drops at ff_hot.** The power-down pull-ups on the generator's x and
 xb were of minimum length, and their off current at 70 C is a real share of the 4 and 48 nA that those
 nodes run on. The replica loop moved vc, and the MRC drops went from 1.9 and 2.3 mV to 4.6 and 5.7 mV
-against mrc_drop's 5 mV (extracted core). Fix: L = 4 (2.0 and 2.6 mV).
+against mrc_drop's 5 mV (a sign-off run before 06b444a, extracted core). Fix: L = 4 (2.0 and 2.6 mV,
+2.65 mV the larger in the sign-off at d03ff5c).
 
 **The sign-off took 59 minutes on 8 cores.** The run at 6ae0f5f spent 51 minutes on its rows, half of
 that in the trim and drift benches, whose 272 chain runs each simulated 3 ms to read the last 0.5 ms.
