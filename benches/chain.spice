@@ -15,7 +15,12 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.2u 3m 0 0.5u
+* 1.5 ms, read in its last 0.5 ms window. In the 41 chain runs of the
+* sign-off at d03ff5c (3 ms each), the output at a rate read from 1.0 to
+* 1.5 ms was within 0.003 % of the one read from 2.5 to 3.0 ms, and the
+* zero-rate output within 0.6 uV. The trim and drift benches run this deck
+* as it stands.
+tran 0.2u 1.5m 0 0.5u
 linearize v(outp) v(outn)
 wrdata chain.dat v(outp,outn)
 .endc

@@ -18,6 +18,12 @@ set num_threads=1
 * clock that stopped high. The demodulator then passes the gain stage's
 * output offset straight to the low-pass.
 op
+* A DC solution that ngspice cannot find ends in its transient fallback,
+* which can leave the overload reset high; such a run stops without figures.
+if v(xdut.rst) > 0.9
+  echo "error: the operating point has the overload reset high"
+  quit 1
+end
 let stopped = (v(outp) - v(outn))*1e3
 let gain_offset = (v(xdut.gop) - v(xdut.gon))*1e3
 echo "vout_stopped_mv = $&stopped"

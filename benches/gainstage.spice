@@ -18,6 +18,13 @@ Cloadn outn 0 1p
 
 .control
 set num_threads=1
+op
+* A DC solution that ngspice cannot find ends in its transient fallback,
+* which can leave the overload reset high; such a run stops without figures.
+if v(xdut.rst) > 0.9
+  echo "error: the operating point has the overload reset high"
+  quit 1
+end
 ac lin 1 10k 10k
 let gain_cl = (v(xdut.gop) - v(xdut.gon))/(v(xdut.csp) - v(xdut.csn))
 let mag = abs(gain_cl)

@@ -16,7 +16,10 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.2u 3m 0 0.5u
+* 1.5 ms, as the chain bench: the figure read from 1.0 to 1.5 ms was within
+* 0.003 percentage points of the one read from 2.5 to 3.0 ms in every run of
+* the sign-off at d03ff5c.
+tran 0.2u 1.5m 0 0.5u
 linearize v(outp) v(outn)
 wrdata ibias_at.dat v(outp,outn)
 destroy all
@@ -25,7 +28,7 @@ destroy all
 alterparam iref_ua = 1
 reset
 save v(outp) v(outn)
-tran 0.2u 3m 0 0.5u
+tran 0.2u 1.5m 0 0.5u
 linearize v(outp) v(outn)
 wrdata ibias_nom.dat v(outp,outn)
 .endc

@@ -57,6 +57,13 @@ Ipbm 0 bm DC 0 AC 0
 
 .control
 set num_threads=1
+op
+* A DC solution that ngspice cannot find ends in its transient fallback,
+* which can leave the overload reset high; such a run stops without figures.
+if v(rst) > 0.9
+  echo "error: the operating point has the overload reset high"
+  quit 1
+end
 
 
 * charge amplifier, differential

@@ -35,6 +35,12 @@ Clpf_loadn lpf_ln 0 {cload}
 .control
 set num_threads=1
 op
+* A DC solution that ngspice cannot find ends in its transient fallback,
+* which can leave the overload reset high; such a run stops without figures.
+if v(xdut.rst) > 0.9
+  echo "error: the operating point has the overload reset high"
+  quit 1
+end
 let bias_v = (v(inp) + v(inn)) / 2 - v(sens_pm)
 let gain_offset_v = v(xdut.gop) - v(xdut.gon)
 wrdata model_op.dat bias_v gain_offset_v

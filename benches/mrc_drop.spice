@@ -15,6 +15,12 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 op
+* A DC solution that ngspice cannot find ends in its transient fallback,
+* which can leave the overload reset high; such a run stops without figures.
+if v(xdut.rst) > 0.9
+  echo "error: the operating point has the overload reset high"
+  quit 1
+end
 * One device a side in the charge amplifier's pair. The gain stage's stacks are
 * taken whole, from the tap to the summing node, because their inner nodes are
 * not ports of the drawn core. Both devices of a stack carry junction leakage

@@ -20,6 +20,12 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 op
+* A DC solution that ngspice cannot find ends in its transient fallback,
+* which can leave the overload reset high; such a run stops without figures.
+if v(xdut.rst) > 0.9
+  echo "error: the operating point has the overload reset high"
+  quit 1
+end
 let bias_v = v(inp) - v(sens_pm)
 wrdata noise_bias.dat bias_v
 noise v(xdut.csp, xdut.csn) vinj lin 1 10k 10k

@@ -22,6 +22,13 @@ Cloadn outn 0 1p
 
 .control
 set num_threads=1
+op
+* A DC solution that ngspice cannot find ends in its transient fallback,
+* which can leave the overload reset high; such a run stops without figures.
+if v(xdut.rst) > 0.9
+  echo "error: the operating point has the overload reset high"
+  quit 1
+end
 ac lin 1 10k 10k
 let gain_out = v(xdut.gop) - v(xdut.gon)
 wrdata phase.dat gain_out

@@ -23,21 +23,41 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.gop) v(xdut.gon) v(xdut.rst)
+* A detector event in the linear range fails overload_false, and the run's
+* other figures then mean nothing, so the first event ends the run. Its raw
+* points are written as they are, because linearize would fill the rest of
+* the planned 3 ms.
+stop when v(xdut.rst) > 0.9
 tran 0.2u 3m 0 0.5u
-linearize v(outp) v(outn) v(xdut.gop) v(xdut.gon) v(xdut.rst)
-wrdata quadrature.dat v(outp,outn) v(xdut.gop,xdut.gon) v(xdut.rst)
-if rate_given > 0
-  let third = rate_given/3
-  alterparam rate = $&third
-  reset
-  tran 0.2u 3m 0 0.5u
-  linearize v(outp) v(outn) v(xdut.rst)
-  wrdata quadrature_third.dat v(outp,outn) v(xdut.rst)
-  alterparam rate = 0
-  reset
-  tran 0.2u 3m 0 0.5u
-  linearize v(outp) v(outn) v(xdut.rst)
-  wrdata quadrature_zero.dat v(outp,outn) v(xdut.rst)
+let tend = time[length(time)-1]
+if tend < 2.999e-3
+  wrdata quadrature.dat v(outp,outn) v(xdut.gop,xdut.gon) v(xdut.rst)
+else
+  linearize v(outp) v(outn) v(xdut.gop) v(xdut.gon) v(xdut.rst)
+  wrdata quadrature.dat v(outp,outn) v(xdut.gop,xdut.gon) v(xdut.rst)
+  if rate_given > 0
+    let third = rate_given/3
+    alterparam rate = $&third
+    reset
+    tran 0.2u 3m 0 0.5u
+    let tend = time[length(time)-1]
+    if tend < 2.999e-3
+      wrdata quadrature_third.dat v(outp,outn) v(xdut.rst)
+    else
+      linearize v(outp) v(outn) v(xdut.rst)
+      wrdata quadrature_third.dat v(outp,outn) v(xdut.rst)
+      alterparam rate = 0
+      reset
+      tran 0.2u 3m 0 0.5u
+      let tend = time[length(time)-1]
+      if tend < 2.999e-3
+        wrdata quadrature_zero.dat v(outp,outn) v(xdut.rst)
+      else
+        linearize v(outp) v(outn) v(xdut.rst)
+        wrdata quadrature_zero.dat v(outp,outn) v(xdut.rst)
+      end
+    end
+  end
 end
 .endc
 .end

@@ -229,9 +229,13 @@ project's benches unless a row says otherwise, and each failure has its note in 
        reach. Removing one pull-down from the hold node let this sample converge, so the hold node,
        fed by 5 nA, is at least part of the cause.
      - serious
-     - Open. The .ac, .noise and operating-point benches are to take their operating point from a
-       transient of the running chain, as the wake-up bench takes its start from one.
-     - Nothing in CI yet; the seed run above. The sign-off's own draws converged in every sample.
+     - Partly fixed. Every bench that works from the operating point (gainstage, phase, noise,
+       loops, mrc_drop, clock_stopped and the model bench's block runs) stops with exit code 1 and
+       no figures when rst is high there, so such a sample fails its row instead of reading the
+       stage in reset. Open: the operating point is still ngspice's own; taking it from a transient
+       of the running chain, as the wake-up bench takes its start, would let the sample be measured.
+     - The check runs in every sign-off; no draw of the sign-off has tripped it. The seed run above
+       was not repeated on the gain stage of demod_offset.
 
 Review of the gain stage's DC path
 ==================================
@@ -436,3 +440,34 @@ commit 75aa393 (extracted core, other blocks schematic) unless the row says othe
      - The README keeps the verdict and headline figures, the example lives in Production trim only,
        and the seed tables are gone.
      - Read again after the fix.
+
+
+Review of the drawing plan
+==========================
+
+The plan's part on drawing the macro was reviewed by hand against the landed sign-off before any of
+its blocks was drawn. DR-13 was taken up first, because the gain stage's offset had to come down
+before the gain stage is drawn. DR-14 to DR-16 belong to the drawing of the gain stage and the trim
+array and are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - At ff_hot the offset at the demodulator has two terms of similar size, the gain OTA's offset and
+       the MRC strings' leakage drop times their mismatch, both multiplied by the divider's 8. A ratio
+       of 4 with four MRC devices a side halves the first, raises the second through the inner
+       junctions, and lifts the stack's drop over mrc_drop's 5 mV.
+     - serious
+     - A divider of 4 with C2 of two cells and C1 of 104, so the same two-device MRC keeps the
+       high-pass corner and both terms are halved, and a pair, loads and tail that cut the OTA's own
+       offset (Design failures, Gain stage).
+     - Row ``demod_offset``: the clock-stopped output over 30 samples at every corner, at most
+       3.3 mV rms; ``duty_zero``, ``mrc_drop``, ``gain_pole``.
+

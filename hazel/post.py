@@ -66,8 +66,19 @@ def psrr(folder):
           f"output without ripple {none:.5f} mV")
 
 
+def stopped_at_event(time, reset):
+    """True for a run that the deck ended at a detector event: it ends with the reset above its level."""
+    return len(reset) > 0 and float(np.asarray(reset, dtype=float)[-1]) > RESET_LEVEL_V
+
+
 def quadrature(folder):
     time, (vout, vgain, reset) = read_wrdata(folder / "quadrature.dat", 3)
+    # A run that stopped at a detector event gives the event alone: overload_false
+    # then fails, and the rows that need the other figures find none.
+    if stopped_at_event(time, reset):
+        print(f"trips = {measure.events(time, reset, RESET_LEVEL_V)}")
+        print(f"# the run stopped at a detector event, {time[-1] * 1e6:.1f} us after its start")
+        return
     means = measure.window_means(time, vout, WINDOW_S)
     if len(means) < 2:
         raise SpiceDataError("quadrature run shorter than two windows")
@@ -80,8 +91,12 @@ def quadrature(folder):
         outputs = []
         for name in ("quadrature_third.dat", "quadrature_zero.dat"):
             time, (vout_run, reset_run) = read_wrdata(folder / name, 2)
-            outputs.append(measure.window_means(time, vout_run, WINDOW_S)[-1])
             trips += measure.events(time, reset_run, RESET_LEVEL_V)
+            if stopped_at_event(time, reset_run):
+                print(f"trips = {trips}")
+                print(f"# the run for {name} stopped at a detector event, {time[-1] * 1e6:.1f} us after its start")
+                return
+            outputs.append(measure.window_means(time, vout_run, WINDOW_S)[-1])
         at_third, at_zero = outputs
         if at_third == at_zero:
             raise SpiceDataError("no output change at a third of the rate")

@@ -23,13 +23,13 @@ HALF_STEP = 0.5
 RATE_DPS = 100.0
 CHAIN_RATES_DPS = (0.0, 100.0)
 WINDOW_S = 0.5e-3
-# The trim and drift benches stop the chain bench at 1.5 ms and read its last
-# window, 1.0 to 1.5 ms. Over the 45 trim and drift conditions of the sign-off
-# run at 6ae0f5f (3 ms each), the sensitivity read from that window was within
-# 0.005 % of the one read from 2.5 to 3.0 ms, and the zero-rate output within
-# 0.2 uV.
-CHAIN_TRAN = "tran 0.2u 3m 0 0.5u"
-TRIM_TRAN = "tran 0.2u 1.5m 0 0.5u"
+# The trim and drift benches run the chain bench as it stands, 1.5 ms read in
+# its last window from 1.0 to 1.5 ms. Over the 45 trim and drift conditions of
+# the sign-off run at 6ae0f5f (3 ms each), the sensitivity read from that
+# window was within 0.005 % of the one read from 2.5 to 3.0 ms, and the
+# zero-rate output within 0.2 uV. A chain bench of another length fails the
+# bench rather than run unnoticed.
+CHAIN_TRAN = "tran 0.2u 1.5m 0 0.5u"
 COLUMNS = ("code", "rate_dps", "output_mv")
 
 # plausible readings
@@ -416,11 +416,11 @@ def procedure_command(readings_path, record_path):
 # Chain in ngspice
 
 def chain_deck(body, header, netlist, code, sens, extra="", rate=RATE_DPS):
-    """A chain deck at one code and rate: the project's chain bench, stopped at 1.5 ms, with signoff's models and cells."""
+    """A chain deck at one code and rate: the project's chain bench with signoff's models and cells."""
     lines = body.splitlines()
     if lines.count(CHAIN_TRAN) != 1:
-        raise SpiceDataError(f"the chain bench has no single '{CHAIN_TRAN}' line to shorten")
-    kept = [TRIM_TRAN if line == CHAIN_TRAN else line for line in lines[1:]
+        raise SpiceDataError(f"the chain bench has no single '{CHAIN_TRAN}' line")
+    kept = [line for line in lines[1:]
             if not line.lower().startswith(".end") or line.lower().startswith(".endc")]
     return "\n".join([
         "HAZEL trim run",

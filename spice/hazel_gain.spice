@@ -4,7 +4,7 @@
 
 * reset switches
 * They short the MRC from each divider tap to its summing node, so that C1 and
-* C2 recharge in about a microsecond through the divider while the gain stage
+* C2 recharge in about 4 us through the divider while the gain stage
 * keeps its feedback factor at high frequency and stays stable. A switch across
 * C2 would make it a unity-gain follower. Small drains sit on the summing nodes.
 XRSp sp rst tn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -18,116 +18,224 @@ XPDp x1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.
 XPDn x2 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input capacitors
-* 52 unit cells a side, drawn apart so that C1/C2 is a count of equal cells
-XC1p00 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p01 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p02 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p03 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p04 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p05 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p06 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p07 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p08 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p09 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p10 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p11 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p12 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p13 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p14 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p15 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p16 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p17 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p18 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p19 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p20 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p21 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p22 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p23 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p24 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p25 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p26 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p27 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p28 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p29 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p30 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p31 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p32 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p33 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p34 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p35 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p36 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p37 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p38 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p39 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p40 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p41 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p42 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p43 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p44 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p45 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p46 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p47 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p48 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p49 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p50 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1p51 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n00 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n01 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n02 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n03 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n04 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n05 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n06 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n07 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n08 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n09 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n10 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n11 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n12 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n13 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n14 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n15 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n16 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n17 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n18 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n19 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n20 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n21 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n22 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n23 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n24 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n25 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n26 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n27 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n28 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n29 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n30 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n31 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n32 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n33 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n34 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n35 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n36 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n37 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n38 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n39 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n40 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n41 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n42 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n43 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n44 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n45 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n46 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n47 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n48 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n49 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n50 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC1n51 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+* 104 unit cells a side, drawn apart so that C1/C2 is a count of equal cells
+XC1p000 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p001 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p002 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p003 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p004 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p005 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p006 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p007 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p008 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p009 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p010 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p011 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p012 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p013 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p014 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p015 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p016 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p017 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p018 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p019 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p020 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p021 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p022 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p023 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p024 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p025 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p026 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p027 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p028 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p029 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p030 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p031 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p032 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p033 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p034 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p035 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p036 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p037 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p038 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p039 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p040 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p041 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p042 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p043 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p044 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p045 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p046 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p047 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p048 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p049 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p050 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p051 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p052 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p053 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p054 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p055 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p056 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p057 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p058 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p059 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p060 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p061 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p062 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p063 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p064 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p065 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p066 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p067 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p068 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p069 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p070 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p071 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p072 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p073 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p074 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p075 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p076 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p077 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p078 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p079 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p080 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p081 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p082 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p083 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p084 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p085 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p086 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p087 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p088 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p089 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p090 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p091 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p092 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p093 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p094 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p095 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p096 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p097 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p098 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p099 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p100 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p101 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p102 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1p103 sp ip sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n000 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n001 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n002 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n003 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n004 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n005 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n006 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n007 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n008 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n009 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n010 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n011 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n012 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n013 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n014 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n015 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n016 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n017 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n018 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n019 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n020 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n021 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n022 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n023 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n024 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n025 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n026 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n027 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n028 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n029 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n030 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n031 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n032 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n033 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n034 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n035 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n036 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n037 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n038 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n039 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n040 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n041 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n042 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n043 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n044 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n045 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n046 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n047 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n048 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n049 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n050 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n051 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n052 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n053 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n054 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n055 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n056 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n057 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n058 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n059 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n060 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n061 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n062 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n063 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n064 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n065 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n066 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n067 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n068 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n069 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n070 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n071 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n072 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n073 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n074 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n075 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n076 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n077 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n078 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n079 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n080 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n081 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n082 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n083 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n084 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n085 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n086 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n087 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n088 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n089 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n090 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n091 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n092 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n093 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n094 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n095 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n096 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n097 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n098 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n099 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n100 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n101 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n102 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC1n103 sn in sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
 * feedback capacitors
-* one unit cell, so G tracks over cap corners
-XC2p sp on sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XC2n sn op sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+* Two unit cells, so G tracks over cap corners. Twice the one cell of the
+* divider's ratio of 8 keeps the high-pass corner with a ratio of 4 and the
+* same MRC, whose leakage drop then reaches the outputs four times, not eight.
+XC2p0 sp on sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC2p1 sp on sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC2n0 sn op sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XC2n1 sn op sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
 * bias reference
 * A device of m units carries mult = m, so its mismatch is drawn as m units' would be.
@@ -140,33 +248,39 @@ XC2n sn op sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XMref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input stage
-* 4 uA tail
-XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+* 6 uA tail; the third unit pair buys back the loop gain at 10 kHz that the
+* larger pair's gate capacitance costs, and divides the steered loads' share
+* of the offset by 1.5
+XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=6 mult=6
 * The offset reaches the demodulator times the divider's ratio, where a clock
-* off 50 % duty turns it into output, so pair and load are large.
-* 2 uA in weak inversion, 640 um2 against the lvt's large Vt mismatch; larger, its gate
-* capacitance lowers the loop gain at 10 kHz below what the loaded gain needs
-XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=160 L=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* off 50 % duty turns it into output, so pair and loads are large. Pair, fixed
+* loads and steered loads made all of it: with their mismatch taken out, a
+* draw of 30 samples kept 0.1 mV at tt.
+* 3 uA in weak inversion, 1280 um2 against the lvt's large Vt mismatch
+XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * matched to XM1
-XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=160 L=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* Each load is a fixed long device that carries half the current and a
-* small one that the CMFB steers. Long loads on cmi put a pole at the diode
-* node inside the common-mode loop and left it 4 deg of margin at ff_hot.
-* 1 uA from nfix, 128 um2 so its share of the offset is small
-XM3a k1 nfix vss vss sky130_fd_pr__nfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+* Each load is a fixed long device that carries two thirds of the current and
+* a small one that the CMFB steers. Long loads on cmi put a pole at the diode
+* node inside the common-mode loop: at L = 6 it left 4 deg of margin at ff_hot
+* in an earlier CMFB, and at L = 12 36 deg in this one.
+* 2 uA, two 32/16 units from nfix, 1024 um2 at the 16/8 unit's current density
+XM3a k1 nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2 mult=2
 * as XM3a
-XM4a k2 nfix vss vss sky130_fd_pr__nfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 1 uA steered part, a copy of the XMcd diode; long, so its gm is a fifth of the pair's,
-* and narrow, so the gate capacitance at cmi stays out of the common-mode loop.
+XM4a k2 nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2 mult=2
+* 1 uA steered part, a copy of the XMcd diode; long, so its gm is small against the
+* pair's, and narrow, so the gate capacitance at cmi stays out of the common-mode loop.
+* 2/6 units, twice the area of the 1/6 ones they replaced for half the offset
+* share, at the cost of 10 deg of common-mode margin at ff_hot.
 * With a smaller share the CMFB had to move it by 30 % against the tail's own
 * mismatch, and the output common mode left vcm by up to 35 mV.
-XM3 k1 cmi vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XM3 k1 cmi vss vss sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 * as XM3
-XM4 k2 cmi vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-* 1 uA into the fixed loads' diode
+XM4 k2 cmi vss vss sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+* 1 uA into the fixed loads' diode, which they mirror twice
 XMfb nfix ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * diode, the XM3a unit
-XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * cascode for first-stage gain
 XM3c x1 ncas k1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode for first-stage gain
@@ -178,7 +292,7 @@ XM4c x2 ncas k2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=2
 * (vcm 0.59 V) left the loads 42 mV and the high-pass corner went to 1.1 kHz.
 * 1 uA into the bias stack
 XMcbp ncas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* diode at the cascodes' current density
+* diode at two thirds of the cascodes' current density
 XMcbd ncas ncas ncb vss sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 0.30 Mohm, the loads' headroom
 XRcb ncb vss vss sky130_fd_pr__res_high_po W=0.35 L=323
@@ -231,28 +345,29 @@ XMc4 cref vcm ct2 ct2 sky130_fd_pr__pfet_01v8_lvt W=6 L=2 nf=1 ad=1.74 as=1.74 p
 * same cascode as XM3c
 XMcdc cmo ncas kd vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 uA, as XM3 and XM4
-XMcd kd cmo vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XMcd kd cmo vss vss sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 * same cascode as XMcdc
 XMcrc cref ncas kr vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 uA, matches XMcd
-XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * output divider for the DC path
-* The MRC in the core runs from tp and tn, which carry an eighth of the output
+* The MRC in the core runs from tp and tn, which carry a quarter of the output
 * swing, so that it stays near zero VDS at ten times full-scale quadrature.
-* The feedback resistance is eight times the MRC's, and so is the OTA's offset
-* at the outputs. A ratio of 10 put the high-pass corner lower but the
-* demodulator saw up to 60 mV of offset. A ratio of 7 took the corner to 95 Hz
-* in a mismatch sample at ff_hot, because the MRC's conductance follows the
-* gain stage's common mode against vcm exponentially. The centre sits at the
-* output common mode and carries no DC.
-* 1.75 Mohm, seven times the length of XRd2p, which sets the ratio of 8
-XRd1p op tp vss sky130_fd_pr__res_high_po W=0.35 L=1886
-* 0.25 Mohm; 2 Mohm a side keeps the loaded gain within 0.7 % of C1/C2
-XRd2p tp tc vss sky130_fd_pr__res_high_po W=0.35 L=270
+* The feedback resistance is four times the MRC's, and so is the OTA's offset
+* at the outputs, and the MRC strings' leakage drop. With a ratio of 8 and
+* one C2 cell, those two gave 7 to 8 mV rms at the demodulator over a draw of
+* 30 samples, where a clock 1 % off 50 % duty allows 10 mV at 3 sigma; a
+* ratio of 4 with two C2 cells keeps the high-pass corner with the same MRC.
+* A ratio of 10 put the high-pass corner lower but the demodulator saw up to
+* 60 mV of offset. The centre sits at the output common mode and carries no DC.
+* 1.5 Mohm, three times the length of XRd2p, which sets the ratio of 4
+XRd1p op tp vss sky130_fd_pr__res_high_po W=0.35 L=1620
+* 0.5 Mohm; 2 Mohm a side keeps the loaded gain within 0.7 % of C1/C2
+XRd2p tp tc vss sky130_fd_pr__res_high_po W=0.35 L=540
 * as XRd2p
-XRd2n tc tn vss sky130_fd_pr__res_high_po W=0.35 L=270
+XRd2n tc tn vss sky130_fd_pr__res_high_po W=0.35 L=540
 * as XRd1p
-XRd1n on tn vss sky130_fd_pr__res_high_po W=0.35 L=1886
+XRd1n on tn vss sky130_fd_pr__res_high_po W=0.35 L=1620
 
 .ends hazel_gain

@@ -197,3 +197,27 @@ def test_quadrature_missing_its_zero_rate_run_fails(tmp_path, monkeypatch):
     (tmp_path / "quadrature_zero.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["quadrature"]) == 1
+
+
+def test_quadrature_run_stopped_at_an_event_prints_the_event_alone(tmp_path, monkeypatch, capsys):
+    # the deck ends a run at the first detector event, 40 us in
+    time = np.arange(0.0, 40.5e-6, 0.5e-6)
+    reset = np.where(time > 39e-6, 1.8, 0.0)
+    write_real(tmp_path / "quadrature.dat", time, np.full(time.shape, 5e-3), np.zeros(time.shape), reset)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["quadrature"]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "trips") == 1
+    assert "quad_leak_mv" not in out and "rate_err_pct" not in out
+
+
+def test_quadrature_third_run_stopped_at_an_event_prints_no_linearity(tmp_path, monkeypatch, capsys):
+    quadrature_files(tmp_path, 57.6, 17.0, -3.0)
+    time = np.arange(0.0, 20.5e-6, 0.5e-6)
+    reset = np.where(time > 19e-6, 1.8, 0.0)
+    write_real(tmp_path / "quadrature_third.dat", time, np.full(time.shape, 17e-3), reset)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["quadrature"]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "trips") == 1
+    assert "rate_err_pct" not in out

@@ -523,7 +523,7 @@ def test_chain_deck_sets_code_and_rate():
     assert deck[-5:] == ["", ".param code=48", ".param rate=0", ".param sens=2.08", ".end"]
 
 
-def test_chain_deck_stops_at_1p5_ms():
+def test_chain_deck_runs_the_chain_bench_for_1p5_ms():
     body = (ROOT / "benches" / "chain.spice").read_text()
     deck = trim.chain_deck(body, "models.spice", "cells.spice", 48, 2.08).splitlines()
     assert deck.count("tran 0.2u 1.5m 0 0.5u") == 1
@@ -531,7 +531,7 @@ def test_chain_deck_stops_at_1p5_ms():
 
 
 def test_chain_deck_without_its_tran_line_fails():
-    body = (ROOT / "benches" / "chain.spice").read_text().replace("tran 0.2u 3m 0 0.5u", "tran 0.2u 2m 0 0.5u")
+    body = (ROOT / "benches" / "chain.spice").read_text().replace("tran 0.2u 1.5m 0 0.5u", "tran 0.2u 2m 0 0.5u")
     with pytest.raises(trim.SpiceDataError):
         trim.chain_deck(body, "models.spice", "cells.spice", 48, 2.08)
 

@@ -12,7 +12,7 @@ low-pass. A pin pd powers the macro down to nanoamps with its nodes held, and a 
 stage's outputs resets both stages after a shock, with no action from the host.
 
 ```
-          C(inp), C(inn)               Cf0 + trim, MRC          C1 = 52 Cu, C2 = Cu, MRC from divider tap
+          C(inp), C(inn)               Cf0 + trim, MRC          C1 = 104 Cu, C2 = 2 Cu, MRC from tap
  pm --||--+-- inp --+   +------------+                 +-------------+   +---------+   +-----+
           |         +-->| CSA OTA    |--- csp/csn ---->| gain stage  |-->| TG      |-->| RC  |--> outp
  pm --||--+-- inn --+   | folded     |                 | two-stage   |   | demod   |   | LPF |--> outn
@@ -31,11 +31,11 @@ stage's outputs resets both stages after a shock, with no action from the host.
 | hazel_cf0 | Cf0, 90 cells of 12 fF a side |
 | hazel_trimcap | 7-bit array a side, bit k is 2^k cells of 12 fF, transmission gates to the CSA output, off bits to vss |
 | hazel_mrc | CSA MRC pair, one NMOS a side on the substrate, 0.30 Gohm at vcm |
-| hazel_mrc_gain | gain-stage MRC pair, two NMOS in series a side from the output divider's tap, about 5.6 Gohm (45 Gohm of feedback) |
+| hazel_mrc_gain | gain-stage MRC pair, two NMOS in series a side from the output divider's tap, about 5.6 Gohm (22 Gohm of feedback) |
 | hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string held at vcm by a buffer, two-stage loop amplifier driving vc; in power-down its string and replica are held at vcm and its output stages off |
 | hazel_hold | the CSA's hold and reset switches: summing nodes to vcm in power-down, each summing node to its output on a reset |
 | hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator, hold switches; layout/core.py draws it |
-| hazel_gain | reset switches across its MRCs, drivers off in power-down, C1 = 52 and C2 = 1 cell of 100 fF, two-stage Miller OTA with class-A output, a 640 um2 lvt input pair, loads split into a fixed and a CMFB-steered half under cascodes biased over 0.3 Mohm of poly, 2 Mohm output divider of 8 a side whose tap feeds the MRC and whose centre the CMFB senses |
+| hazel_gain | reset switches across its MRCs, drivers off in power-down, C1 = 104 and C2 = 2 cells of 100 fF, two-stage Miller OTA with class-A output, a 1280 um2 lvt input pair on a 6 uA tail, loads split into a fixed two thirds and a CMFB-steered third under cascodes biased over 0.3 Mohm of poly, 2 Mohm output divider of 4 a side whose tap feeds the MRC and whose centre the CMFB senses |
 | hazel_demod | clock buffer, whose input stage is a NOR with pd, and four transmission gates |
 | hazel_lpf | 4 Mohm res_high_po legs and 9.6 pF of MIM across the outputs |
 | hazel_guard | overload detector on the gain stage's outputs (a degenerated pair that trips near 0.7 V differential), the hold timer that keeps rst high for about 60 us after the outputs return or pd falls, and the gain-stage outputs' switches to vcm in power-down |
@@ -46,13 +46,15 @@ The gain-stage MRC is its own cell, because the sign-off tool takes one subcircu
 devices are short (L = 0.25) and small in area, because the kit's BSIM4 charge model gives a large MRC
 a negative capacitance across its ends (Design failures, Chain and benches).
 
-The gain stage's MRC sits on a tap that carries an eighth of the output swing, so that the feedback
+The gain stage's MRC sits on a tap that carries a quarter of the output swing, so that the feedback
 resistance stays linear with ten times full-scale quadrature at the input (315 mV differential peak at
-the outputs). The feedback resistance is eight times the MRC's, which keeps the high-pass corner near
-35 Hz. The same divider's centre is the output common mode that the gain stage's CMFB senses. The
-gain OTA's offset appears eight times at its outputs, and the demodulator cancels it only at exactly
-50 % clock duty, so the OTA has a large input pair and long loads to keep that offset to a few
-millivolts (HAZEL datasheet, Clock, supply and reference tolerance).
+the outputs). The feedback resistance is four times the MRC's, and with C2 of two cells that keeps
+the high-pass corner near 35 Hz. The same divider's centre is the output common mode that the gain
+stage's CMFB senses. The gain OTA's offset and the MRC strings' leakage drop appear four times at its
+outputs, and the demodulator cancels them only at exactly 50 % clock duty. With a divider of 8 and
+one C2 cell they reached 7 to 8 mV rms over 30 mismatch samples, so the divider was halved, C1 and C2
+doubled, and the pair and loads made larger. Row demod_offset holds the spread of that offset to
+3.3 mV rms at every corner (HAZEL datasheet, Clock, supply and reference tolerance).
 
 ## Results
 
@@ -215,19 +217,21 @@ nominal vcm through 10 kohm and 100 nF) and a pad model of 1.5 pF with ESD junct
 capacitance change is brought in over the first drive period by a raised cosine, because the operating
 point holds no signal charge. The clock comes through 1 kohm with 10 ns edges, ibias from a 1 uA source
 with 100 Mohm across it, and each output drives 1 pF. DC figures are means over whole 0.5 ms windows,
-and every run uses gmin = 1e-15. The trim and drift benches stop the chain at 1.5 ms and read the
-window from 1.0 to 1.5 ms. Over the 45 trim and drift conditions of the sign-off run at 6ae0f5f, all
-run to 3 ms, the sensitivity read from that window was within 0.005 % of the one read from 2.5 to
-3.0 ms, and the zero-rate output within 0.2 uV (extracted core, worked from the runs' saved outputs). The other chain
-benches keep 3 ms, because the quadrature leak and the supply row still move by up to 0.6 % and
+and every run uses gmin = 1e-15. The chain bench, and with it the trim, drift and ibias benches,
+runs 1.5 ms and reads the window from 1.0 to 1.5 ms. Run to 3 ms, the output at a rate read from that
+window was within 0.005 % of the one read from 2.5 to 3.0 ms over the 45 trim and drift conditions of
+the sign-off at 6ae0f5f, and within 0.003 % over the 41 chain runs of the sign-off at d03ff5c, whose
+zero-rate outputs moved by at most 0.6 uV and whose ibias figure by at most 0.003 percentage points
+(extracted core, worked from the runs' saved outputs). The quadrature, supply and start-up benches
+keep their lengths, because the quadrature leak and the supply row still move by up to 0.6 % and
 1 uV after 1.5 ms.
 
 | Bench | Kind | Figures | CPU at one corner |
 |---|---|---|---|
-| chain | transient, 3 ms | vout_mv | 29 s (T) |
-| trim | command: measure at code 53, guess, measure, solve, step, at 0 and 100 deg/s, each chain run stopped at 1.5 ms | sens_err_pct, code | 4 to 6 runs of about half a T |
+| chain | transient, 1.5 ms | vout_mv | half a T |
+| trim | command: measure at code 53, guess, measure, solve, step, at 0 and 100 deg/s, each a run of the chain bench | sens_err_pct, code | 4 to 6 runs of about half a T |
 | drift | command: trim at 27 C and 1.8 V, hold, measure, runs as in trim | sens_drift_pct | 6 to 8 runs of about half a T |
-| quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale; with a rate, again at a third of it and at zero | quad_leak_mv, gain_dc_mv, trips, rate_err_pct | 44 s a run |
+| quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale; with a rate, again at a third of it and at zero; a detector event ends the run and is the only figure printed | quad_leak_mv, gain_dc_mv, trips, rate_err_pct | 44 s a run |
 | phase | .ac | phase_deg | 2 s |
 | noise | .noise | noise_af, noise_chain_af | 4 s |
 | idd | transient, 1.5 ms, the supply and the macro's own vdd pin | idd_ua, idd_macro_ua | 18 s |
@@ -239,7 +243,7 @@ benches keep 3 ms, because the quadrature leak and the supply row still move by 
 | gainstage | .ac in the chain | gain_cl, hp_pole_hz | 3 s |
 | mrc_drop | operating point, ngspice's device listing | mrc_drop_mv, input_cm_mv, sat_margin_mv | 3 s |
 | psrr | three 3 ms transients at zero rate: ripple at 0 deg, at 90 deg, none | psrr_dc_mv | 3 T |
-| ibias | two 3 ms transients at +100 deg/s: ibias at 0.9 or 1.1 uA, and at 1.0 uA | ibias_dev_pct | 2 T |
+| ibias | two 1.5 ms transients at +100 deg/s: ibias at 0.9 or 1.1 uA, and at 1.0 uA | ibias_dev_pct | 1 T |
 | clock_stopped | operating point with the clock held high | vout_stopped_mv | 3 s |
 | sensor_steady | the sensor model alone, 3 ms | ring_pct | 2 s |
 | model | command: block runs at codes 53 and 0, one chain transient | snr_db, sens_agree_pct | 30 s |

@@ -158,6 +158,27 @@ about 70 mV, so both read balanced whatever the common mode. Fix: both sense dev
 from the divider's centre, with a 100 fF cell from each output to it. All five samples now start with
 the outputs within 54 mV of each other (the OTA's offset times the divider ratio of 10).
 
+**The offset at the demodulator was 7 to 8 mV rms.** A clock 1 % off 50 % duty turns the DC offset at
+the demodulator's input into 0.02 of itself at the output, so duty_zero allows about 3.3 mV rms. With
+the divider of 8, over 30 samples of a draw that no bench uses (`signoff sim signoff/hazel.toml
+clock_stopped --seed 23 --samples 30` at a1adce9, extracted core), the spread was 6.9 mV rms at
+ss_cold and 8.2 mV at ff_hot, and one tt sample's operating point did not finish. Runs of the same
+draw with each group's mismatch taken out (its devices given mult = 1e8 in a copy) left 0.1 mV at tt
+without the pair and both halves of the load, and 2.8 mV at ff_hot, which is the MRC strings' leakage
+drop times their mismatch. Fix: a divider of 4 with C2 of two cells and C1 of 104, which keeps the
+high-pass corner with the same MRC, a 1280 um2 pair, fixed loads of two 32/16 units that carry two
+thirds of the current, and steered loads of 2/6 units. The same draw then gave 2.2 to 2.8 mV rms.
+
+**Longer steered loads took the common-mode margin.** Steered loads of 1/12 units (and 2/12) halved
+their share of the offset but put the pole at the CMFB diode's node a quarter as high, and the gain
+stage's common-mode margin fell from 61.7 to 36 deg (25 deg) at ff_hot (`signoff sim
+signoff/hazel.toml loops --corner ff_hot` on working copies). Fix: 2/6 units, 51 deg.
+
+**The larger pair cost loaded gain at ff_hot.** Its gate capacitance lowered the loop gain at 10 kHz,
+and gain_stage_loaded fell to 51.56 at ff_hot with a 1280 um2 pair and to 51.43, under the 51.5 limit,
+with 1920 um2 (`signoff sim signoff/hazel.toml gainstage --corner ff_hot` on working copies). Fix: a
+6 uA tail instead of 4 (51.60), which also divides the steered loads' share of the offset by 1.5.
+
 ## Drawn core
 
 **Tap coupled to the summing node.** The first extraction of the two-device gain MRC gave 3 to 4.8 fF
@@ -364,5 +385,6 @@ conditions of that run. The rows then took 34 minutes and the whole run 41 (d03f
 **A fresh mismatch draw measured the gain stage in reset.** With `--seed 23`, 2 of 90 gain_pole
 samples read 7.07 kHz (d03ff5c, tt). ngspice's Newton operating point failed for them, and its
 fallback, a 10 us transient, ended before the hold timer had released the reset. The same draw
-started normally from a supply ramp. Not fixed yet: the small-signal benches are to take their
-operating point from a transient of the running chain (Design review, MD-12).
+started normally from a supply ramp. Partly fixed: every bench that works from the operating point
+stops without figures when the reset is high there, so such a sample fails its row visibly. Taking
+the operating point from a transient of the running chain is still open (Design review, MD-12).
