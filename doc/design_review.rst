@@ -234,8 +234,9 @@ project's benches unless a row says otherwise, and each failure has its note in 
        no figures when rst is high there, so such a sample fails its row instead of reading the
        stage in reset. Open: the operating point is still ngspice's own; taking it from a transient
        of the running chain, as the wake-up bench takes its start, would let the sample be measured.
-     - The check runs in every sign-off; no draw of the sign-off has tripped it. The seed run above
-       was not repeated on the gain stage of demod_offset.
+     - The check runs in every sign-off; no draw of the sign-off has tripped it. The same seed run on
+       the gain stage of demod_offset (``clock_stopped`` and ``gainstage``, 180 samples, 173b915)
+       found no operating point with the reset high.
 
 Review of the gain stage's DC path
 ==================================
@@ -471,3 +472,14 @@ array and are not yet covered.
      - Row ``demod_offset``: the clock-stopped output over 30 samples at every corner, at most
        3.3 mV rms; ``duty_zero``, ``mrc_drop``, ``gain_pole``.
 
+
+The new gain stage was then driven past its benches. On the draw of ``--seed 23`` (``signoff sim
+signoff/hazel.toml clock_stopped gainstage --seed 23 --samples 30`` at the three corners, 173b915,
+extracted core) the offset at the demodulator was 2.34, 2.34 and 2.85 mV rms at tt, ss_cold and
+ff_hot, the high-pass corner at most 70.3 Hz, and the loaded gain over mismatch at least 51.54 at
+ff_hot. Every one of the 180 operating points had the reset low. Its common-mode loop
+keeps 50.3 deg at ff_hot, and the loaded gain 51.60 against 51.5 there. One figure lost room:
+doubling C1 doubled the CSA's load, and psrr_dc at ss_cold rose from 0.032 to 0.049 mV against its
+0.05 mV. It is met, and the variants that put C1 and C2 back were the only ones that restored it
+(HAZEL datasheet, Clock, supply and reference tolerance). Where the ripple reaches the CSA's outputs
+has not been traced.

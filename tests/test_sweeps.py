@@ -10,6 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import sweeps  # noqa: E402
 
 
+def test_conditions_of_a_statistic():
+    assert sweeps.conditions("ff_hot, sigma of 30 samples") == ("ff_hot", {"statistic": "sigma", "samples": "30"})
+    with pytest.raises(sweeps.RunError):
+        sweeps.conditions("ff_hot, sigma of thirty samples")
+
+
 def test_conditions_of_a_run():
     assert sweeps.conditions("tt code=0 rate=100 sample 2") == ("tt", {"code": "0", "rate": "100",
                                                                       "sample": "2"})

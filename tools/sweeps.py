@@ -53,10 +53,17 @@ def run_commit(name):
 
 
 def conditions(where):
-    """'tt code=0 rate=100 sample 2' -> ('tt', {'code': '0', 'rate': '100', 'sample': '2'})."""
+    """'tt code=0 rate=100 sample 2' -> ('tt', {'code': '0', 'rate': '100', 'sample': '2'}).
+
+    A statistic over samples reads 'tt, sigma of 30 samples' -> ('tt', {'statistic': 'sigma', 'samples': '30'}).
+    """
     words = where.split()
     if not words:
         raise RunError("empty condition")
+    if words[0].endswith(","):
+        if len(words) != 5 or words[2] != "of" or words[4] != "samples" or not words[3].isdigit():
+            raise RunError(f"unknown statistic in {where!r}")
+        return words[0][:-1], {"statistic": words[1], "samples": words[3]}
     found = {}
     rest = words[1:]
     index = 0

@@ -1,8 +1,8 @@
 # HAZEL
 
 HAZEL is a production-trimmed capacitive readout for the sense channel of a z-axis MEMS gyroscope, on
-SKY130 at about 99 uW from 1.8 V (54.9 uA at tt, extracted core, `signoff run signoff/hazel.toml` at
-d03ff5c). It turns the sensor's 2.08 aF per deg/s sense capacitance into a
+SKY130 at about 103 uW from 1.8 V (57.0 uA at tt, extracted core, `signoff run signoff/hazel.toml` at
+173b915). It turns the sensor's 2.08 aF per deg/s sense capacitance into a
 demodulated differential DC voltage of 20.0 mV per 100 deg/s. A continuous-time charge amplifier (CSA)
 converts charge to voltage. Its gigaohm DC feedback is a MOS resistive circuit (MRC) whose gate voltage
 comes from a replica-biased generator, so the resistance tracks a res_high_po resistor and the CSA's
@@ -58,13 +58,15 @@ doubled, and the pair and loads made larger. Row demod_offset holds the spread o
 
 ## Results
 
-`signoff run signoff/hazel.toml` at commit d03ff5c ended in SIGNOFF OPEN. Every row was met but one,
-duty_zero, which missed at ff_hot with two of its ten values there just over 0.2 mV, and stands in
-`signoff/pending` with its figure. The three planted circuit faults were caught. A mismatch draw that
-no bench uses (`--seed 23`, gain stage only) found 2 of 90 samples whose operating point ngspice
-could not solve, so that the .ac read the gain stage in reset; that finding is open (Design review of
-the plan, MD-12).
-`signoff run signoff/core.toml` at commit 6ae0f5f, whose core is the same, ended in SIGNOFF PASS. The
+`signoff run signoff/hazel.toml` at commit 173b915, in `.ci/run` on a clean clone, ended in SIGNOFF
+PASS with every row met, and the three planted circuit faults were caught. The offset at the
+demodulator's input, which had left duty_zero just over its limit at ff_hot in the run at d03ff5c, is
+now held by row demod_offset to 3.3 mV rms over 30 mismatch samples at every corner (2.1 to 2.5 mV).
+Every bench that works from ngspice's operating point stops without figures when that operating
+point has the overload reset high, which a mismatch draw that no bench uses (`--seed 23`, gain stage
+only, d03ff5c) had shown for 2 of 90 samples; taking the operating point from a transient instead is
+still open (Design review of the plan, MD-12).
+`signoff run signoff/core.toml` in the same CI run ended in SIGNOFF PASS. The
 amplifier core is simulated from its extracted layout (Magic, capacitance only, parallel fingers
 merged). The bias, trim array, gain stage, demodulator, low-pass and overload detector are
 schematics with junction areas and estimated wire loads. The headline figures of that run are below.
@@ -74,22 +76,24 @@ source.
 | Figure | Limit | Worst | Source |
 |---|---|---|---|
 | DC output at +100 deg/s before trim, code 53 | 14 to 26 mV | 16.14 mV (ss_cold) | extracted core |
-| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | -0.40 % (ss_cold) | extracted core |
+| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | -0.41 % (ss_cold) | extracted core |
 | Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.51 % (ss_cold) | extracted core |
 | Input-referred noise at 10 kHz | 0.10 aF/rtHz | 0.061 aF/rtHz (ff_hot) | extracted core, .noise |
-| SNR in 40 Hz at 100 deg/s | 43 dB | 50.1 dB (ff_hot) | model, noise estimate from .noise |
-| Model against transistors, code 53 | -2 to 2 % | 0.13 % (tt) | model against extracted core |
-| Supply current, clock running, tt | 60 uA | 54.9 uA | extracted core |
-| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.203 mV (ff_hot, sample 5), unmet | extracted core |
-| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.032 mV (ss_cold) | extracted core |
-| Output at ibias 0.9 and 1.1 uA against 1.0 uA | -3 to 3 % | -1.61 % (ff_hot, 0.9 uA) | extracted core |
-| CSA common-mode phase margin, broken at the sink gates | 45 deg | 70.8 deg (ss_cold) | extracted core |
-| Current into vdd with pd high | 0.1 uA at tt, 1 uA at every corner | 0.0021 uA (tt), 0.17 uA (ff_hot) | extracted core |
-| Wake-up from pd falling to within 1 % | 3 ms | 1.75 ms (ss_cold) | extracted core |
+| SNR in 40 Hz at 100 deg/s | 43 dB | 50.6 dB (ff_hot) | model, noise estimate from .noise |
+| Model against transistors, code 53 | -2 to 2 % | 0.12 % (tt) | model against extracted core |
+| Supply current, clock running, tt | 60 uA | 57.0 uA | extracted core |
+| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.117 mV (ff_hot) | extracted core |
+| Offset at the demodulator's input, clock stopped, 30 samples a corner | 3.3 mV rms | 2.53 mV rms (ff_hot) | extracted core |
+| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.049 mV (ss_cold) | extracted core |
+| Output at ibias 0.9 and 1.1 uA against 1.0 uA | -3 to 3 % | -1.69 % (ff_hot, 0.9 uA) | extracted core |
+| CSA common-mode phase margin, broken at the sink gates | 45 deg | 69.8 deg (ss_cold) | extracted core |
+| Gain-stage common-mode phase margin | 45 deg | 50.3 deg (ff_hot) | extracted core |
+| Current into vdd with pd high | 0.1 uA at tt, 1 uA at every corner | 0.0022 uA (tt), 0.17 uA (ff_hot) | extracted core |
+| Wake-up from pd falling to within 1 % | 3 ms | 1.69 ms (ss_cold) | extracted core |
 | Start-up with the reference current 2 ms late | 10 ms | 3.64 ms (ss_cold) | extracted core |
 | Recovery from 0.5 and 5 pC to within 1 % | 3 ms | 0.58 ms (ss_cold, 5 pC) | extracted core |
 | Detector events at +300 deg/s with 10 times full-scale quadrature | 0 | 0 | extracted core |
-| Output at +300 deg/s against three times that at +100 deg/s | -1 to 1 % | -0.025 % (ff_hot) | extracted core |
+| Output at +300 deg/s against three times that at +100 deg/s | -1 to 1 % | 0.020 % (ss_cold) | extracted core |
 
 Noise is input-referred from .noise at the charge amplifier's output, which is not clocked.
 
@@ -260,13 +264,15 @@ sign-off and the chain sign-off (the last two on an otherwise idle machine). The
 overload circuits made T about 20 % longer alone and about 50 % longer with eight runs at once (26 to
 31 s alone and 39 s with eight at once at d03ff5c, against 21.7 s and 25 s for the deck of b5c3598,
 ngspice on the sign-off's saved tt deck). `signoff run signoff/hazel.toml` at d03ff5c took 41 minutes
-on 8 cores, 34 of them for its rows, and the trim and drift benches were already cut to half their
-length for it (Design failures). `.ci/run` in a clean clone at 3f57d19, with an empty HOME, took
-2294 s of wall time on 8 cores (38 minutes) and ended green with SIGNOFF PASS for the core and
-SIGNOFF OPEN for the chain, duty_zero pending. That is over the 30 minutes that CI is allowed. On the
-same machine the day of that run, `signoff run signoff/hazel.toml` at b5c3598, before the power-down
-and overload circuits, took 28.5 minutes, with up to three other ngspice runs on the machine for
-part of that time.
+on 8 cores, and `.ci/run` in a clean clone at 3f57d19 38 minutes, over the 30 that CI is allowed.
+Three changes brought it down. The chain bench, and with it the trim, drift and ibias benches, runs
+1.5 ms (Benches). A detector event ends a quadrature run, so the planted detector fault is caught in
+seconds where it ran three 3 ms transients a corner, and the faults took 106 s instead of 418 s. The
+project's rows come longest run first, so the short runs fill the end and all 8 cores stay busy to
+the last minute. `.ci/run` in a clean clone at 173b915, with an empty HOME and nothing else on the
+machine, took 1754 s of wall time on 8 cores (29 minutes) and ended green with SIGNOFF PASS for both
+configurations: the chain's rows took 1582 s, 12 560 s of ngspice runs, a third of them in the trim
+bench and a sixth in the drift bench, and its faults 106 s.
 
 ## Layout of the repository
 

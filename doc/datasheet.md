@@ -3,7 +3,7 @@
 HAZEL reads the sense channel of a z-axis MEMS gyroscope. It takes the two sense electrodes of the
 element, converts their differential capacitance change of 2.08 aF per deg/s on a 10 kHz carrier into
 a demodulated differential DC voltage, and is trimmed in production to 20.0 mV per 100 deg/s. It is an
-analog macro for SKY130 with no logic. It draws about 55 uA from 1.8 V, and 2 nA in power-down (extracted core, `signoff run
+analog macro for SKY130 with no logic. It draws about 57 uA from 1.8 V, and 2 nA in power-down (extracted core, `signoff run
 signoff/hazel.toml`, Main figures).
 
 The chain is a continuous-time charge amplifier (CSA) with a trimmed MIM feedback array and a MOS
@@ -19,7 +19,7 @@ Every figure below says where it comes from:
 - **model**: the Python model of the chain (hazel/model.py), with its parameters from block runs at
   the same corner.
 
-The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit d03ff5c,
+The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 173b915 (in `.ci/run` on a clean clone),
 and `make mc` and `make sweeps` are the runs at the commits recorded under doc/sweeps/, with every
 value they gave. The output low-pass figures come from the model bench inside that sign-off run.
 Noise comes from ngspice's .noise. The
@@ -44,18 +44,18 @@ otherwise.
 | Figure | Value | Source |
 |---|---|---|
 | Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.36 % over 100 mismatch samples | extracted, `make mc` |
-| Sensitivity before trim, code 53 | 19.08 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity before trim, code 53 | 19.07 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
 | Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.51 % | extracted, `signoff run signoff/hazel.toml` |
 | Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
-| Input-referred noise at 10 kHz, gain-stage output | 0.065 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
+| Input-referred noise at 10 kHz, gain-stage output | 0.061 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
 | Output noise density at baseband | 9.0 uV/rtHz (0.047 deg/s/rtHz at code 53) | model, estimate from .noise, `make sweeps` |
 | SNR in 40 Hz at 100 deg/s | 50.6 dB | model, `make sweeps` |
-| Phase at 10 kHz, CSA and gain stage | -1.14 deg | extracted, `signoff run signoff/hazel.toml` |
-| Supply current, clock running, with the 1 uA reference | 54.9 uA | extracted, `signoff run signoff/hazel.toml` |
+| Phase at 10 kHz, CSA and gain stage | -1.52 deg | extracted, `signoff run signoff/hazel.toml` |
+| Supply current, clock running, with the 1 uA reference | 57.0 uA | extracted, `signoff run signoff/hazel.toml` |
 | Current into vdd with pd high | 0.0021 uA (0.17 uA at ff_hot) | extracted, `signoff run signoff/hazel.toml` |
-| Wake-up from pd falling to within 1 % | 1.16 to 1.75 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Wake-up from pd falling to within 1 % | 1.15 to 1.69 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
 | Recovery from a 0.5 or 5 pC event to within 1 %, no host action | 0.38 to 0.58 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
-| Start-up from a supply ramp to within 1 % | 0.72 to 1.68 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Start-up from a supply ramp to within 1 % | 0.72 to 1.67 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
 | Core area (OTA, both MRC pairs, generator, Cf0, Miller capacitors, hold and reset switches) | 294 um x 245 um | drawn layout, `make gds` |
 
 ## Pins
@@ -103,7 +103,7 @@ within 0.2 % at every corner.
 | 20 kHz ripple at 100 deg/s, code 53, 1 pF on each output | 2.51 mV p-p | 1.76 mV p-p | 3.70 mV p-p | model, schematic low-pass |
 | The same from the chain transient | 2.50 mV p-p | 1.76 mV p-p | 3.69 mV p-p | extracted core, schematic low-pass |
 
-Every figure is from the model bench of `signoff run signoff/hazel.toml` at commit d03ff5c, one run a
+Every figure is from the model bench of `signoff run signoff/hazel.toml` at commit 173b915, one run a
 corner. The model's ripple is the second harmonic of the demodulated carrier, 4 / (3 pi) of its
 amplitude, through the first-order low-pass. The transient's is the 20 kHz component of outp - outn
 over the last 0.5 ms of the same bench's chain transient. The ripple scales with the signal, so a
@@ -142,25 +142,29 @@ cos(p), and it lets the quadrature signal through as sin(p) of its amplitude. Th
 
 The demodulator multiplies the gain stage's output by the clock's sign. At exactly 50 % duty a DC
 offset at its input averages out, and at a duty d it leaves (2 d - 1) of itself at the output. That
-offset is eight times the gain OTA's input offset, because of the divider that feeds its MRC, so the
-gain OTA has a 640 um2 input pair and long loads. The table gives what a wearable's clock, supply and
-reference do to the output, from `signoff run signoff/hazel.toml` at commit d03ff5c (extracted core,
-other blocks schematic).
+offset is four times the gain OTA's input offset and the MRC strings' leakage drop, because of the
+divider that feeds the MRC, so the gain OTA has a 1280 um2 input pair and large loads. Its spread
+over 30 mismatch samples is held to 3.3 mV rms at every corner (row demod_offset), which keeps
+3 sigma of the output at 1 % off duty inside 0.2 mV. The table gives what a wearable's clock, supply
+and reference do to the output, from `signoff run signoff/hazel.toml` at commit 173b915 (extracted
+core, other blocks schematic).
 
 | Condition | Output | Row |
 |---|---|---|
-| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.042 to +0.042 mV at tt and ss_cold, -0.202 to +0.203 mV at ff_hot, two values over the limit of plus or minus 0.2 mV (unmet, in signoff/pending) | duty_zero |
-| Clock stopped high, zero rate, 5 mismatch samples at each corner | -10.1 to +2.6 mV, the gain stage's output offset | clock_stopped (printed) |
-| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | at most 0.032 mV over the corners, 0.022 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
-| ibias at 0.9 and 1.1 uA, +100 deg/s, code 53 | -1.61 to +1.48 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
+| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.117 to +0.117 mV (limit plus or minus 0.2 mV) | duty_zero |
+| Clock stopped high, zero rate, 5 mismatch samples at each corner | -2.6 to +5.9 mV, the offset at the demodulator's input | clock_stopped (printed) |
+| The same over 30 mismatch samples at each corner | 2.11 mV rms at tt and ss_cold, 2.53 mV rms at ff_hot (limit 3.3 mV) | demod_offset |
+| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | 0.0076 mV at tt, 0.049 mV at ss_cold, 0.0095 mV at ff_hot, at most 0.018 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
+| ibias at 0.9 and 1.1 uA, +100 deg/s, code 53 | -1.69 to +1.48 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
 
-These are the sign-off's five mismatch samples a corner. The devices added for power-down and
-overload recovery changed the draws that the same seed gives, and at ff_hot two of the ten values at
-1 % off duty now lie just over the row's 0.2 mV. Other draws gave more at commit 75aa393: with
-`--seed 11` the output with the clock stopped reached 12.6 mV and the output at 1 % off duty 0.25 mV,
-and with `--seed 7` the supply row reached 0.052 mV (Crossed corners and other mismatch draws). The
-offset ahead of the demodulator must come down at every corner over mismatch to hold duty_zero. A stopped clock therefore shows up as a zero-rate output of several millivolts, not as
-silence. The
+Over the draw of `--seed 23`, which no bench uses (`signoff sim signoff/hazel.toml clock_stopped
+--seed 23 --samples 30` at the three corners), the offset at the demodulator was 6.9 to 8.2 mV rms at
+a1adce9 and 2.3 to 2.9 mV rms at 173b915, after the gain stage's divider went from 8 to 4 with C1 and
+C2 doubled (Design failures, Gain stage). Doubling C1 also
+doubled the CSA's load, and at ss_cold the in-phase response to supply ripple rose from 0.028 to
+0.045 mV, which leaves psrr_dc met there with little room; putting C1 and C2 back alone took it back
+to 0.028 mV (`signoff sim signoff/hazel.toml psrr --corner ss_cold` on working copies of the gain
+stage). A stopped clock shows up as a zero-rate output of a few millivolts, not as silence. The
 reference current sets vcm and so the detection bias VB, which is why the output follows it by about
 a seventh. The trim takes out the part present at test, and a later change of the reference current
 moves the sensitivity by that seventh of its own change. With 1.1 uA at ss_cold, where vcm is highest
@@ -183,12 +187,12 @@ slow start-up of the CSA's input common mode.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| Current into the vdd pin with pd high | 0.0021 uA | 0.0032 uA | 0.17 uA | idd_pd (0.1 uA at tt), idd_pd_corners (1 uA) |
+| Current into the vdd pin with pd high | 0.0022 uA | 0.0032 uA | 0.17 uA | idd_pd (0.1 uA at tt), idd_pd_corners (1 uA) |
 | Reference current in power-down | 1 uA into ibias, to vss through the vcm string | | | |
-| Wake-up from pd falling to the output within 1 % at +100 deg/s | 1.39 ms | 1.75 ms | 1.17 ms | wake_up (3 ms) |
+| Wake-up from pd falling to the output within 1 % at +100 deg/s | 1.38 ms | 1.69 ms | 1.16 ms | wake_up (3 ms) |
 | Start-up with the reference current 2 ms after the supply ramp, from the ramp | 3.16 ms | 3.64 ms | 2.70 ms | startup_late_ibias (10 ms) |
 
-Figures from `signoff run signoff/hazel.toml` at commit d03ff5c, extracted core, other blocks
+Figures from `signoff run signoff/hazel.toml` at commit 173b915, extracted core, other blocks
 schematic.
 
 pd is a static CMOS level. The hold timer keeps the reset asserted for about 60 us after pd falls,
@@ -204,18 +208,18 @@ the start.
 A detector on the gain stage's outputs trips when they are more than about 0.7 V apart, twice the
 largest swing in the linear range. A trip asserts a reset that turns the CSA into a unity-gain
 follower, which takes up the charge of the event, and shorts the gain stage's MRCs, so that its
-input and feedback capacitors recharge through the output divider in about a microsecond. The reset
+input and feedback capacitors recharge through the output divider in about 4 us. The reset
 is held for about 60 us after the outputs are back in range, and the output then settles through the
 low-pass. No action from the host is needed.
 
 | Event at +100 deg/s, into inp and out of inn within 20 us | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
 | 0.5 pC, output back within 1 % of its value before | 0.47 ms | 0.57 ms | 0.38 ms | overload (3 ms) |
-| 5 pC | 0.48 ms | 0.58 ms | 0.45 ms | overload (3 ms) |
-| 0.5 pC with the detector blind, error 10.5 ms after the event | +1.35 %, not back within 1 % (its largest excursion 79 mV) | | | overload_open (printed) |
-| 5 pC with the detector blind | -100.3 %, the output near zero, not back (its largest excursion 274 mV) | | | overload_open (printed) |
+| 5 pC | 0.48 ms | 0.58 ms | 0.43 ms | overload (3 ms) |
+| 0.5 pC with the detector blind, error 10.5 ms after the event | +0.71 %, back within 1 % after 9.0 ms (its largest excursion 80 mV) | | | overload_open (printed) |
+| 5 pC with the detector blind | -5.6 %, not back within 1 % (its largest excursion 297 mV) | | | overload_open (printed) |
 
-Figures from `signoff run signoff/hazel.toml` at commit d03ff5c, extracted core, other blocks
+Figures from `signoff run signoff/hazel.toml` at commit 173b915, extracted core, other blocks
 schematic. The 60 us hold and the 0.7 V threshold are the detector's design figures (a 5 nA source
 recharging a 1 pF hold node; the pair's degeneration against its tail current), not rows.
 
@@ -226,7 +230,7 @@ Output after the two events at tt, with the detector and with its inputs tied to
 
 The detector leaves the linear range alone. At +300 deg/s with ten times full-scale quadrature, the
 largest swing the chain is specified for, it did not trip at any corner (row overload_false), and the
-output's change from zero rate is three times that at +100 deg/s within 0.025 % (row quad_rate_linear,
+output's change from zero rate is three times that at +100 deg/s within 0.02 % (row quad_rate_linear,
 limit 1 %). The threshold follows the reference current and the poly, about 0.7 V differential at tt.
 A trip needs one side of the detector cut off while the other conducts, so both outputs high together,
 which the gain stage can reach only with its summing nodes above its input range, is not a trip. No
@@ -251,8 +255,7 @@ Over 100 mismatch samples at tt the chosen codes were 45 to 47 (extracted, `make
 ## Results over corners
 
 Every row of the specification and the project's own rows, from `signoff run signoff/hazel.toml` at
-commit d03ff5c, which ended in SIGNOFF OPEN: duty_zero missed at ff_hot (two of ten values over
-0.2 mV) and stands in signoff/pending, and every other row was met. The amplifier core is the extracted layout, the other
+commit 173b915, which ended in SIGNOFF PASS with every row met. The amplifier core is the extracted layout, the other
 blocks are schematics, and the model rows come from the model bench at each corner. Where a row runs
 over mismatch samples or conditions, the cell gives the range. A second row on the same figure with
 the same values (a stretch bar, the other side of a spread) is not repeated. The table was written by
@@ -260,50 +263,51 @@ the same values (a stretch bar, the other side of a spread) is not repeated. The
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.08 |  |  | extracted |
-| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -0.0003202 to 7.769e-05 |  |  | extracted |
-| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.08 | 16.14 | 22.68 | extracted |
-| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | -1.973e-06 | -9.52e-09 | 3.834e-07 | extracted |
-| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.1618 to 0.1438 | -0.4023 to -0.0984 | -0.2284 to 0.2144 | extracted |
-| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2512 to 0.2705 | -0.4704 to 0.4331 | -0.2295 to 0.0761 | extracted |
-| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3391 to 0.4909 | -0.4064 to 0.513 | -0.2845 to 0.4301 | extracted |
-| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.143 |  |  | extracted |
-| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.143 | -1.408 | -1.019 | extracted |
+| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.07 |  |  | extracted |
+| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -2.885e-05 to 0.0001085 |  |  | extracted |
+| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.07 | 16.14 | 22.66 | extracted |
+| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | 1.288e-06 | 1.14e-06 | -1.527e-06 | extracted |
+| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.2128 to 0.0297 | -0.4066 to 0.3513 | 0.0173 to 0.2469 | extracted |
+| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2878 to 0.1445 | -0.2073 to 0.3875 | -0.2825 to 0.2129 | extracted |
+| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3379 to 0.4762 | -0.3937 to 0.5051 | -0.2711 to 0.3979 | extracted |
+| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.515 |  |  | extracted |
+| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.515 | -1.707 | -1.464 | extracted |
 | input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05599 | 0.05026 | 0.06071 | extracted |
-| mean supply current from a transient, clock running, transistors | at most 60 | uA | 54.95 |  |  | extracted |
-| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 50.54 | 51.08 | 50.13 | model |
-| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1297 | 0.1115 | -0.055 | model |
-| phase margin of the charge amplifier's differential loop | at least 45 | deg | 109.6 | 109.4 | 108.6 | extracted |
-| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 72.88 | 70.78 | 80.98 | extracted |
-| phase margin of the gain stage's differential loop | at least 45 | deg | 109.2 | 110.4 | 107.3 | extracted |
-| phase margin of the gain stage's common-mode loop | at least 45 | deg | 68.08 | 73.39 | 61.74 | extracted |
-| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.2 | 58.4 | 68.05 | extracted |
-| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.197 | 1.675 | 0.7244 | extracted |
-| change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | % | 4.203e-06 |  |  | sensor model alone |
-| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.76 | 51.78 | 51.61 | extracted |
-| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 24.03 to 50.07 | 16.32 to 39.65 | 36.11 to 67.56 | extracted |
-| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.04321 | 0.01614 | 2.646 | extracted |
-| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06535 | 0.06148 | 0.06839 | extracted |
-| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.7 | 69.22 | 57.07 | extracted |
-| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -3.623 | -3.893 | -3.829 | extracted |
-| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.3741 | -0.3947 | -0.3983 | extracted |
-| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.0009925 | 0.00939 | 0.003686 | extracted |
-| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.1518 to 0.1517 | -0.1502 to 0.1539 | -0.2021 to 0.2031 | extracted |
-| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.01477 | 0.03157 | 0.01725 | extracted |
-| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.01285 to 0.02208 |  |  | extracted |
-| DC output at +100 deg/s and code 53 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.481 to 1.452 | -1.513 to 1.477 | -1.614 to 1.419 | extracted |
-| least vds - vdsat of a biased transistor at the operating point, ss_cold with ibias 1.1 uA | at least 50 | mV |  | 52.87 |  | extracted |
-| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -7.581 to 2.615 | -7.584 to 2.47 | -10.12 to -1.339 | extracted |
-| current into the macro's vdd pin with pd high, from a transient | at most 0.1 | uA | 0.002145 |  |  | extracted |
-| current into the macro's vdd pin with pd high, every corner | at most 1 | uA | 0.002145 | 0.003237 | 0.1725 | extracted |
-| time from pd falling until the output at +100 deg/s stays within 1 % of its final value | at most 3 | ms | 1.38 to 1.386 | 1.688 to 1.754 | 1.16 to 1.166 | extracted |
-| start-up as the locked row, with the reference current arriving 2 ms after the supply ramp | at most 10 | ms | 3.161 | 3.642 | 2.698 | extracted |
-| time from a charge event into inp and out of inn until the output is back within 1 % of its value before | at most 3 | ms | 0.4746 to 0.4828 | 0.573 to 0.575 | 0.384 to 0.4542 | extracted |
-| output error 10.5 ms after the event with the overload detector blind (printed) | printed | % | -100.3 to 1.346 |  |  | extracted |
+| mean supply current from a transient, clock running, transistors | at most 60 | uA | 56.98 |  |  | extracted |
+| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 51.2 | 51.94 | 50.64 | model |
+| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1151 | 0.0974 | -0.053 | model |
+| phase margin of the charge amplifier's differential loop | at least 45 | deg | 104.8 | 107.3 | 102.6 | extracted |
+| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 71.73 | 69.77 | 79.76 | extracted |
+| phase margin of the gain stage's differential loop | at least 45 | deg | 99.46 | 104.5 | 95.42 | extracted |
+| phase margin of the gain stage's common-mode loop | at least 45 | deg | 58.29 | 64.13 | 50.3 | extracted |
+| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.2 | 58.41 | 68.05 | extracted |
+| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.19 | 1.673 | 0.717 | extracted |
+| start-up as the locked row, with the reference current arriving 2 ms after the supply ramp | at most 10 | ms | 3.158 | 3.64 | 2.699 | extracted |
+| output error 10.5 ms after the event with the overload detector blind (printed) | printed | % | -5.55 to 0.706 |  |  | extracted |
 | detector events at +300 deg/s with 10 times full-scale quadrature | at most 0 |  | 0 | 0 | 0 | extracted |
-| output change from zero rate at +300 deg/s against three times that at +100 deg/s, all with 10 times full-scale quadrature | at least -1, at most 1 | % | -0.01361 | 0.01031 | -0.0248 | extracted |
+| output change from zero rate at +300 deg/s against three times that at +100 deg/s, all with 10 times full-scale quadrature | at least -1, at most 1 | % | 0.01831 | 0.01951 | 0.007697 | extracted |
+| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.007614 | 0.04926 | 0.00948 | extracted |
+| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.007697 to 0.01766 |  |  | extracted |
+| time from a charge event into inp and out of inn until the output is back within 1 % of its value before | at most 3 | ms | 0.474 to 0.4764 | 0.572 to 0.5766 | 0.3848 to 0.4314 | extracted |
+| time from pd falling until the output at +100 deg/s stays within 1 % of its final value | at most 3 | ms | 1.379 to 1.384 | 1.686 to 1.687 | 1.147 to 1.156 | extracted |
+| DC output at +100 deg/s and code 53 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.49 to 1.457 | -1.518 to 1.481 | -1.685 to 1.447 | extracted |
+| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -4.702 | -4.652 | -5.322 | extracted |
+| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.4971 | -0.4781 | -0.5725 | extracted |
+| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.09786 to 0.09797 | -0.0967 to 0.09882 | -0.1171 to 0.1171 | extracted |
+| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.001003 | 0.01172 | 0.003768 | extracted |
+| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.7 | 69.22 | 57.07 | extracted |
+| change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | % | 4.203e-06 |  |  | sensor model alone |
+| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06054 | 0.05562 | 0.0645 | extracted |
+| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.76 | 51.78 | 51.6 | extracted |
+| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 25.66 to 45.4 | 16.6 to 33.26 | 39.4 to 64.52 | extracted |
+| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.04403 | 0.01756 | 2.594 | extracted |
+| least vds - vdsat of a biased transistor at the operating point, ss_cold with ibias 1.1 uA | at least 50 | mV |  | 52.87 |  | extracted |
+| current into the macro's vdd pin with pd high, from a transient | at most 0.1 | uA | 0.002158 |  |  | extracted |
+| current into the macro's vdd pin with pd high, every corner | at most 1 | uA | 0.002158 | 0.003212 | 0.1742 | extracted |
+| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -0.3129 to 4.896 | -0.3793 to 4.882 | -2.606 to 5.855 | extracted |
+| standard deviation over 30 mismatch samples of the DC output with the clock stopped high | at most 3.3 | mV | 2.11 | 2.106 | 2.533 | extracted |
 
-The phase at 10 kHz spreads +0.12 and -0.27 deg about its typical value over the corners (limit plus
+The phase at 10 kHz spreads +0.05 and -0.19 deg about its typical value over the corners (limit plus
 or minus 3 deg). The same run applied the three planted circuit faults to copies and saw each
 caught: trim pins in reverse bit order fail the typical DC output, a demodulator switch on the
 wrong clock phase fails the model's agreement with the transistors, and the overload detector's
@@ -343,15 +347,15 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 ## Behaviour to note
 
 - **Output ripple.** The demodulated signal leaves a 20 kHz ripple at the output (Output low-pass).
-  The gain stage's output offset, eight times the OTA's own because of the divider that feeds its
+  The gain stage's output offset, four times the OTA's own because of the divider that feeds its
   MRC, is chopped by the demodulator into a 10 kHz ripple. For the largest offset of the
-  clock_stopped row (4.6 mV) the model's expression for it, 2 (4 / pi) V |H(10 kHz)|, gives about
-  2.3 mV peak to peak at tt. The DC output is not affected at 50 % duty. A reading circuit must average
+  clock_stopped row (5.9 mV) the model's expression for it, 2 (4 / pi) V |H(10 kHz)|, gives about
+  3 mV peak to peak at tt. The DC output is not affected at 50 % duty. A reading circuit must average
   over whole clock periods or filter further.
 - **Quadrature.** Quadrature of ten times the full-scale signal leaks into the DC output well within
   the 10.5 mV that 3 deg of phase error would give (Results over corners).
-- **Noise.** The gain stage adds 0.031 to 0.035 aF/rtHz of its own against the CSA's 0.050 to
-  0.061 (`make sweeps`), little because its input pair is large. The specification's noise row is
+- **Noise.** The gain stage adds 0.022 to 0.024 aF/rtHz of its own against the CSA's 0.050 to
+  0.061 (model bench of `signoff run signoff/hazel.toml`), little because its input pair is large. The specification's noise row is
   taken at the CSA's output. The SNR is computed from the gain stage's output.
 - **Start-up.** The CSA's input common mode is reached through the MRC, which turns on exponentially
   while the input is low, so the output settles within 1 % well inside the 10 ms limit (Main figures).
@@ -360,7 +364,7 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
   recovery). The macro gives no flag for that time, so a host that must not use such readings has to
   recognise them itself, for example by a jump of the output towards zero.
 - **Power-down.** The reset is also held for about 60 us after pd falls, so the output is near zero
-  at first and reaches its value within 1.2 to 1.8 ms (Power-down). The trim pins and the clock may
+  at first and reaches its value within 1.2 to 1.7 ms (Power-down). The trim pins and the clock may
   stay driven in power-down.
 - **Extraction.** Magic's extraction adds about 0.35 fF across each MIM cell of Cf0, which lowers the
   untrimmed sensitivity by 3.4 % against the schematic at tt (the runs recorded in Design failures,

@@ -380,7 +380,11 @@ The added blocks made a chain transient about 20 % slower alone and about 50 % s
 once (26 to 31 s and 39 s at tt, against 21.7 s and 25 s for the same deck of b5c3598, ngspice on the
 sign-off's saved decks, outside it). Fix: the trim and drift benches stop each chain run at 1.5 ms and read the window
 from 1.0 to 1.5 ms, which moved the sensitivity by at most 0.005 % over the 45 trim and drift
-conditions of that run. The rows then took 34 minutes and the whole run 41 (d03ff5c).
+conditions of that run. The rows then took 34 minutes and the whole run 41 (d03ff5c), and `.ci/run`
+38 minutes (3f57d19). Fix: the chain and ibias benches run 1.5 ms as well (their figures moved by at
+most 0.003 % over the runs at d03ff5c), the first detector event ends a quadrature run, which took
+the planted detector fault from 418 s to seconds, and the project's rows come longest run first.
+`.ci/run` then took 1754 s (173b915).
 
 **A fresh mismatch draw measured the gain stage in reset.** With `--seed 23`, 2 of 90 gain_pole
 samples read 7.07 kHz (d03ff5c, tt). ngspice's Newton operating point failed for them, and its
