@@ -262,8 +262,8 @@ XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=1 ad=92.8 as=92.8 p
 XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * Each load is a fixed long device that carries two thirds of the current and
 * a small one that the CMFB steers. Long loads on cmi put a pole at the diode
-* node inside the common-mode loop: at L = 6 it left 4 deg of margin at ff_hot
-* in an earlier CMFB, and at L = 12 36 deg in this one.
+* node inside the common-mode loop: they left an earlier CMFB 4 deg of margin
+* at ff_hot, and steered units of L = 12 leave this one 36 deg.
 * 2 uA, two 32/16 units from nfix, 1024 um2 at the 16/8 unit's current density
 XM3a k1 nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2 mult=2
 * as XM3a
@@ -271,7 +271,7 @@ XM4a k2 nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=6
 * 1 uA steered part, a copy of the XMcd diode; long, so its gm is small against the
 * pair's, and narrow, so the gate capacitance at cmi stays out of the common-mode loop.
 * 2/6 units, twice the area of the 1/6 ones they replaced for half the offset
-* share, at the cost of 10 deg of common-mode margin at ff_hot.
+* share, at the cost of about 11 deg of common-mode margin at ff_hot.
 * With a smaller share the CMFB had to move it by 30 % against the tail's own
 * mismatch, and the output common mode left vcm by up to 35 mV.
 XM3 k1 cmi vss vss sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
@@ -363,7 +363,7 @@ XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.5
 * 60 mV of offset. The centre sits at the output common mode and carries no DC.
 * 1.5 Mohm, three times the length of XRd2p, which sets the ratio of 4
 XRd1p op tp vss sky130_fd_pr__res_high_po W=0.35 L=1620
-* 0.5 Mohm; 2 Mohm a side keeps the loaded gain within 0.7 % of C1/C2
+* 0.5 Mohm; 2 Mohm a side keeps the loaded gain within 0.8 % of C1/C2
 XRd2p tp tc vss sky130_fd_pr__res_high_po W=0.35 L=540
 * as XRd2p
 XRd2n tc tn vss sky130_fd_pr__res_high_po W=0.35 L=540

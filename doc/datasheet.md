@@ -350,7 +350,7 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
   The gain stage's output offset, four times the OTA's own because of the divider that feeds its
   MRC, is chopped by the demodulator into a 10 kHz ripple. For the largest offset of the
   clock_stopped row (5.9 mV) the model's expression for it, 2 (4 / pi) V |H(10 kHz)|, gives about
-  3 mV peak to peak at tt. The DC output is not affected at 50 % duty. A reading circuit must average
+  3 mV peak to peak at tt (scaled by hand from the model bench's 2.3 mV for 4.6 mV at d03ff5c). The DC output is not affected at 50 % duty. A reading circuit must average
   over whole clock periods or filter further.
 - **Quadrature.** Quadrature of ten times the full-scale signal leaks into the DC output well within
   the 10.5 mV that 3 deg of phase error would give (Results over corners).

@@ -179,6 +179,13 @@ and gain_stage_loaded fell to 51.56 at ff_hot with a 1280 um2 pair and to 51.43,
 with 1920 um2 (`signoff sim signoff/hazel.toml gainstage --corner ff_hot` on working copies). Fix: a
 6 uA tail instead of 4 (51.60), which also divides the steered loads' share of the offset by 1.5.
 
+**Doubling C1 took most of the supply row's room at ss_cold.** With C1 of 104 cells the CSA drives
+twice the load, and psrr_dc at ss_cold rose from 0.032 to 0.049 mV against its 0.05 mV, its in-phase
+part from 0.028 to 0.045 mV (`signoff run signoff/hazel.toml` at 173b915). Putting C1 and C2 back
+alone restored 0.031 mV, and the tail, pair, fixed and steered loads and the divider each changed
+nothing (`signoff sim signoff/hazel.toml psrr --corner ss_cold` on working copies of the gain stage).
+Not fixed: the row is met, and where the ripple reaches the CSA's outputs has not been traced.
+
 ## Drawn core
 
 **Tap coupled to the summing node.** The first extraction of the two-device gain MRC gave 3 to 4.8 fF
