@@ -272,7 +272,8 @@ project's rows come longest run first, so the short runs fill the end and all 8 
 the last minute. `.ci/run` in a clean clone at 173b915, with an empty HOME and nothing else on the
 machine, took 1754 s of wall time on 8 cores (29 minutes) and ended green with SIGNOFF PASS for both
 configurations: the chain's rows took 1582 s, 12 560 s of ngspice runs, a third of them in the trim
-bench and a sixth in the drift bench, and its faults 106 s.
+bench and a sixth in the drift bench, and its faults 106 s. The same run at 05b7645, which changed
+only comments, documents and signoff/pending, took 1689 s and gave the same figures.
 
 ## Layout of the repository
 
