@@ -25,14 +25,20 @@ demo: deps arrays extract
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# the core's GDS, from its layout script
+# the drawn blocks' GDS, from their layout scripts
 gds: deps
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/gain.py
+	$(PYTHON_EXE) layout/trim.py
 
-# Magic's netlist of the core, with its parallel fingers merged for the chain benches
+# Magic's netlists of the drawn blocks, with their parallel fingers merged for the chain benches
 extract: gds
 	signoff extract signoff/core.toml hazel_core
-	$(PYTHON) tools/merge_parallel.py build/extracted/hazel_core.spice build/extracted/hazel_core_merged.spice
+	signoff extract signoff/gain.toml hazel_gain
+	signoff extract signoff/trim.toml hazel_trimcap
+	@for cell in hazel_core hazel_gain hazel_trimcap; do \
+	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 signoff: deps arrays extract
 	@for config in $(CONFIGS); do \

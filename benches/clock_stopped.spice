@@ -1,6 +1,6 @@
 HAZEL output with the drive clock stopped high, at zero rate
 .param rate = 0
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

@@ -1,6 +1,6 @@
 HAZEL gain stage in the chain: closed-loop gain at 10 kHz and high-pass corner
 .param rate = 0
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

@@ -1,6 +1,6 @@
 HAZEL chain: DC output at a reference current against the output at 1.00 uA
 .param rate = 100
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

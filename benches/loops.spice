@@ -1,6 +1,6 @@
 HAZEL loop gains by Tian's two injections at each break
 .param rate = 0
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/benches/sensor.spice

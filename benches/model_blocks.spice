@@ -1,6 +1,6 @@
 HAZEL model: block runs of the charge amplifier, gain stage and low-pass
 .param rate = 0
-.param code = 53
+.param code = 63
 .param cload = 1p
 
 .include $ROOT/spice/hazel_core.spice

@@ -1,6 +1,6 @@
 HAZEL operating point: voltage across each MRC device and the saturation margins
 .param rate = 0
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

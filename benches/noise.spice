@@ -1,6 +1,6 @@
 HAZEL input-referred noise at 10 kHz
 .param rate = 0
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

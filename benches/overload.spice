@@ -1,6 +1,6 @@
 HAZEL overload: a charge event at the inputs at +100 deg/s
 .param rate = 100
-.param code = 53
+.param code = 63
 .param charge_pc = 0.5
 
 .include $ROOT/spice/hazel_core.spice

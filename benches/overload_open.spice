@@ -1,6 +1,6 @@
 HAZEL overload with the detector's inputs on vcm, for the datasheet
 .param rate = 100
-.param code = 53
+.param code = 63
 .param charge_pc = 0.5
 
 .include $ROOT/spice/hazel_core.spice

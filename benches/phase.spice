@@ -1,6 +1,6 @@
 HAZEL phase at 10 kHz through the charge amplifier and gain stage
 .param rate = 0
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

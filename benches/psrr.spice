@@ -1,6 +1,6 @@
 HAZEL chain: zero-rate DC output with 10 kHz on the supply at 0 and 90 deg
 .param rate = 0
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

@@ -1,7 +1,7 @@
 HAZEL chain: demodulated DC output with a quadrature input
 .param rate = 0
 .param quad = 10
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

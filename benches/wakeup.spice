@@ -1,6 +1,6 @@
 HAZEL wake-up from a long power-down at +100 deg/s
 .param rate = 100
-.param code = 53
+.param code = 63
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

@@ -10,8 +10,8 @@ BOLTZMANN = 1.380649e-23
 DRIVE_HZ = 10e3
 BANDWIDTH_HZ = 40.0
 INJECTION_F = 1e-15
-CF0_CELLS = 90
-NOMINAL_CODE = 53
+CF0_CELLS = 80
+NOMINAL_CODE = 63
 # Ctot a side beside Cf: sensor 6.20 pF, pad 1.5 pF, and the OTA input,
 # CMFB sense gates, ESD and wiring, estimated from the drawn sizes
 SUMMING_NODE_F = 6.20e-12 + 1.5e-12 + 1.5e-12
@@ -104,7 +104,7 @@ def sensitivity_mv(p, sens_af, rate_dps=100.0):
 def at_code(p, code):
     """The parameters at another trim code.
 
-    Cf moves by step_f a code, or by whole cells of Cf / (90 + code) where no
+    Cf moves by step_f a code, or by whole cells of Cf / (80 + code) where no
     second run gave the step. The MRC pole falls as Cf rises, and the
     closed-loop pole follows the feedback factor Cf / (Cf + the summing node's own).
     """

@@ -14,8 +14,8 @@ from .spicedata import SpiceDataError, read_wrdata
 
 TARGET_MV = 20.0
 LIMIT_PCT = 1.0
-NOMINAL_CODE = 53
-CF0_CELLS = 90
+NOMINAL_CODE = 63
+CF0_CELLS = 80
 CODE_MAX = 127
 MAX_STEPS = 6
 LINE_SPAN = 8
@@ -61,12 +61,12 @@ def clamp_code(code):
 
 
 def half_step_mv(code, value=TARGET_MV):
-    """Half the fall of the output from code to code + 1 with Cf = Cu (90 + code)."""
+    """Half the fall of the output from code to code + 1 with Cf = Cu (80 + code)."""
     return HALF_STEP * value / (CF0_CELLS + code + 1)
 
 
 def first_guess(vout_nominal):
-    """Code that meets the target if Cf is exactly Cu (90 + code)."""
+    """Code that meets the target if Cf is exactly Cu (80 + code)."""
     if not vout_nominal > 0:
         raise ValueError(f"output {vout_nominal:.4g} mV at the nominal code is not positive")
     return clamp_code(round((CF0_CELLS + NOMINAL_CODE) * vout_nominal / TARGET_MV - CF0_CELLS))
@@ -100,7 +100,7 @@ def two_point_output(code_a, vout_a, code_b, vout_b, code):
 
 
 def ratio_output(vout_nominal, code):
-    """Output at a code from the nominal code's with Cf exactly Cu (90 + code)."""
+    """Output at a code from the nominal code's with Cf exactly Cu (80 + code)."""
     return vout_nominal * (CF0_CELLS + NOMINAL_CODE) / (CF0_CELLS + code)
 
 
@@ -125,7 +125,7 @@ def search(measure_mv):
     code = first_guess(readings[NOMINAL_CODE])
 
     # Two codes a few apart give a line that is mostly reading noise, so a
-    # guess near code 53 is taken as it stands.
+    # guess near the nominal code is taken as it stands.
     if abs(code - NOMINAL_CODE) >= LINE_SPAN:
         guess = code
         code = clamp_code(round(two_point_code(NOMINAL_CODE, readings[NOMINAL_CODE],
@@ -343,7 +343,7 @@ def procedure(tester):
         value, rows = sensitivity(tester, code)
         readings.extend(rows)
 
-        # Every code must be read at the rates of code 53, so that each
+        # Every code must be read at the rates of the nominal code, so that each
         # sensitivity has its own offset taken out in the same way.
         rates = sorted({row["rate_dps"] for row in rows})
         rates_at[code] = rates

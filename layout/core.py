@@ -38,8 +38,22 @@ tracks.update({"left": {}, "right": {}, "m4": {}})   # stack -> net -> [(y, x1, 
 stubs = {}                                          # net -> [(y, x_from, width, channel)] on M4
 
 
+# Ten of each side's 90 places are dummies at the row ends, which puts the low end of the
+# trim range at code 10. Rows i and 11 - i take their dummies at mirrored ends, so both
+# sides keep their centroids at the array's centre.
+SPARE = {0: (1, 15), 3: (1, 15), 8: (1, 15), 11: (1, 15), 4: (1,), 7: (15,),
+         1: (1, 15), 2: (1, 15), 9: (1, 15), 10: (1, 15), 5: (1,), 6: (15,)}
+
+
+def spare(x, y, ring_x):
+    """A dummy unit at a row end, joined to the ring's plate and strap beside it."""
+    rect(M3, min(x - 0.14, ring_x + UNIT), y - 0.52, max(x + UNIT + 0.14, ring_x), y + UNIT + 0.14)
+    cuts(VIA3, x + 0.14, y + 1.92, x + UNIT - 0.14, y + 2.12, 0.2, 0.2)
+    rect(M4, min(x + 0.1, ring_x + UNIT - 0.1), y + 1.85, max(x + UNIT - 0.1, ring_x + 0.1), y + 2.19)
+
+
 def cf0(x0, y0):
-    """Cf0: 90 units a side in ABBA rows, inside a ring of dummy units shorted to vss.
+    """Cf0: 80 units a side in ABBA rows, inside a ring of dummy units shorted to vss.
     Its rows leave on M4 to the left."""
     cols, rows = 17, 14
     xs = [x0 + c * CELL for c in range(cols)]
@@ -80,7 +94,11 @@ def cf0(x0, y0):
     for r in range(1, rows - 1):
         y = ys[r]
         top_net, bottom_net = ("inp", "csn") if (r - 1) % 4 in (0, 3) else ("inn", "csp")
-        for x in xs[1:-1]:
+        for c in range(1, cols - 1):
+            x = xs[c]
+            if c in SPARE.get(r - 1, ()):
+                spare(x, y, xs[0] if c == 1 else xs[-1])
+                continue
             rect(M3, x - 0.14, y - 0.52, x + UNIT + 0.14, y + UNIT + 0.14)
             cuts(VIA3, x + 0.14, y + 1.05, x + UNIT - 0.14, y + 1.25, 0.2, 0.2)
             cuts(VIA3, x + 0.55, y - 0.44, x + UNIT - 0.55, y - 0.24, 0.2, 0.2)
@@ -91,16 +109,9 @@ def cf0(x0, y0):
 
 
 def mim(x, y, size, top_net, bottom_net):
-    """One MIM capacitor; its top plate leaves on a tab, its bottom plate through a pad on the right."""
-    rect(CAPM, x, y, x + size, y + size)
-    rect(M3, x - 0.14, y - 0.14, x + size + 1.6, y + size + 0.14)
-    cuts(VIA3, x + 0.14, y + 0.14, x + size - 0.14, y + size - 0.14, 0.2, 1.0)
-    rect(M4, x, y, x + size, y + size)
-    rect(M4, x + size, y + size / 2, x + size + 1.6, y + size / 2 + 0.6)
-    cuts(VIA3, x + size + 0.6, y + 0.3, x + size + 1.3, y + size / 2 - 0.6, 0.2, 0.2)
-    rect(M4, x + size + 0.5, y + 0.2, x + size + 1.4, y + size / 2 - 0.5)
-    stubs.setdefault(top_net, []).append((y + size / 2 + 0.3, x + size, 0.6, 1))
-    stubs.setdefault(bottom_net, []).append((y + 0.6, x + size + 1.4, 0.6, 1))
+    """One MIM capacitor, its plates carried to the right channel."""
+    for net, (y_tab, x_tab) in zip((top_net, bottom_net), draw.mim(x, y, size)):
+        stubs.setdefault(net, []).append((y_tab, x_tab, 0.6, 1))
 
 
 def lift(channel):

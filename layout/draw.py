@@ -282,3 +282,16 @@ def chain(first, last, count, name, flip=False):
     nodes = [first] + [f"_{name}{k}" for k in range(1, count)] + [last]
     return [(nodes[k], nodes[k + 1]) if (k % 2 == 0) != flip else (nodes[k + 1], nodes[k])
             for k in range(count)]
+
+
+def mim(x, y, size):
+    """One MIM capacitor with both plates brought out to the right on M4. Returns the
+    top plate's and the bottom plate's tab as (y, x) each."""
+    rect(CAPM, x, y, x + size, y + size)
+    rect(M3, x - 0.14, y - 0.14, x + size + 1.6, y + size + 0.14)
+    cuts(VIA3, x + 0.14, y + 0.14, x + size - 0.14, y + size - 0.14, 0.2, 1.0)
+    rect(M4, x, y, x + size, y + size)
+    rect(M4, x + size, y + size / 2, x + size + 1.6, y + size / 2 + 0.6)
+    cuts(VIA3, x + size + 0.6, y + 0.3, x + size + 1.3, y + size / 2 - 0.6, 0.2, 0.2)
+    rect(M4, x + size + 0.5, y + 0.2, x + size + 1.4, y + size / 2 - 0.5)
+    return (y + size / 2 + 0.3, x + size), (y + 0.6, x + size + 1.4)

@@ -257,17 +257,17 @@ XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48
 * loads and steered loads made all of it: with their mismatch taken out, a
 * draw of 30 samples kept 0.1 mV at tt.
 * 3 uA in weak inversion, 1280 um2 against the lvt's large Vt mismatch
-XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+XM1 x1 gp tail tail sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=1 ad=46.4 as=46.4 pd=324.64 ps=324.64
 * matched to XM1
-XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+XM2 x2 gn tail tail sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=1 ad=46.4 as=46.4 pd=324.64 ps=324.64
 * Each load is a fixed long device that carries two thirds of the current and
 * a small one that the CMFB steers. Long loads on cmi put a pole at the diode
 * node inside the common-mode loop: they left an earlier CMFB 4 deg of margin
 * at ff_hot, and steered units of L = 12 leave this one 36 deg.
 * 2 uA, two 32/16 units from nfix, 1024 um2 at the 16/8 unit's current density
-XM3a k1 nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2 mult=2
+XM3a k1 nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=65.16 ps=65.16 m=2 mult=2
 * as XM3a
-XM4a k2 nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2 mult=2
+XM4a k2 nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=65.16 ps=65.16 m=2 mult=2
 * 1 uA steered part, a copy of the XMcd diode; long, so its gm is small against the
 * pair's, and narrow, so the gate capacitance at cmi stays out of the common-mode loop.
 * 2/6 units, twice the area of the 1/6 ones they replaced for half the offset
@@ -280,7 +280,7 @@ XM4 k2 cmi vss vss sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.58 
 * 1 uA into the fixed loads' diode, which they mirror twice
 XMfb nfix ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * diode, the XM3a unit
-XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 W=32 L=16 nf=1 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * cascode for first-stage gain
 XM3c x1 ncas k1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode for first-stage gain
@@ -361,13 +361,21 @@ XMcr kr cref vss vss sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.5
 * ratio of 4 with two C2 cells keeps the high-pass corner with the same MRC.
 * A ratio of 10 put the high-pass corner lower but the demodulator saw up to
 * 60 mV of offset. The centre sits at the output common mode and carries no DC.
-* 1.5 Mohm, three times the length of XRd2p, which sets the ratio of 4
-XRd1p op tp vss sky130_fd_pr__res_high_po W=0.35 L=1620
+* 1.5 Mohm as three units of XRd2p, which sets the ratio of 4
+XRd1pa op dp1 vss sky130_fd_pr__res_high_po W=0.35 L=540
+* as XRd1pa
+XRd1pb dp1 dp2 vss sky130_fd_pr__res_high_po W=0.35 L=540
+* as XRd1pa
+XRd1pc dp2 tp vss sky130_fd_pr__res_high_po W=0.35 L=540
 * 0.5 Mohm; 2 Mohm a side keeps the loaded gain within 0.8 % of C1/C2
 XRd2p tp tc vss sky130_fd_pr__res_high_po W=0.35 L=540
 * as XRd2p
 XRd2n tc tn vss sky130_fd_pr__res_high_po W=0.35 L=540
-* as XRd1p
-XRd1n on tn vss sky130_fd_pr__res_high_po W=0.35 L=1620
+* as XRd1pa
+XRd1na on dn1 vss sky130_fd_pr__res_high_po W=0.35 L=540
+* as XRd1pa
+XRd1nb dn1 dn2 vss sky130_fd_pr__res_high_po W=0.35 L=540
+* as XRd1pa
+XRd1nc dn2 tn vss sky130_fd_pr__res_high_po W=0.35 L=540
 
 .ends hazel_gain

@@ -1,16 +1,16 @@
-* Estimated wire loads of the top-level nets outside the drawn core
-* The core's own wiring and Cf0's bottom plates come from its extracted netlist.
+* Estimated wire loads of the top-level nets between the blocks
+* The drawn blocks' own wiring and plates come from their extracted netlists.
 
 .subckt hazel_wires vss inp inn csp csn gsp gsn gop gon gtp gtn vcm rst
 
-* summing nodes, pad to core and the trim array's top plates
-CWIP inp vss 60f
-CWIN inn vss 60f
+* summing nodes, pad to core and core to the trim array; the array's top
+* plates come from its extracted netlist
+CWIP inp vss 20f
+CWIN inn vss 20f
 
-* charge amplifier outputs to the gain stage: the bottom plates of C1
-* (52 x 3 fF, m3 under a 100 fF cell) and the routing to them
-CWCP csp vss 200f
-CWCN csn vss 200f
+* charge amplifier outputs, core to the gain stage and the trim array
+CWCP csp vss 30f
+CWCN csn vss 30f
 
 * gain-stage summing nodes and outputs
 CWGSP gsp vss 15f

@@ -61,10 +61,10 @@ def test_ripple_of_the_second_harmonic_through_the_low_pass():
 def test_other_code_moves_cf_by_whole_cells_and_the_mrc_pole_with_it():
     p = nominal()
     low = model.at_code(p, 0)
-    assert low.feedback_f == pytest.approx(1.716e-12 * 90 / 143)
-    assert low.csa_hp_hz == pytest.approx(300.0 * 143 / 90)
+    assert low.feedback_f == pytest.approx(1.716e-12 * 80 / 143)
+    assert low.csa_hp_hz == pytest.approx(300.0 * 143 / 80)
     assert low.csa_lp_hz < p.csa_lp_hz
-    assert model.sensitivity_mv(low, 2.08) / model.sensitivity_mv(p, 2.08) == pytest.approx(143 / 90,
+    assert model.sensitivity_mv(low, 2.08) / model.sensitivity_mv(p, 2.08) == pytest.approx(143 / 80,
                                                                                           rel=2e-3)
 
 
@@ -173,9 +173,9 @@ def test_feedback_step_from_a_second_code():
     p = nominal(feedback_f=1.775e-12)
     other = bandpass(2 * model.INJECTION_F / 1.135e-12, 420.0, 300e3)
     stepped = model.feedback_step(FREQ, other, 0, p)
-    assert stepped.step_f == pytest.approx((1.775e-12 - 1.135e-12) / 53, rel=2e-3)
+    assert stepped.step_f == pytest.approx((1.775e-12 - 1.135e-12) / 63, rel=2e-3)
     assert model.at_code(stepped, 0).feedback_f == pytest.approx(1.135e-12, rel=2e-3)
-    assert model.at_code(stepped, 127).feedback_f == pytest.approx(1.775e-12 + 74 * stepped.step_f)
+    assert model.at_code(stepped, 127).feedback_f == pytest.approx(1.775e-12 + 64 * stepped.step_f)
 
 
 def test_feedback_that_falls_with_the_code_fails():
@@ -184,7 +184,7 @@ def test_feedback_that_falls_with_the_code_fails():
     with pytest.raises(SpiceDataError):
         model.feedback_step(FREQ, other, 0, p)
     with pytest.raises(SpiceDataError):
-        model.feedback_step(FREQ, other, 53, p)
+        model.feedback_step(FREQ, other, 63, p)
 
 
 # The low-pass copy

@@ -47,9 +47,9 @@ def test_search_finds_the_best_code(sens, corner):
     assert len(readings) <= 5
 
 
-def test_nominal_sensor_at_nominal_cell_needs_about_code_53():
-    code, _, _ = trim.search(chain_output(2.08, "nom"))
-    assert 50 <= code <= 56
+def test_nominal_sensor_on_the_ideal_chain_needs_about_the_nominal_code():
+    code, _, _ = trim.search(chain_output(2.08, "nom", bias=5.0))
+    assert 60 <= code <= 66
 
 
 @pytest.mark.parametrize("extra", [-40e-15, 60e-15])
@@ -61,19 +61,19 @@ def test_two_point_solve_absorbs_a_fixed_capacitance(extra):
 
 
 def test_extreme_sensors_reach_the_codes_in_the_plan():
-    low, _, _ = trim.search(chain_output(1.66, "high", bias=4.9))
-    high, _, _ = trim.search(chain_output(2.50, "low", bias=5.1))
-    assert low < 10
+    low, _, _ = trim.search(chain_output(1.66, "high", bias=make_cases.BIAS_V * 0.98))
+    high, _, _ = trim.search(chain_output(2.50, "low", bias=make_cases.BIAS_V * 1.02))
+    assert low < 12
     assert high > 115
 
 
 @pytest.mark.parametrize("table, expected", [
-    # guess 57 and steps up to a sign change at 60, where the later code is better, then the earlier
-    ({53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.98}, 60),
-    ({53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.90}, 59),
-    # guess 49 and a step down to 48, where 49 is better, then 48
-    ({53: 19.44, 49: 19.85, 48: 20.30}, 49),
-    ({53: 19.44, 49: 19.85, 48: 20.05}, 48),
+    # guess 67 and steps up to a sign change at 70, where the later code is better, then the earlier
+    ({63: 20.56, 67: 20.2, 68: 20.12, 69: 20.08, 70: 19.98}, 70),
+    ({63: 20.56, 67: 20.2, 68: 20.12, 69: 20.08, 70: 19.90}, 69),
+    # guess 59 and a step down to 58, where 59 is better, then 58
+    ({63: 19.44, 59: 19.85, 58: 20.30}, 59),
+    ({63: 19.44, 59: 19.85, 58: 20.05}, 58),
 ])
 def test_better_of_the_last_two_in_both_directions(table, expected):
     code, value, readings = trim.search(lambda c: table[c])
@@ -83,10 +83,10 @@ def test_better_of_the_last_two_in_both_directions(table, expected):
 
 
 @pytest.mark.parametrize("table, expected", [
-    # 49 is 0.05 mV low, inside its half step of 0.0714 mV
-    ({53: 19.44, 49: 19.95}, 49),
-    # 58 is 0.06 mV high, inside 0.0671 mV, so the search stops before the sign changes
-    ({53: 20.56, 57: 20.2, 58: 20.06}, 58),
+    # 59 is 0.05 mV low, inside its half step of 0.0714 mV
+    ({63: 19.44, 59: 19.95}, 59),
+    # 68 is 0.06 mV high, inside 0.0671 mV, so the search stops before the sign changes
+    ({63: 20.56, 67: 20.2, 68: 20.06}, 68),
 ])
 def test_search_stops_within_half_a_code_step(table, expected):
     code, _, readings = trim.search(lambda c: table[c])
@@ -95,29 +95,29 @@ def test_search_stops_within_half_a_code_step(table, expected):
 
 
 def test_half_step_follows_the_code():
-    assert trim.half_step_mv(53) == pytest.approx(10 / 144, rel=1e-12)
-    assert trim.half_step_mv(0) == pytest.approx(10 / 91, rel=1e-12)
-    assert trim.half_step_mv(53, 40.0) == pytest.approx(20 / 144, rel=1e-12)
+    assert trim.half_step_mv(63) == pytest.approx(10 / 144, rel=1e-12)
+    assert trim.half_step_mv(0) == pytest.approx(10 / 81, rel=1e-12)
+    assert trim.half_step_mv(63, 40.0) == pytest.approx(20 / 144, rel=1e-12)
 
 
 def test_guess_near_the_nominal_code_skips_the_line():
-    # a line through a second point 4 codes away would be mostly noise, so 57 is read, then 58
-    table = {53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.98}
+    # a line through a second point 4 codes away would be mostly noise, so 67 is read, then 68
+    table = {63: 20.56, 67: 20.2, 68: 20.12, 69: 20.08, 70: 19.98}
     _, _, readings = trim.search(lambda c: table[c])
-    assert list(readings)[:3] == [53, 57, 58]
+    assert list(readings)[:3] == [63, 67, 68]
 
 
 def test_line_from_a_distant_guess_sets_the_code():
-    # guess 32 from 17.0 mV at 53, and the line through 53 and 32 reaches 20 mV at 29.25
-    table = {53: 17.0, 32: 19.6, 29: 20.3, 30: 20.1, 31: 19.95}
+    # guess 42 from 17.0 mV at 63, and the line through 63 and 42 reaches 20 mV at 39.25
+    table = {63: 17.0, 42: 19.6, 39: 20.3, 40: 20.1, 41: 19.95}
     code, _, readings = trim.search(lambda c: table[c])
-    assert list(readings) == [53, 32, 29, 30, 31]
-    assert code == 31
+    assert list(readings) == [63, 42, 39, 40, 41]
+    assert code == 41
 
 
 def test_output_that_rises_with_code_fails():
     with pytest.raises(ValueError):
-        trim.two_point_code(53, 20.0, 60, 21.0)
+        trim.two_point_code(63, 20.0, 70, 21.0)
 
 
 @pytest.mark.parametrize("reading", [0.0, -20.0, float("nan")])
@@ -127,8 +127,8 @@ def test_non_positive_or_garbled_reading_fails(reading):
 
 
 def test_first_guess_scales_with_the_nominal_ratio():
-    assert trim.first_guess(20.0) == 53
-    assert trim.first_guess(22.0) == round(143 * 1.1 - 90)
+    assert trim.first_guess(20.0) == 63
+    assert trim.first_guess(22.0) == round(143 * 1.1 - 80)
     assert trim.first_guess(1000.0) == trim.CODE_MAX
 
 
@@ -194,18 +194,18 @@ def test_sensitivity_needs_the_offset_of_its_own_code(rows, message):
         trim.sensitivity(TableTester({40: rows}), 40)
 
 
-def test_every_code_needs_the_rates_of_code_53():
-    table = with_offset({53: 17.0, 32: 19.6})
-    table[32] = {-100.0: -19.6, 100.0: 19.6}
-    with pytest.raises(trim.TrimInputError, match="code 32 is read at -100 and 100 deg/s and code 53 "
+def test_every_code_needs_the_rates_of_code_63():
+    table = with_offset({63: 17.0, 42: 19.6})
+    table[42] = {-100.0: -19.6, 100.0: 19.6}
+    with pytest.raises(trim.TrimInputError, match="code 42 is read at -100 and 100 deg/s and code 63 "
                                                    "at 0 and 100 deg/s"):
         trim.procedure(TableTester(table))
 
 
 @pytest.mark.parametrize("rise, refused", [(0.06, False), (0.08, True)])
 def test_falling_check_allows_half_a_code_step(rise, refused):
-    # half a step above 20 mV at code 53 is 0.0694 mV
-    sensitivities = {53: 20.0, 54: 20.0 + rise}
+    # half a step above 20 mV at code 63 is 0.0694 mV
+    sensitivities = {63: 20.0, 64: 20.0 + rise}
     if refused:
         with pytest.raises(trim.TrimInputError, match="does not fall as the code rises"):
             trim.check_falling(sensitivities)
@@ -214,8 +214,8 @@ def test_falling_check_allows_half_a_code_step(rise, refused):
 
 
 def test_falling_check_finds_the_rise_in_either_order_of_measurement():
-    for sensitivities in ({53: 20.0, 29: 19.0}, {29: 19.0, 53: 20.0}):
-        with pytest.raises(trim.TrimInputError, match="19 mV at code 29, 20 mV at code 53"):
+    for sensitivities in ({63: 20.0, 39: 19.0}, {39: 19.0, 63: 20.0}):
+        with pytest.raises(trim.TrimInputError, match="19 mV at code 39, 20 mV at code 63"):
             trim.check_falling(sensitivities)
 
 
@@ -227,28 +227,28 @@ def test_falling_check_finds_the_rise_in_either_order_of_measurement():
 ])
 def test_implausible_sensitivity_is_refused(scale, message):
     # read at 5 deg/s, so that readings in uV stay inside the output limit
-    tester = TableTester({53: {0.0: 0.0, 5.0: 1.0 * scale}})
+    tester = TableTester({63: {0.0: 0.0, 5.0: 1.0 * scale}})
     with pytest.raises(trim.TrimInputError, match=message):
         trim.procedure(tester)
 
 
 def test_record_compares_the_chosen_code_with_the_first_line():
-    # the line through 53 and 32 solves to 29, and the search steps up to 31
-    table = {53: 17.0, 32: 19.6, 29: 20.3, 30: 20.1, 31: 19.95}
+    # the line through 63 and 42 solves to 39, and the search steps up to 41
+    table = {63: 17.0, 42: 19.6, 39: 20.3, 40: 20.1, 41: 19.95}
     record = trim.procedure(TableTester(with_offset(table, 0.4)))
-    slope = (1 / 19.6 - 1 / 17.0) / (32 - 53)
-    assert record["code"] == 31
-    assert record["line_codes"] == [53, 32]
-    assert record["predicted_mv"] == pytest.approx(1 / (1 / 17.0 + slope * (31 - 53)), abs=1e-6)
+    slope = (1 / 19.6 - 1 / 17.0) / (42 - 63)
+    assert record["code"] == 41
+    assert record["line_codes"] == [63, 42]
+    assert record["predicted_mv"] == pytest.approx(1 / (1 / 17.0 + slope * (41 - 63)), abs=1e-6)
     assert record["measured_mv"] == pytest.approx(19.95, abs=1e-9)
     assert record["measured_error_pct"] == pytest.approx(-0.25, abs=1e-6)
     assert record["verdict"] == "pass"
 
 
-def test_record_of_a_guess_near_53_predicts_with_the_nominal_ratio():
-    table = {53: 20.56, 57: 20.2, 58: 20.12, 59: 20.08, 60: 19.98}
+def test_record_of_a_guess_near_63_predicts_with_the_nominal_ratio():
+    table = {63: 20.56, 67: 20.2, 68: 20.12, 69: 20.08, 70: 19.98}
     record = trim.procedure(TableTester(with_offset(table)))
-    assert record["line_codes"] == [53]
+    assert record["line_codes"] == [63]
     assert record["predicted_mv"] == pytest.approx(20.56 * 143 / 150, abs=1e-6)
 
 
@@ -271,7 +271,7 @@ def test_procedure_on_synthetic_readings(case, tmp_path):
 
     if case["noise_mv"] == 0:
         assert record["code"] == case["best_code"]
-        # The ratio from code 53 alone misses the fixed 8 fF by a few hundredths of a percent.
+        # The ratio from code 63 alone misses the fixed 8 fF by a few hundredths of a percent.
         closeness = 1e-3 if len(record["line_codes"]) == 2 else 0.05
         assert record["predicted_error_pct"] == pytest.approx(case["best_error_pct"], abs=closeness)
         assert record["measured_error_pct"] == pytest.approx(case["best_error_pct"], abs=1e-3)
@@ -290,7 +290,7 @@ def test_record_lists_every_reading_used(tmp_path):
     record = json.loads(record_path.read_text())
     codes = [entry["code"] for entry in record["sensitivities"]]
     assert codes[0] == trim.NOMINAL_CODE
-    # 19.96 mV at code 53 makes 53 its own guess, so there is no line
+    # 19.96 mV at code 63 makes 63 its own guess, so there is no line
     assert record["line_codes"] == [trim.NOMINAL_CODE]
     assert record["code"] in codes
     assert sorted((row["code"], row["rate_dps"]) for row in record["readings"]) == \
@@ -316,11 +316,11 @@ def test_repeated_rows_are_averaged(name, tmp_path):
     record_path = tmp_path / "record.json"
     assert run_procedure(CASES / name, record_path) == trim.EXIT_PASS
     record = json.loads(record_path.read_text())
-    assert record["code"] == 53
-    repeats = [row["output_mv"] for row in record["readings"] if (row["code"], row["rate_dps"]) == (53, 100)]
+    assert record["code"] == 63
+    repeats = [row["output_mv"] for row in record["readings"] if (row["code"], row["rate_dps"]) == (63, 100)]
     assert len(repeats) == 2
-    zero = next(row["output_mv"] for row in record["readings"] if (row["code"], row["rate_dps"]) == (53, 0))
-    sensitivity = next(entry["sensitivity_mv"] for entry in record["sensitivities"] if entry["code"] == 53)
+    zero = next(row["output_mv"] for row in record["readings"] if (row["code"], row["rate_dps"]) == (63, 0))
+    sensitivity = next(entry["sensitivity_mv"] for entry in record["sensitivities"] if entry["code"] == 63)
     assert sensitivity == pytest.approx(sum(repeats) / 2 - zero, abs=1e-6)
 
 
@@ -353,13 +353,13 @@ GARBLED = [
     ("rising.csv", "does not fall as the code rises"),
     ("code_range.csv", "code 128 is outside 0..127"),
     ("code_fraction.csv", "code 64.5 is not an integer"),
-    ("duplicate_spread.csv", "code 53 at 100 deg/s read 2 times 2 mV apart"),
-    ("no_rate.csv", "no reading at a nonzero rate at code 53"),
-    ("missing_code.csv", "no reading at code 82"),
+    ("duplicate_spread.csv", "code 63 at 100 deg/s read 2 times 2 mV apart"),
+    ("no_rate.csv", "no reading at a nonzero rate at code 63"),
+    ("missing_code.csv", "no reading at code 83"),
     ("does_not_exist.csv", "cannot read"),
-    ("offset_some_codes.csv", "code 68 is read at 100 deg/s only, so its offset is unknown"),
+    ("offset_some_codes.csv", "code 70 is read at 100 deg/s only, so its offset is unknown"),
     ("offset_mixed_rates.csv", "every code needs the same rates"),
-    ("offset_no_zero.csv", "code 53 is read at 100 deg/s only, so its offset is unknown"),
+    ("offset_no_zero.csv", "code 63 is read at 100 deg/s only, so its offset is unknown"),
     ("microvolts.csv", "outside plus or minus 1900 mV, the readings look like uV instead of mV"),
     ("absurd.csv", "above 400 mV, more than this chain can give"),
     ("huge_output.csv", "output_mv 1e+300 is outside plus or minus 1900 mV, more than the outputs can swing"),
@@ -478,7 +478,7 @@ def test_population_with_reading_noise(noise_mv, repeats):
 # Benches, with a stand-in for the chain
 
 class FakeChain(trim.ChainRunner):
-    """The bench's runner with ngspice replaced by the ideal chain, the held part 2 % higher."""
+    """The bench's runner with ngspice replaced by the ideal chain at VB = 5 V, the held part 2 % higher."""
 
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)
@@ -489,7 +489,7 @@ class FakeChain(trim.ChainRunner):
         scale = 1.02 if held else 1.0
         offset = 0.25 if held else 0.05
         self.runs.append((code, rate_dps))
-        return offset + chain_output(self.sens, "nom", extra=make_cases.EXTRA_F)(code) * scale * rate_dps / 100
+        return offset + chain_output(self.sens, "nom", bias=5.0, extra=make_cases.EXTRA_F)(code) * scale * rate_dps / 100
 
 
 @pytest.mark.parametrize("bench, record_name, figure, value", [
@@ -503,12 +503,12 @@ def test_benches_print_their_figures_and_write_the_record(bench, record_name, fi
         monkeypatch.setenv(key, str(tmp_path))
     assert trim.main([bench]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert printed["code"] == "53"
+    assert printed["code"] == "63"
     assert float(printed[figure]) == pytest.approx(value, abs=1e-4)
     record = json.loads((tmp_path / record_name).read_text())
     assert record["source"] == "ngspice"
-    assert record["code"] == 53
-    assert sorted((row["code"], row["rate_dps"]) for row in record["readings"]) == [(53, 0.0), (53, 100.0)]
+    assert record["code"] == 63
+    assert sorted((row["code"], row["rate_dps"]) for row in record["readings"]) == [(63, 0.0), (63, 100.0)]
 
 
 def test_chain_is_read_at_zero_and_full_rate():

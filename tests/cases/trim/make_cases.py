@@ -16,12 +16,14 @@ MIM_CORNERS = {
     "low": (1.78e-15, 0.055),
 }
 UNIT_UM = 2.30
-CF0_CELLS = 90
+CF0_CELLS = 80
 CODES = range(128)
 TARGET_MV = 20.0
 
 # chain
-BIAS_V = 5.0
+# The signed-off chain gives about 5 % less than VB x G x 2/pi with VB = 5 V, so the
+# synthetic chain takes 4.75 V and its extreme sensors need the codes that the chain's do.
+BIAS_V = 4.75
 GAIN = 52.0
 DEMOD = 2 / math.pi
 EXTRA_F = 8e-15
@@ -50,7 +52,7 @@ def unit_cell(corner):
 
 
 def chain_output(sens, corner, bias=BIAS_V, gain=GAIN, extra=0.0):
-    """Output in mV at 100 deg/s of an ideal chain with Cf = Cu (90 + code) + extra."""
+    """Output in mV at 100 deg/s of an ideal chain with Cf = Cu (80 + code) + extra."""
     unit = unit_cell(corner)
 
     def output(code):
@@ -153,7 +155,8 @@ def population(folder):
 
 
 def garbled(folder):
-    base = readings(chain_output(2.08, "nom", extra=EXTRA_F))
+    # a part at VB = 5 V, whose best code is the nominal one
+    base = readings(chain_output(2.08, "nom", bias=5.0, extra=EXTRA_F))
     files = {}
 
     def replaced(code, rate, value):
@@ -169,8 +172,8 @@ def garbled(folder):
               columns=("code", "output_mv"))
     files["missing_column.csv"] = "no rate_dps column"
 
-    write_csv(folder / "text_in_number.csv", replaced(53, 100, "19.93 mV"))
-    files["text_in_number.csv"] = "unit typed into output_mv at code 53"
+    write_csv(folder / "text_in_number.csv", replaced(63, 100, "19.93 mV"))
+    files["text_in_number.csv"] = "unit typed into output_mv at code 63"
 
     write_csv(folder / "nan.csv", replaced(90, 100, "nan"))
     files["nan.csv"] = "NaN output at code 90, a code the search does not need"
@@ -195,26 +198,26 @@ def garbled(folder):
     write_csv(folder / "code_fraction.csv", base + [("64.5", 100, 16.0)])
     files["code_fraction.csv"] = "extra row at code 64.5"
 
-    write_csv(folder / "duplicate_spread.csv", base + [(53, 100, by_code[(53, 100)] + 2.0)])
-    files["duplicate_spread.csv"] = "code 53 at 100 deg/s twice, 2 mV apart"
+    write_csv(folder / "duplicate_spread.csv", base + [(63, 100, by_code[(63, 100)] + 2.0)])
+    files["duplicate_spread.csv"] = "code 63 at 100 deg/s twice, 2 mV apart"
 
-    write_csv(folder / "no_rate.csv", [row for row in base if row[:2] != (53, 100)])
-    files["no_rate.csv"] = "only the rate-0 reading at code 53"
+    write_csv(folder / "no_rate.csv", [row for row in base if row[:2] != (63, 100)])
+    files["no_rate.csv"] = "only the rate-0 reading at code 63"
 
     single = readings(chain_output(2.50, "nom", extra=EXTRA_F))
-    write_csv(folder / "missing_code.csv", [row for row in single if row[0] == 53])
-    files["missing_code.csv"] = "code 53 alone, a 2.50 aF/(deg/s) sensor that needs a code far from it"
+    write_csv(folder / "missing_code.csv", [row for row in single if row[0] == 63])
+    files["missing_code.csv"] = "code 63 alone, a 2.50 aF/(deg/s) sensor that needs a code far from it"
 
     # offsets not read the same way at every code
     part = readings(chain_output(2.30, "nom", extra=EXTRA_F), offset=0.3)
-    write_csv(folder / "offset_some_codes.csv", [row for row in part if row[1] or row[0] == 53])
-    files["offset_some_codes.csv"] = "2.30 aF/(deg/s) with a 0.3 mV offset, rate 0 read at code 53 only"
+    write_csv(folder / "offset_some_codes.csv", [row for row in part if row[1] or row[0] == 63])
+    files["offset_some_codes.csv"] = "2.30 aF/(deg/s) with a 0.3 mV offset, rate 0 read at code 63 only"
 
     output = chain_output(2.30, "nom", extra=EXTRA_F)
     mixed = [(code, rate, 0.3 + output(code) * rate / 100)
-             for code in CODES for rate in ((0, 100) if code == 53 else (-100, 100))]
+             for code in CODES for rate in ((0, 100) if code == 63 else (-100, 100))]
     write_csv(folder / "offset_mixed_rates.csv", mixed)
-    files["offset_mixed_rates.csv"] = "code 53 at 0 and 100 deg/s, every other code at -100 and 100 deg/s"
+    files["offset_mixed_rates.csv"] = "code 63 at 0 and 100 deg/s, every other code at -100 and 100 deg/s"
 
     write_csv(folder / "offset_no_zero.csv", readings(chain_output(2.08, "nom", extra=EXTRA_F),
                                                       rates=(100,), offset=3.0))
@@ -227,8 +230,8 @@ def garbled(folder):
     write_csv(folder / "absurd.csv", [(code, rate, value * 30) for code, rate, value in base])
     files["absurd.csv"] = "every output 30 times too large, 600 mV per 100 deg/s"
 
-    write_csv(folder / "huge_output.csv", replaced(53, 100, "1e300"))
-    files["huge_output.csv"] = "1e300 at code 53 and 100 deg/s"
+    write_csv(folder / "huge_output.csv", replaced(63, 100, "1e300"))
+    files["huge_output.csv"] = "1e300 at code 63 and 100 deg/s"
 
     write_csv(folder / "huge_rate.csv", [(code, "1e300" if rate else rate, value)
                                          for code, rate, value in base])
@@ -242,15 +245,15 @@ def garbled(folder):
 
 def accepted(folder):
     """Odd files that the procedure must still take."""
-    base = readings(chain_output(2.08, "nom", extra=EXTRA_F))
+    base = readings(chain_output(2.08, "nom", bias=5.0, extra=EXTRA_F))
     by_code = {(code, rate): value for code, rate, value in base}
     files = {}
 
-    write_csv(folder / "duplicate_same.csv", base + [(53, 100, by_code[(53, 100)])])
-    files["duplicate_same.csv"] = "code 53 at 100 deg/s twice with the same reading"
+    write_csv(folder / "duplicate_same.csv", base + [(63, 100, by_code[(63, 100)])])
+    files["duplicate_same.csv"] = "code 63 at 100 deg/s twice with the same reading"
 
-    write_csv(folder / "duplicate.csv", base + [(53, 100, by_code[(53, 100)] + 0.3)])
-    files["duplicate.csv"] = "code 53 at 100 deg/s twice, 0.3 mV apart, so the two are averaged"
+    write_csv(folder / "duplicate.csv", base + [(63, 100, by_code[(63, 100)] + 0.3)])
+    files["duplicate.csv"] = "code 63 at 100 deg/s twice, 0.3 mV apart, so the two are averaged"
     return files
 
 
