@@ -40,11 +40,14 @@ extract: gds
 	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
 	done
 
+# The configurations run side by side. The chain's fills every core, and the
+# drawn blocks' own runs are short, so CI waits for the chain alone.
 signoff: deps arrays extract
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) -O $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 check: test signoff
 	@echo "== signoff/pending"

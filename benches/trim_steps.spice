@@ -1,6 +1,6 @@
 HAZEL trim array alone: effective feedback capacitance at every code, 10 kHz
 .param vdd = 1.8
-.param cf0_cells = 90
+.param cf0_cells = 80
 .csparam cf0_cells = {cf0_cells}
 .csparam supply = {vdd}
 

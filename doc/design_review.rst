@@ -448,8 +448,9 @@ Review of the drawing plan
 
 The plan's part on drawing the macro was reviewed by hand against the landed sign-off before any of
 its blocks was drawn. DR-13 was taken up first, because the gain stage's offset had to come down
-before the gain stage is drawn. DR-14 to DR-16 belong to the drawing of the gain stage and the trim
-array and are not yet covered.
+before the gain stage is drawn. DR-14 and DR-16 were covered with the drawing of the trim array and
+the gain stage. DR-15 binds once the demodulator is drawn, because no clock net lies in a drawn
+block yet, so it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -471,6 +472,40 @@ array and are not yet covered.
        offset (Design failures, Gain stage).
      - Row ``demod_offset``: the clock-stopped output over 30 samples at every corner, at most
        3.3 mV rms; ``duty_zero``, ``mrc_drop``, ``gain_pole``.
+   * - DR-14
+     - Bit errors add at every carry. With half a cell of error a bit, the step from code 63 to 64
+       spans -30 to +54 fF, 2.9 % of Cf, so the better of two codes can be 1.47 % off.
+     - serious
+     - The trim array is drawn with each bit's cells spread about the array's centre (a nested
+       checkerboard in one half of each side, mirrored through the centre, bit 0 at the centre), the
+       sides interleaved in a b b a rows and a ring of dummies. The extracted bits are within 0.16 fF
+       of their count of cells times the mean cell, and within 0.50 fF over 30 samples at each
+       corner (Layout record).
+     - Row ``trim_step`` in signoff/trim.toml, the largest step between adjacent codes over Cf, at
+       most 1.3 %, on the extracted array at every corner over 10 samples; ``trim_accuracy`` and
+       ``trim_range`` on the chain with the extracted array.
+   * - DR-15
+     - clk and the demodulator's clock nets swing 1.8 V in step with the demodulator, so their
+       charge on a summing node is demodulated whole, 27 uV at the output per aF of imbalance at the
+       CSA inputs and 9 uV per aF at the gain stage's summing nodes.
+     - serious
+     - Budgets of 1 aF to each CSA input and 3 aF to each gain-stage summing node. No clock net lies
+       in the three drawn blocks, so the budgets bind with the drawing of the demodulator and the
+       macro. Open.
+     - Not yet covered. The layout record's coupling table prints the clock rows as not applicable;
+       func_zero and duty_zero on the extracted macro are still to come.
+   * - DR-16
+     - Only coupling from a summing node to the outputs and the divider taps adds to C2, and
+       gain_stage_loaded had 0.23 % of margin at ff_hot. The plan's budget limited coupling that
+       does not matter and allowed coupling to the outputs.
+     - moderate
+     - The gain stage is drawn with C2 at the centre of the capacitor array, C2's top-plate
+       connection leaving on the side away from its bottom tab, and the summing nodes in their own
+       channel between vss columns. Net of the plate fringe that C1's cells carry in the same
+       proportion, the extracted coupling to the outputs and taps comes to -0.51 and -0.57 fF a
+       side, and no bias or supply net reaches sp or sn (Layout record).
+     - ``gain_stage_loaded`` on the extracted gain stage (51.66 at ff_hot, up from 51.60 on the
+       schematic) and ``gain_block_loaded`` in signoff/gain.toml.
 
 
 The new gain stage was then driven past its benches. On the draw of ``--seed 23`` (``signoff sim

@@ -28,18 +28,18 @@ stage's outputs resets both stages after a shock, with no action from the host.
 |---|---|
 | hazel_bias | 1 uA reference mirror, self-cascoded 1 uA sinks for the other blocks, vcm = I x res_high_po (0.70 V at tt) with a 5 pF filter, and the power-down switches: the reference current into the vcm string, every block's bias net to vdd, vc to vcm |
 | hazel_ota | CSA amplifier: folded cascode, lvt PMOS input pair at 9 uA a side, CMFB that weighs the input common mode two thirds and the output one third, 0.4 pF Miller capacitors from the outputs to the CMFB's diode node, sink gates on their own port |
-| hazel_cf0 | Cf0, 90 cells of 12 fF a side |
-| hazel_trimcap | 7-bit array a side, bit k is 2^k cells of 12 fF, transmission gates to the CSA output, off bits to vss |
+| hazel_cf0 | Cf0, 80 cells of 12 fF a side |
+| hazel_trimcap | 7-bit array a side, bit k is 2^k cells of 12 fF, transmission gates to the CSA output, off bits to vss; layout/trim.py draws it |
 | hazel_mrc | CSA MRC pair, one NMOS a side on the substrate, 0.30 Gohm at vcm |
 | hazel_mrc_gain | gain-stage MRC pair, two NMOS in series a side from the output divider's tap, about 5.6 Gohm (22 Gohm of feedback) |
 | hazel_mrcgen | replica of 12 MRC units between vcm + 8 mV and vcm - 8 mV, res_high_po string held at vcm by a buffer, two-stage loop amplifier driving vc; in power-down its string and replica are held at vcm and its output stages off |
 | hazel_hold | the CSA's hold and reset switches: summing nodes to vcm in power-down, each summing node to its output on a reset |
-| hazel_core | the drawn part: OTA, Cf0, both MRC pairs, generator, hold switches; layout/core.py draws it |
-| hazel_gain | reset switches across its MRCs, drivers off in power-down, C1 = 104 and C2 = 2 cells of 100 fF, two-stage Miller OTA with class-A output, a 1280 um2 lvt input pair on a 6 uA tail, loads split into a fixed two thirds and a CMFB-steered third under cascodes biased over 0.3 Mohm of poly, 2 Mohm output divider of 4 a side whose tap feeds the MRC and whose centre the CMFB senses |
+| hazel_core | OTA, Cf0, both MRC pairs, generator, hold switches; layout/core.py draws it |
+| hazel_gain | reset switches across its MRCs, drivers off in power-down, C1 = 104 and C2 = 2 cells of 100 fF, two-stage Miller OTA with class-A output, a 1280 um2 lvt input pair on a 6 uA tail, loads split into a fixed two thirds and a CMFB-steered third under cascodes biased over 0.3 Mohm of poly, 2 Mohm output divider of 4 a side whose tap feeds the MRC and whose centre the CMFB senses; layout/gain.py draws it |
 | hazel_demod | clock buffer, whose input stage is a NOR with pd, and four transmission gates |
 | hazel_lpf | 4 Mohm res_high_po legs and 9.6 pF of MIM across the outputs |
 | hazel_guard | overload detector on the gain stage's outputs (a degenerated pair that trips near 0.7 V differential), the hold timer that keeps rst high for about 60 us after the outputs return or pd falls, and the gain-stage outputs' switches to vcm in power-down |
-| hazel_wires | estimated wire and bottom-plate loads of the top-level nets outside the core |
+| hazel_wires | estimated wire loads of the top-level nets between the blocks |
 | hazel | the chain, with the pins of the plan |
 
 The gain-stage MRC is its own cell, because the sign-off tool takes one subcircuit a file. The MRC
@@ -150,7 +150,19 @@ verifies a code, and writes a record. The trim and drift benches run the same pr
 chain in ngspice as the tester. Production trim describes it, and the HAZEL datasheet is written for
 the engineer who integrates the macro.
 
-## Layout of the amplifier core
+## Layout
+
+Three blocks are drawn: the amplifier core, the gain stage and the trim array. Each has a short
+klayout.db script under layout/ that places rows of devices inside guard rings and joins them with
+straight tracks, using the shapes, vias, device rows and rings in layout/draw.py, and each has its
+own sign-off configuration (signoff/core.toml, gain.toml, trim.toml) that holds it to zero DRC
+errors in the kit's KLayout deck and Magic's rules, an LVS match with its schematic, a
+capacitance-only extraction and one row on the extracted block alone. `make gds` writes the GDS
+under build/gds (never committed) and `make extract` the merged netlists that the chain benches
+simulate. The bias, demodulator, low-pass and overload detector are not drawn yet. The coupling into
+the summing nodes of the drawn blocks is listed against the plan's budgets in the Layout record.
+
+### Amplifier core
 
 ![hazel_core layout](doc/core_layout.png)
 
@@ -169,8 +181,9 @@ guard ring. The twelve CMFB units alternate sense and reference, mirrored betwee
 sides, and the 22 sink units alternate between the two folds over two rows with the diode unit in the
 middle. The two CSA MRC devices sit in the middle of the generator's twelve replica units, all the same
 two-finger island, with a dummy at each end of the row, so the replica tracks the devices it copies.
-The gain-stage MRC stacks sit side by side between dummies. Cf0 is 12 rows of 15 cells in ABBA row
-order inside a full ring of dummy cells tied to vss. The CSA's four hold and reset switches take one
+The gain-stage MRC stacks sit side by side between dummies. Cf0 is 12 rows of 15 places in ABBA row
+order inside a full ring of dummy cells tied to vss, with ten places a side at the row ends left
+as dummies, so that each side keeps 80 cells with its centroid at the array's centre. The CSA's four hold and reset switches take one
 row in their own guard ring under the MRC row, mirrored about its centre (inp's reset and hold
 switches, then inn's hold and reset switches, between vss-tied dummies), so both summing nodes see
 the same switch junctions. The generator's power-down pull-ups on x and xb sit beside their loads,
@@ -183,12 +196,44 @@ columns, away from the divider taps and from ib_ota, which follows vdd. The trac
 run n, p, csn, inp, vss, inn, csp. Extracted, the two halves' feedback parasitics differ by 1.0 fF
 (Design review of the plan, PR-4).
 
-The chain benches simulate the extracted core. `make extract` takes Magic's netlist from `signoff
-extract signoff/core.toml hazel_core` and `tools/merge_parallel.py` merges the parallel fingers, strips
-and cells into instances with m = N (and the kit's mult = N, so each merged device draws its mismatch as
-N separate ones would on average), drops the shorted dummies and keeps every parasitic capacitor. The
-merged netlist gives the same chain output as Magic's own to five digits at tt, and one chain
-transient takes a third of the time.
+### Gain stage
+
+![hazel_gain layout](doc/gain_layout.png)
+
+`layout/gain.py` draws hazel_gain, 372 um by 245 um (91 334 um2). C1 and C2 of both sides share one
+array of 18 by 12 places of the 6.92 um cell inside a ring of dummy cells tied to vss. The rows
+alternate between sp over ip and sn over in in a common-centroid order, C2 takes the four centre
+places with each side on a diagonal, and the four spare places at the ends of the centre rows are
+dummies. The gaps between rows carry either summing-node tracks or bottom-plate tracks, never both,
+and C2's own tracks run between vss strips. Each C2 cell's top-plate connection leaves on the side
+away from its bottom tab. The summing nodes leave the array to the right into their own channel
+between vss columns, with sp beside gp and sn beside gn, so the level above joins each pair with a
+short strap. The input pair is a quad of 20 um fingers in ABBA and BAAB rows with tied dummies. The
+fixed loads are placed A B diode B A, each unit as two 16 um halves in two rows, the steered loads
+and the CMFB diodes in mirror order with dummies, and the 23 PMOS 12/4 mirror units with the
+reference at the centre. The divider is eight units of six 90 um strips, interleaved p1 n1 p2 p1 n1
+n2 p1 n1, so both sides' R1 and R2 are drawn from the same units. The CMFB sense capacitors and the
+Miller capacitors are single plates beside the array.
+
+### Trim array
+
+![hazel_trimcap layout](doc/trim_layout.png)
+
+`layout/trim.py` draws hazel_trimcap, 99 um by 129 um (12 789 um2). Its 254 cells of 12 fF sit in 16
+rows of 16 inside a ring of dummy cells, each row one side, in the order a b b a. In one half of
+each side the bits take their places in a nested checkerboard, each level every other free place,
+and the other half is its mirror through the centre, so every bit from 1 to 6 has its centroid at
+the array's centre; bit 0 sits at the centre and its mirror place is a dummy. The top plates are
+joined by an M4 strap along each row to the ina and inb columns on the left. Each cell's bottom plate
+drops to an M1 track under its row, with a vss track under the strap's edge, and the tracks run right
+to the channel, beside which the switch rows sit on the output side.
+
+The chain benches simulate the extracted blocks. `make extract` takes Magic's netlists from `signoff
+extract` and `tools/merge_parallel.py` merges the parallel fingers, strips and cells into instances
+with m = N (and the kit's mult = N, so each merged device draws its mismatch as N separate ones would
+on average), drops the shorted dummies and keeps every parasitic capacitor. For the core the merged
+netlist gave the same chain output as Magic's own to five digits at tt, and one chain transient took
+a third of the time.
 
 ## Running it
 
@@ -197,7 +242,7 @@ Two commands do all the set-up on a fresh machine; both install the Python packa
 
 ```
 make demo     # the chain at tt: DC output at 0 and +100 deg/s
-make check    # pytest, then signoff run on each configuration in signoff/ (what .ci/run calls)
+make check    # pytest, then signoff run on each configuration in signoff/, side by side (what .ci/run calls)
 ```
 
 Two longer runs are kept out of CI and recorded under doc/sweeps/ with their commit and verdict.
@@ -252,9 +297,12 @@ keep their lengths, because the quadrature leak and the supply row still move by
 | sensor_steady | the sensor model alone, 3 ms | ring_pct | 2 s |
 | model | command: block runs at codes 53 and 0, one chain transient | snr_db, sens_agree_pct | 30 s |
 | core_noise (signoff/core.toml) | .noise of the core alone | noise_af | 4 s |
+| gain_block (signoff/gain.toml) | .ac of the gain stage alone, with the bias, MRC, demodulator, low-pass and detector schematics around it | gain_cl | 10 s |
+| trim_steps (signoff/trim.toml) | .ac at 10 kHz of the trim array alone at each of the 128 codes; the effective capacitance from each output to its summing node | step_pct, bitN_err_ff | 6 s |
 
 The CPU column is ngspice's user time for the tt deck of the clean-clone run at 1d577d6, one thread a
-run. T, one chain transient on the extracted core, took 29 s alone on an idle machine, against 16 s for
+run. The gain_block and trim_steps figures are the user time of `signoff sim CONFIG BENCH --corner tt
+-j 1` for each at d445e0b, signoff's own work included. T, one chain transient on the extracted core, took 29 s alone on an idle machine, against 16 s for
 the all-schematic chain of the first cut. The other decks were timed together, eight at once on the
 8 cores, so they read a little high; sensor_steady is from the first cut, and model from `signoff sim signoff/hazel.toml model --corner tt` at fda8f6e on an idle machine. The trim count in T is from `signoff sim signoff/hazel.toml trim --corner tt` at ae5dc4b; the drift
 count is an estimate from it, because the drift bench was not timed alone. psrr and ibias are counted
@@ -281,12 +329,12 @@ only comments, documents and signoff/pending, took 1689 s and gave the same figu
 |---|---|
 | spice/ | one subcircuit a block; hazel_cf0 and hazel_trimcap are written by tools/capgen.py |
 | benches/ | ngspice decks, the sensor model and the shared stimulus |
-| hazel/ | measurement code (window means, loop gain, phase, noise, settling), the trim procedure, the model and its bench |
-| signoff/ | the sign-off configuration, the locked rows and the pending list |
-| layout/ | the core's layout script and the script that draws its picture |
-| tools/ | the capacitor-array generator, the parallel-device merge of the extracted core, the crossed-corner, mismatch and sweep configurations and their record writers |
+| hazel/ | measurement code (window means, loop gain, phase, noise, settling, trim steps), the trim procedure, the model and its bench |
+| signoff/ | the sign-off configurations (the chain, and each drawn block alone), the locked rows and the pending list |
+| layout/ | one layout script a drawn block, their shared drawing helpers (draw.py) and the script that draws the pictures |
+| tools/ | the capacitor-array generator, the parallel-device merge of the extracted blocks, the coupling table of the layout record, the crossed-corner, mismatch and sweep configurations and their record writers |
 | tests/ | pytest cases; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | the datasheet, the trim procedure, the design review table, the design failures, the corner and sweep records and the plots |
+| doc/ | the datasheet, the trim procedure, the layout record, the design review table, the design failures, the corner and sweep records and the plots |
 
 The block-level decisions are in the subcircuits' comments, the reviews in Design review of the plan,
 every failure met on the way in Design failures, and the crossed corners and other mismatch draws in

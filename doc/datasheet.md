@@ -239,18 +239,20 @@ bench run entered that state.
 ## Trim procedure
 
 The part is trimmed at 27 C and 1.8 V with a known rate. The feedback capacitance is
-Cf = Cu (90 + code) with Cu one 12 fF cell, so 1/vout is a straight line in the code. The procedure
-measures at code 53, guesses a code from the nominal ratio, measures there, solves the straight line
-through both points, and steps one code at a time until the error is within half a code step or
-changes sign. Every code it uses is read at the same rates as code 53, which include 0 deg/s or two
-rates, so the offset comes out at each code. Each reading must carry at most 0.05 mV rms of noise, for
-example the mean of four readings of the chip's 70 uV rms in 40 Hz. It usually needs two to four
-codes. The command is `python3 -m hazel.trim procedure --readings part.csv --record
-part.json`. Production trim describes the readings file, the record and every check on the readings,
-and works through an example (Production trim, Example).
+Cf = Cu (80 + code) with Cu one 12 fF cell, so 1/vout is a straight line in the code. The procedure
+measures at the nominal code 63, the middle of the array, guesses a code from the nominal ratio,
+measures there, solves the straight line through both points, and steps one code at a time until the
+error is within half a code step or changes sign. Every code it uses is read at the same rates as
+code 63, which include 0 deg/s or two rates, so the offset comes out at each code. Each reading must
+carry at most 0.05 mV rms of noise, for example the mean of four readings of the chip's 70 uV rms in
+40 Hz. It usually needs two to four codes. The command is
+`python3 -m hazel.trim procedure --readings part.csv --record part.json`. Production trim describes
+the readings file, the record and every check on the readings, and works through an example
+(Production trim, Example).
 
 The sign-off's trim and drift benches run the same procedure with the chain in ngspice as the tester.
-Over 100 mismatch samples at tt the chosen codes were 45 to 47 (extracted, `make mc`).
+Their figures are the rows on the sensitivity after trim and with the code held in Results over
+corners.
 
 ## Results over corners
 

@@ -212,6 +212,26 @@ res_high_po. With m = 11 on the wrapper the sink degeneration came out far too s
 nodes sat at the tail voltage; a bare deck with the same line stops with a formula error. Fix: the
 merged netlist writes the kit's res_high_po with w = 0.35, which takes m as it should.
 
+## Drawn gain stage and trim array
+
+**No trim room below the 1.66 sensor.** With Cf0 of 90 cells, the 1.66 aF/(deg/s) sensor at ss_cold
+trimmed to code 0 in all three samples, still 0.14 to 0.39 % high, and the 2.50 sensor at ff_hot took
+codes 106 and 107 (`signoff sim signoff/hazel.toml trim --samples 3` at those corners and sensors,
+630dab1, extracted core). The extracted plate capacitance of Cf0 and the gain stage's new C1 and C2
+had moved the chain's gain since the range was set. Fix: Cf0 keeps 80 of its 90 cells a side and the
+other ten are dummies at the row ends. The same runs on the drawn blocks then gave codes 10 and 11,
+and 114 (d445e0b). A Cf0 of 78 would centre the range better, but the step from code 0 to 1 is then
+1/78 of Cf (1.28 %), next to trim_step's 1.3 %.
+
+**A 32 um load finger broke the tap distance.** The gain stage's fixed-load units (W = 32, L = 16)
+drawn as one finger each put the middle of the diffusion more than 15 um from the guard ring (LU.2
+in Magic's rules). Fix: each unit is two 16 um halves in two rows, matched as before.
+
+**The trim array's summing nodes coupled to each other.** The first drawing ran the ina and inb
+columns side by side beside the array and gave 23.5 fF from ina to inb. Fix: the two columns sit
+2.4 um apart, which gave 12.6 fF. A capacitance between the two virtual grounds changes the CSA's
+noise gain only.
+
 ## Model and trim procedure
 
 **Model bench read no noise spectrum.** The block deck selected its .noise results with

@@ -1,53 +1,55 @@
 # Production trim
 
 The chain's gain is set in production by the 7-bit MIM array in the charge amplifier's feedback. With
-Cf = Cu (90 + code), code 0 to 127 on the pins trim0 to trim6 and Cu one 12 fF cap_mim_m3_1 cell,
-the output falls as 1/(90 + code), so 1/vout is a straight line in the code. A part is trimmed to
+Cf = Cu (80 + code), code 0 to 127 on the pins trim0 to trim6 and Cu one 12 fF cap_mim_m3_1 cell,
+the output falls as 1/(80 + code), so 1/vout is a straight line in the code. A part is trimmed to
 20.0 mV of DC output per 100 deg/s and passes when the measured error is within plus or minus 1 %.
+The nominal code 63 (Cf of 143 cells) sits in the middle of the array, and the synthetic parts of the
+test cases, with sensors of 1.66 to 2.50 aF/(deg/s) at every MIM corner, need codes 10 to 118.
 
-The tester first measures at code 53, and a first guess follows from the nominal ratio
-(90 + 53)/(90 + code). When the guess is at least 8 codes away from 53, we measure there too and the
-straight line of 1/vout through both points gives the next code. A guess closer to 53 is taken as it
+The tester first measures at code 63, and a first guess follows from the nominal ratio
+(80 + 63)/(80 + code). When the guess is at least 8 codes away from 63, we measure there too and the
+straight line of 1/vout through both points gives the next code. A guess closer to 63 is taken as it
 stands, because a line through two nearby codes is mostly reading noise. From there the search steps
 one code at a time until the error changes sign or comes within half a code step of the target, and
-keeps the better of the last two codes. Half a code step is 0.5 x 20 mV / (91 + code), which is
-0.069 mV at code 53 and 0.11 mV at code 0. Most parts need two or three codes.
+keeps the better of the last two codes. Half a code step is 0.5 x 20 mV / (81 + code), which is
+0.069 mV at code 63 and 0.12 mV at code 0. Most parts need two or three codes.
 
 The sensitivity measured at the chosen code is compared with a prediction and both go into a JSON
 record with a verdict. The prediction comes from the two-point line, or from the nominal ratio to
-code 53 when the search had no line. A large gap between the two means that 1/vout is not straight
+code 63 when the search had no line. A large gap between the two means that 1/vout is not straight
 in the code, for example with a stuck trim bit.
 
 ## Sensitivity and offset
 
-Every code that the search uses must be read at the same set of rates as code 53, and that set must
+Every code that the search uses must be read at the same set of rates as code 63, and that set must
 hold 0 deg/s or two different rates. The sensitivity at a code is the least-squares slope of the
 output against the rate, with an offset term, through every reading at that code, scaled to
 100 deg/s. With readings at 0 and 100 deg/s it is simply their difference. Repeated readings of one
 code and rate are averaged by the same fit.
 
-We take the offset out at every code rather than carry one offset from code 53, because part of the
+We take the offset out at every code rather than carry one offset from code 63, because part of the
 zero-rate output is quadrature that leaks through the demodulator, and that part scales with the
 chain's gain and so with the code. A code read at one rate only has no offset of its own, and a
 3 mV offset taken as signal would be a 15 % error, so such a file is refused. A file whose codes are
 read at different rates is refused too, so that every sensitivity comes from the same fit.
 
 For example, a 2.30 aF/(deg/s) part with a 3 mV offset is read at 0 and 100 deg/s at every code
-(tests/cases/trim/offset_every_code.csv). Here code 53 is shown with a second reading at 100 deg/s
+(tests/cases/trim/offset_every_code.csv). Here code 63 is shown with a second reading at 100 deg/s
 added:
 
 ```
 code,rate_dps,output_mv
-53,0,3.0000
-53,100,25.0551
-53,100,25.0911
-68,0,3.0000
-68,100,22.9864
+63,0,3.0000
+63,100,23.9515
+63,100,23.9875
+70,0,3.0000
+70,100,22.9952
 ```
 
-Code 53 gives 25.0731 - 3.0000 = 22.0731 mV, which makes 68 the first guess, and code 68 gives
-19.9864 mV (-0.07 %). Had code 68 been read at 100 deg/s only, the run would stop with
-`code 68 is read at 100 deg/s only, so its offset is unknown`.
+Code 63 gives 23.9695 - 3.0000 = 20.9695 mV, which makes 70 the first guess. That is 7 codes away,
+so it is taken without a line, and code 70 gives 19.9952 mV (-0.02 %). Had code 70 been read at
+100 deg/s only, the run would stop with `code 70 is read at 100 deg/s only, so its offset is unknown`.
 
 ## Running it on tester readings
 
@@ -80,27 +82,28 @@ for.
 
 The output limit is what a differential output can reach from the highest supply of 1.9 V, so a value
 beyond it is a unit or transfer error and not a part to scrap. The sensitivity at every code the
-search uses must lie between 1 and 400 mV per 100 deg/s. The chain gives about 9 to 54 mV over the
-whole code range for sensors of 1.66 to 2.90 aF/(deg/s), and readings in V or uV land a factor of
-1000 outside. Repeated readings of one code and rate may differ by at most 0.5 mV.
+search uses must lie between 1 and 400 mV per 100 deg/s. The synthetic chain of the test cases gives
+about 9 to 57 mV over the whole code range for sensors of 1.66 to 2.90 aF/(deg/s), and readings in V
+or uV land a factor of 1000 outside. Repeated readings of one code and rate may differ by at most 0.5 mV.
 
 The run stops without a record on any of these. Numbers in the messages carry four significant
 digits.
 
 | Input | Message (example) |
 |---|---|
-| no header or no rows | `empty, no header row` |
+| empty file | `empty, no header row` |
+| header without rows | `no readings after the header` |
 | header without code, rate_dps or output_mv | `missing column rate_dps` |
 | a column name twice in the header | `column output_mv appears more than once in the header` |
 | text, NaN or inf in a number | `output_mv '19.93 mV' is not a number` |
 | code outside 0 to 127 or not an integer | `code 128 is outside 0..127` |
 | rate beyond plus or minus 1000 deg/s | `rate_dps 1e+300 is outside plus or minus 1000 deg/s` |
-| output beyond plus or minus 1900 mV | `output_mv 3.168e+04 is outside plus or minus 1900 mV, the readings look like uV instead of mV` |
-| repeats of one code and rate more than 0.5 mV apart | `code 53 at 100 deg/s read 2 times 2 mV apart` |
-| a code the search needs is missing | `no reading at code 57` |
-| no nonzero rate at a needed code | `no reading at a nonzero rate at code 53` |
-| one rate only at a needed code | `code 53 is read at 100 deg/s only, so its offset is unknown` |
-| a needed code read at other rates than code 53 | `code 68 is read at -100 and 100 deg/s and code 53 at 0 and 100 deg/s, every code needs the same rates` |
+| output beyond plus or minus 1900 mV | `output_mv 3.56e+04 is outside plus or minus 1900 mV, the readings look like uV instead of mV` |
+| repeats of one code and rate more than 0.5 mV apart | `code 63 at 100 deg/s read 2 times 2 mV apart` |
+| a code the search needs is missing | `no reading at code 83` |
+| no nonzero rate at a needed code | `no reading at a nonzero rate at code 63` |
+| one rate only at a needed code | `code 63 is read at 100 deg/s only, so its offset is unknown` |
+| a needed code read at other rates than code 63 | `code 70 is read at -100 and 100 deg/s and code 63 at 0 and 100 deg/s, every code needs the same rates` |
 | negative sensitivity | `wrong output polarity` |
 | sensitivity below 1 mV per 100 deg/s | `the readings look like V instead of mV` |
 | sensitivity above 400 mV per 100 deg/s | `above 400 mV, more than this chain can give` (or `look like uV` when a thousandth of it fits) |
@@ -108,7 +111,7 @@ digits.
 
 ## Reading noise
 
-A neighbouring code moves the output by only 0.5 to 1.1 %, so reading noise decides between
+A neighbouring code moves the output by only 0.5 to 1.2 %, so reading noise decides between
 neighbours. The falling check and the step search allow half a code step, and the tester can average
 repeated readings by writing them all into the file. We ran the procedure over 400 synthetic parts
 drawn with a fixed seed, with sensors spread evenly from 1.66 to 2.50 aF/(deg/s), the MIM at its
@@ -118,17 +121,17 @@ the chosen code.
 
 | Noise a reading (rms) | Readings averaged | Within 1 % true error | Refused | Passed with a true error outside 1 % |
 |---|---|---|---|---|
-| 0.05 mV | 1 | 99.5 % | 0.2 % | 0.2 % |
-| 0.10 mV | 1 | 88.0 % | 7.2 % | 4.8 % |
-| 0.10 mV | 4 | 99.8 % | 0 % | 0.2 % |
+| 0.05 mV | 1 | 99.8 % | 0.2 % | 0 % |
+| 0.10 mV | 1 | 87.0 % | 5.2 % | 7.2 % |
+| 0.10 mV | 4 | 99.5 % | 0.5 % | 0 % |
 
 The figures come from the synthetic chain of the test cases, not from a simulation, with
-`python3 -m pytest -q -s tests/test_trim.py -k population_with` at commit ae5dc4b (numpy 2.4.6, whose
+`python3 -m pytest -q -s tests/test_trim.py -k population_with` at commit d445e0b (numpy 2.4.6, whose
 normal draws the shares depend on). At 0.1 mV a single reading is too noisy for the verdict, and about
-one part in twenty passes with a true error outside 1 %. The tester must therefore keep the noise of
+one part in fourteen passes with a true error outside 1 %. The tester must therefore keep the noise of
 what it writes for one code and rate at or below 0.05 mV rms, by averaging inside the tester or by
-writing four readings of 0.1 mV each. The chip's own output noise of 11.1 uV/rtHz (model, estimate from
-.noise, HAZEL datasheet, Main figures) gives about 25 uV rms in a reading averaged over 0.1 s.
+writing four readings of 0.1 mV each. The chip's own output noise of 9.0 uV/rtHz (model, estimate from
+.noise, HAZEL datasheet, Main figures) gives about 20 uV rms in a reading averaged over 0.1 s.
 
 ## Record
 
@@ -137,7 +140,7 @@ writing four readings of 0.1 mV each. The chip's own output noise of 11.1 uV/rtH
 | source | the readings file as given, or `ngspice` |
 | target_mv, limit_pct | 20.0 mV per 100 deg/s and 1 % |
 | code | the chosen code |
-| line_codes | 53 and the guess when the two-point line was solved, else 53 alone |
+| line_codes | 63 and the guess when the two-point line was solved, else 63 alone |
 | predicted_mv, predicted_error_pct | the prediction at the chosen code and its error |
 | measured_mv, measured_error_pct | the measured sensitivity at the chosen code and its error |
 | verdict | `pass` when the measured error is within plus or minus 1 %, else `fail` |
@@ -148,26 +151,26 @@ writing four readings of 0.1 mV each. The chip's own output noise of 11.1 uV/rtH
 
 `tests/cases/trim/high_208_noisy.csv` holds synthetic readings of a 2.08 aF/(deg/s) sensor with the
 MIM at cap high, a 0.05 mV offset and 0.02 mV rms of reading noise, at rates 0 and 100 for all 128
-codes. Without noise its best code is 29, at -0.31 %.
+codes. Without noise its best code is 33, at -0.29 %.
 
 ```
-$ python3 -m hazel.trim procedure --readings tests/cases/trim/high_208_noisy.csv --record high_208.json
-code = 29
-predicted_err_pct = -0.2644
-sens_err_pct = -0.2644
+$ python3 -m hazel.trim procedure --readings tests/cases/trim/high_208_noisy.csv --record /tmp/high_208.json
+code = 33
+predicted_err_pct = -0.3695
+sens_err_pct = -0.3695
 verdict = pass
 $ echo $?
 0
 ```
 
-Code 53 read 16.60 mV, well below target because the cap-high cell is 14.4 fF. The first guess was 29,
-24 codes away, where the line also puts the target, so the prediction is the measurement. Code 29
-read 19.95 mV, within its half step of 0.083 mV, and the search stopped there. The record holds:
+Code 63 read 15.80 mV, well below target because the cap-high cell is 14.4 fF. The first guess was 33,
+30 codes away, where the line also puts the target, so the prediction is the measurement. Code 33
+read 19.93 mV, within its half step of 0.088 mV, and the search stopped there. The record holds:
 
 | Code | Rate 0 (mV) | Rate 100 (mV) | Sensitivity (mV) |
 |---|---|---|---|
-| 53 | 0.0827 | 16.6864 | 16.6037 |
-| 29 | 0.0349 | 19.9820 | 19.9471 |
+| 63 | 0.0408 | 15.8425 | 15.8017 |
+| 33 | 0.0505 | 19.9766 | 19.9261 |
 
 ## Sign-off benches
 
@@ -181,38 +184,28 @@ writes `drift_record.json` with the held sensitivity and its readings added. A f
 gives exit code 1. A fail verdict does not change the exit code of a bench, because sign-off judges
 the printed figures itself.
 
-`signoff sim signoff/hazel.toml trim --corner tt` at commit ae5dc4b gave these figures (extracted
-core, the other blocks as schematics). Each trim took two or three codes, which is four to six chain
-transients, and the 11 trims took 705 s of CPU on 8 cores.
-
-| Sensor | Mismatch samples | Codes | Error after trim |
-|---|---|---|---|
-| 2.08 aF/(deg/s) | 5 | 47 to 48 | -0.183 to 0.235 % |
-| 1.66 aF/(deg/s) | 3 | 19 | -0.399 to 0.239 % |
-| 2.50 aF/(deg/s) | 3 | 76 to 77 | -0.255 to 0.060 % |
-
-The zero-rate output of these runs was at most 0.0051 mV. The drift bench has not been run under
-the sign-off tool with the offset rule. One run outside it at tt, sample 1, without the tool's ngspice
-settings, read codes 53 and 48 at both rates, held code 48 and exited with 0. That shows the bench
-runs through, and gives no drift figure.
+The trim bench's figures from the current sign-off are in the HAZEL datasheet, Results over corners.
 
 ## Test cases
 
 `tests/cases/trim/make_cases.py` writes the synthetic readings, the population of parts and their
 index `cases.json`. The outputs come from the kit's cap_mim_m3_1 formula as ngspice runs it,
 ca (w + dw)(l + dw), at cap nominal, high and low, for sensors of 1.66, 2.08 and 2.50 aF/(deg/s), with
-5 V on the proof mass, a gain stage of 52, a demodulator gain of 2/pi and 8 fF of fixed extra feedback
-capacitance. Each case has a noise-free and a noisy file, and the index gives its best code. The same
-script writes the files that the input checks must refuse, two files with repeated rows that must be
-averaged, and these cases for offsets and magnitudes:
+a detection bias VB of 4.75 V, a gain stage G of 52, a demodulator gain of 2/pi and 8 fF of fixed
+extra feedback capacitance. The chip's VB is 5.00 V, but the signed-off chain gives about 5 % less than
+VB x G x 2/pi, and with 4.75 V the extreme sensors need the codes that the chain's do. Each case has a
+noise-free and a noisy file, and the index gives its best code. Most of the files that the input
+checks must refuse, and the two with repeated rows that must be averaged, take a 2.08 aF/(deg/s) part
+at VB = 5 V instead, because its best code is the nominal one. The script also writes these cases for
+offsets and magnitudes:
 
 | File | Readings | Outcome |
 |---|---|---|
-| offset_every_code.csv | 2.30 aF/(deg/s), 3 mV offset, 0 and 100 deg/s at every code | best code 68 |
-| offset_two_rates.csv | the same part at -100 and 100 deg/s, no rate 0 | best code 68 |
-| offset_some_codes.csv | 0.3 mV offset, rate 0 at code 53 only | refused at code 68 |
-| offset_mixed_rates.csv | code 53 at 0 and 100 deg/s, the others at -100 and 100 deg/s | refused at code 68 |
-| offset_no_zero.csv | 2.08 aF/(deg/s), 3 mV offset, 100 deg/s only | refused at code 53 |
+| offset_every_code.csv | 2.30 aF/(deg/s), 3 mV offset, 0 and 100 deg/s at every code | best code 70 |
+| offset_two_rates.csv | the same part at -100 and 100 deg/s, no rate 0 | best code 70 |
+| offset_some_codes.csv | 0.3 mV offset, rate 0 at code 63 only | refused at code 70 |
+| offset_mixed_rates.csv | code 63 at 0 and 100 deg/s, the others at -100 and 100 deg/s | refused at code 70 |
+| offset_no_zero.csv | 2.08 aF/(deg/s), 3 mV offset, 100 deg/s only | refused at code 63 |
 | microvolts.csv, volts.csv | every output in uV or in V | refused |
 | absurd.csv | every output 30 times too large | refused |
 | huge_output.csv, huge_rate.csv | 1e300 as an output or as a rate | refused |
