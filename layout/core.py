@@ -25,9 +25,22 @@ LEFT_ORDER = ["rst", "pd", "vdd", "ib_ota", "tail", "topn", "topp", "cmtail", "c
 # between them and vcm.
 RIGHT_LAST = ["pd", "pdb"]
 
-# Bridges run in name order, but pd runs between the supply bridges to keep its full-width
-# bridge away from p and vcm. vss stays the lowest, where the shield columns tie to it.
-BRIDGE_LAST = ["vdd", "pd", "vss"]
+# Bridges run in name order, but pd takes the first one, next to the port row, to keep its
+# full-width bridge away from p and vcm. vss stays the lowest, where the shield columns tie to it.
+BRIDGE_FIRST, BRIDGE_LAST = ["pd"], ["vdd", "vss"]
+
+# Bias and supply nets whose tracks all lie above the summing nodes' tracks take their
+# ports and bridges at the top edge, so that their columns stop short of those tracks.
+TOP = {"vdd", "ib_ota", "cmfg", "cmfb"}
+
+# vcm serves the hold switches at the bottom and the CMFB pair near the top. Its left
+# column is broken at this height, and the upper piece takes a bridge at the top edge.
+SPLIT = {"vcm": 50.0}
+
+# Where these columns cross the summing nodes' tracks, a vss plate on M3 takes the
+# column's place and the column passes over it on M4.
+SUMMING = ["inp", "inn", "cgp", "cgn", "gsp", "gsn"]
+GUARDED = {"vcm", "vc", "n", "p", "cmfb", "cmsense"}
 
 COLUMN = 0.80      # M3 column pitch
 CELL = 3.80        # Cf0 unit pitch along a row
@@ -125,6 +138,46 @@ def lift(channel):
     tracks["m4"].clear()
 
 
+def bridge(columns, spans, net, y):
+    hwire(M4, columns[0][net] - 0.2, columns[1][net] + 0.2, y, 0.4)
+    for index in (0, 1):
+        via3(columns[index][net], y)
+        spans[(index, net)].append(y)
+
+
+def guards(found):
+    """vss plates for the summing nodes' tracks, one for each group of them in a block,
+    each tied to the vss track of that group."""
+    ys = sorted(y for net in SUMMING for y, _, _ in found.get(net, []))
+    groups = []
+    for y in ys:
+        if groups and y - groups[-1][-1] <= 1.0:
+            groups[-1].append(y)
+        else:
+            groups.append([y])
+    plates = []
+    for group in groups:
+        ties = [y for y, _, _ in found["vss"] if group[0] - 0.6 < y < group[-1] + 0.6]
+        if ties:
+            tie = min(ties, key=lambda y: abs(y - (group[0] + group[-1]) / 2))
+            plates.append((min(group[0], tie) - 0.5, max(group[-1], tie) + 0.5, tie))
+    return plates
+
+
+def shielded_column(x, low, high, plates):
+    """An M3 column that passes each plate on M4."""
+    y = low
+    for bottom, top, tie in sorted(plates):
+        vwire(M3, x, y, bottom - 0.3, 0.4)
+        via3(x, bottom - 0.5)
+        via3(x, top + 0.5)
+        vwire(M4, x, bottom - 0.5, top + 0.5, 0.4)
+        vwire(M3, x, bottom, top, 0.4)
+        via2(x, tie)
+        y = top + 0.3
+    vwire(M3, x, y, high, 0.4)
+
+
 def route(stacks, starts):
     """M3 columns in one channel a stack, M4 bridges for nets in both, port labels.
     The capacitors lie between the channels, so their nets take the inner columns."""
@@ -135,7 +188,8 @@ def route(stacks, starts):
     for net, found in stubs.items():
         for *_, index in found:
             count[index][net] = count[index].get(net, 0) + 1
-    shared = [net for net in sorted(set(count[0]) & set(count[1])) if net not in BRIDGE_LAST] + BRIDGE_LAST
+    shared = (BRIDGE_FIRST + [net for net in sorted(set(count[0]) & set(count[1]))
+                              if net not in BRIDGE_FIRST + BRIDGE_LAST] + BRIDGE_LAST)
     columns, shields, ends = [{}, {}], [], []
     for index in (0, 1):
         x = starts[index]
@@ -169,30 +223,53 @@ def route(stacks, starts):
             hwire(M4, min(x_from, column - 0.2), max(x_from, column + 0.2), y, width)
             via3(column, y)
             spans.setdefault((index, net), []).append(y)
+    # Port labels sit just below the tracks and the bridges below them, so that no bridge
+    # passes a summing node's column. The TOP nets have both at the top edge instead.
     y_low = min(y for found in spans.values() for y in found) - 2.0
-    for k, net in enumerate(shared):
-        y = y_low - k * 0.8
-        hwire(M4, columns[0][net] - 0.2, columns[1][net] + 0.2, y, 0.4)
-        for index in (0, 1):
-            via3(columns[index][net], y)
-            spans[(index, net)].append(y)
-    # shield columns, tied to the left channel's vss column at the lowest bridge
-    y_shield = y_low - (len(shared) - 1) * 0.8
     y_top = max(y for found in spans.values() for y in found) + 0.2
+    y_high = y_top + 1.8
+    low_bridges = [net for net in shared if net not in TOP]
+    high_bridges = [net for net in shared if net in TOP or net in SPLIT]
+    for k, net in enumerate(low_bridges):
+        bridge(columns, spans, net, y_low - 2.0 - k * 0.8)
+    for k, net in enumerate(high_bridges):
+        bridge(columns, spans, net, y_high + k * 0.8)
+
+    # shield columns, tied to the left channel's vss column at the lowest bridge
+    y_shield = y_low - 2.0 - (len(low_bridges) - 1) * 0.8
     for x in shields:
         vwire(M3, x, y_shield - 0.2, y_top, 0.4)
         hwire(M4, min(x, columns[0]["vss"]) - 0.2, max(x, columns[0]["vss"]) + 0.2, y_shield, 0.4)
         via3(x, y_shield)
     via3(columns[0]["vss"], y_shield)
     spans[(0, "vss")].append(y_shield)
-    y_port = y_low - len(shared) * 0.8 - 1.0
+
     for net in PORTS:
         index = 0 if net in columns[0] else 1
+        y_port, y_text = (y_high + len(high_bridges) * 0.8 + 0.6, -0.3) if net in TOP else (y_low, 0.3)
         spans[(index, net)].append(y_port)
         draw.top.shapes(draw.layout.layer(*LABEL[M3])).insert(
-            db.Text(net, round(columns[index][net] * 1000), round((y_port + 0.3) * 1000)))
+            db.Text(net, round(columns[index][net] * 1000), round((y_port + y_text) * 1000)))
+
+    # columns, passing the vss plates on M4
+    plates = guards(tracks[stacks[0]])
     for (index, net), found in spans.items():
-        vwire(M3, columns[index][net], min(found) - 0.2, max(found) + 0.2, 0.4)
+        pieces = [found]
+        if index == 0 and net in SPLIT:
+            pieces = [[y for y in found if y < SPLIT[net]], [y for y in found if y >= SPLIT[net]]]
+        for piece in pieces:
+            low, high = min(piece) - 0.2, max(piece) + 0.2
+            crossed = []
+            if index == 0 and net in GUARDED:
+                # A plate stops 0.7 um short of the column's own tracks, which leaves the
+                # M3 piece between them its minimum area.
+                for bottom, top, tie in plates:
+                    if low < bottom and top < high:
+                        bottom = max([bottom] + [y + 0.7 for y in piece if y < tie])
+                        top = min([top] + [y - 0.7 for y in piece if y > tie])
+                        assert top - bottom > 0.9, (net, tie)
+                        crossed.append((bottom, top, tie))
+            shielded_column(columns[index][net], low, high, crossed)
     return ends
 
 
@@ -215,6 +292,10 @@ def ota_and_mrc():
                (15, mrc_l, islands(["csn", "vc", "inp", "vc", "csn"], ["csp", "vc", "inn", "vc", "csp"])),
                (15, mrc_l, islands(*[rep] * 6, dummy))]
     gain_row = join(["vss"] * 3, ["gtn", "vc", "_m1", "vc", "gsp"], ["gsn", "vc", "_m2", "vc", "gtp"], ["vss"] * 3)
+    # The taps take the tracks next to the gain row, and the vss track keeps them from
+    # gsp and gsn: a summing node's track next to the row picked up 20 aF from the vc
+    # gate ends. The vss track above the row hides vc's track from gsp's.
+    gain_below, gain_above = ["gtn", "gtp", "vss", "gsn", "gsp"], ["vss", "vc"]
 
     pair_a = ["tail", "tail", "tail", "cgp", "foldn", "cgp", "tail", "cgn", "foldp", "cgn", "tail",
               "cgn", "foldp", "cgn", "tail", "cgp", "foldn", "cgp", "tail", "tail", "tail"]
@@ -225,6 +306,9 @@ def ota_and_mrc():
             "cgp", "cmsense", "cgn", "cmtail", "vcm", "cmfb", "vcm", "cmtail",
             "csp", "cmsense", "csn", "cmtail", "vcm", "cmfb", "vcm", "cmtail",
             "cgn", "cmsense", "cgp", "cmtail", "vcm", "cmfb", "vcm", "cmtail", "cmtail", "cmtail"]
+    # Bare vss tracks lie between vcm and the rest and between cgp and cgn. A net's first
+    # place above the row is its own track, so with no vss gate there the first stays empty.
+    cmfb_above = ["vss", "vcm", "vss", "csn", "cgp", "vss", "cgn", "csp", "cmtail"]
 
     tail_pair = pairs("vdd", "ib_ota", "tail", 2)
     pmos_a = join(["vdd"] * 3, *[tail_pair] * 5, pairs("vdd", "ib_ota", "topn", 2),
@@ -246,11 +330,12 @@ def ota_and_mrc():
     return [
         ("nfet", "vss", [("mos", hold_row, hold_below, hold_above)]),
         ("nfet", "vss", [("mos", mrc_row, ["n", "p", "csn", "inp", "vss", "inn", "csp"], ["vc", "vss"])]),
-        ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], ["gsp", "gsn", "vss", "gtn", "gtp"], ["vc", "vss"])]),
+        ("nfet", "vss", [("mos", [(3.3, mrc_l, gain_row)], gain_below, gain_above)]),
+        # the bare vss track over pair_b keeps cgn's track from the CMFB row's cmfb track
         ("pfet_lvt", "tail", [("mos", [(15, 2, pair_a)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"]),
-                              ("mos", [(15, 2, pair_b)], ["tail", "foldn", "foldp"], ["cgp", "cgn", "tail"])]),
-        ("pfet_lvt", "cmtail", [("mos", [(2, 1, cmfb)], ["cmtail", "cmsense", "cmfb"],
-                                 ["csn", "cgp", "vcm", "cgn", "csp", "cmtail"])]),
+                              ("mos", [(15, 2, pair_b)], ["tail", "foldn", "foldp"],
+                               ["cgp", "cgn", "tail", "vss", "vss"])]),
+        ("pfet_lvt", "cmtail", [("mos", [(2, 1, cmfb)], ["cmtail", "cmsense", "cmfb"], cmfb_above)]),
         ("pfet", "vdd", [("mos", [(6, 4, pmos_a)], ["vdd", "tail", "topn", "cmtail"], ["ib_ota", "vdd"]),
                          ("mos", [(6, 4, pmos_b)], ["vdd", "tail", "topp", "ib_ota"], ["ib_ota", "vdd"]),
                          ("mos", [(3, 4, ["vdd", "ib_ota", "nbias"]), (0.42, 8, ["vdd", "pbias", "pbias"]),

@@ -8,8 +8,9 @@
 * pd inverter, minimum: it drives only switch gates, PMOS twice as wide for a mid-supply threshold
 XIPD pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XINPD pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* pin to the reference diode while running, a few mV at 1 uA
-XSPASS ibias pdb ibn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pin to the reference diode while running, a few mV at 1 uA; lvt, because at ss_cold the
+* diode sits at 0.87 V and a standard device, barely on, let the pin ride on the supply
+XSPASS ibias pdb ibn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pin to vcm in power-down, the reference current through the string
 XSSTEER ibias pd vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror gates to vss in power-down, minimum: it only discharges the mirror's gates

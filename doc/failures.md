@@ -184,7 +184,7 @@ twice the load, and psrr_dc at ss_cold rose from 0.032 to 0.049 mV against its 0
 part from 0.028 to 0.045 mV (`signoff run signoff/hazel.toml` at 173b915). Putting C1 and C2 back
 alone restored 0.031 mV, and the tail, pair, fixed and steered loads and the divider each changed
 nothing (`signoff sim signoff/hazel.toml psrr --corner ss_cold` on working copies of the gain stage).
-Not fixed: the row is met, and where the ripple reaches the CSA's outputs has not been traced.
+Traced and fixed later with the drawn blocks (Drawn gain stage and trim array, the supply row).
 
 ## Drawn core
 
@@ -231,6 +231,20 @@ in Magic's rules). Fix: each unit is two 16 um halves in two rows, matched as be
 columns side by side beside the array and gave 23.5 fF from ina to inb. Fix: the two columns sit
 2.4 um apart, which gave 12.6 fF. A capacitance between the two virtual grounds changes the CSA's
 noise gain only.
+
+**The supply row went to 0.131 mV with the blocks drawn.** With the gain stage and trim array
+extracted and the core's routing changed, psrr_dc at ss_cold read 0.131 mV against 0.05
+(`signoff sim signoff/hazel.toml psrr` at the three corners, working copy of f6d2e09). An .ac run of
+the same deck with the ripple source at 1 V showed vcm carrying 9.7 % of the supply and the CSA's
+outputs 21 % in common mode. Every imbalance between the two halves of the drawn blocks turned part
+of that into a differential signal (5.2 fF between the trim array's two top plates and vss, 3.6 fF
+between inp and inn and vss, 1.4 fF between their couplings to csp and csn). The cause was in the
+bias block. Its pass switch from the ibias pin to the reference diode, a standard NMOS with its gate
+on vdd, was barely on at ss_cold, where the diode sits at 0.87 V, so the pin rose to 1.12 V and rode
+on the supply at 11 times the ripple. Through the reference source's 100 Mohm that is a ripple
+current into the reference, which every mirror copied and the vcm string turned into ripple. Fix:
+the pass switch is an lvt device (8 mV across it at 1 uA). vcm then carries 1.9 % of the supply,
+and psrr_dc is 0.018, 0.030 and 0.019 mV at tt, ss_cold and ff_hot (same runs on the fix).
 
 ## Model and trim procedure
 
