@@ -1,6 +1,9 @@
 HAZEL output with the drive clock stopped high, at zero rate
 .param rate = 0
 .param code = 63
+* KLU: faster on the extracted blocks' parasitics, and it finds the operating
+* point of mismatch samples where Sparse 1.3 fell back to a transient
+.option klu
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

@@ -1,5 +1,8 @@
 HAZEL gain stage alone, loaded as in the chain: closed-loop gain at 10 kHz
 .param csa_dc = 0.70
+* KLU: faster on the extracted blocks' parasitics, and it finds the operating
+* point of mismatch samples where Sparse 1.3 fell back to a transient
+.option klu
 
 * The gain stage's neighbours are not cells of this configuration, so the
 * deck brings their schematics.

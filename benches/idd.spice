@@ -1,6 +1,9 @@
 HAZEL supply current with the clock running
 .param rate = 100
 .param code = 63
+* KLU: faster on the extracted blocks' parasitics, and it finds the operating
+* point of mismatch samples where Sparse 1.3 fell back to a transient
+.option klu
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

@@ -1,6 +1,9 @@
 HAZEL operating point: voltage across each MRC device and the saturation margins
 .param rate = 0
 .param code = 63
+* KLU: faster on the extracted blocks' parasitics, and it finds the operating
+* point of mismatch samples where Sparse 1.3 fell back to a transient
+.option klu
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

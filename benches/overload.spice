@@ -2,6 +2,9 @@ HAZEL overload: a charge event at the inputs at +100 deg/s
 .param rate = 100
 .param code = 63
 .param charge_pc = 0.5
+* KLU: faster on the extracted blocks' parasitics, and it finds the operating
+* point of mismatch samples where Sparse 1.3 fell back to a transient
+.option klu
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

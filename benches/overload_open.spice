@@ -2,6 +2,9 @@ HAZEL overload with the detector's inputs on vcm, for the datasheet
 .param rate = 100
 .param code = 63
 .param charge_pc = 0.5
+* KLU: faster on the extracted blocks' parasitics, and it finds the operating
+* point of mismatch samples where Sparse 1.3 fell back to a transient
+.option klu
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/benches/sensor.spice

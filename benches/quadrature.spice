@@ -2,6 +2,9 @@ HAZEL chain: demodulated DC output with a quadrature input
 .param rate = 0
 .param quad = 10
 .param code = 63
+* KLU: faster on the extracted blocks' parasitics, and it finds the operating
+* point of mismatch samples where Sparse 1.3 fell back to a transient
+.option klu
 
 .include $ROOT/spice/hazel_core.spice
 .include $ROOT/spice/hazel.spice

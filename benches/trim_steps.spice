@@ -3,6 +3,9 @@ HAZEL trim array alone: effective feedback capacitance at every code, 10 kHz
 .param cf0_cells = 80
 .csparam cf0_cells = {cf0_cells}
 .csparam supply = {vdd}
+* KLU: faster on the extracted blocks' parasitics, and it finds the operating
+* point of mismatch samples where Sparse 1.3 fell back to a transient
+.option klu
 
 Vdd vdd 0 {vdd}
 

@@ -3,7 +3,7 @@
 Three blocks of HAZEL are drawn: the amplifier core, the gain stage and the trim array. This record
 lists what their extracted netlists put on the summing nodes, against the budgets of the plan
 (Architecture, Budgets for the drawn blocks), and the trim array's bit errors. Every figure is from
-Magic's capacitance-only extraction (`make extract`) at commit CORE_COMMIT, read by
+Magic's capacitance-only extraction (`make extract`) at commit 4e00d35, read by
 `python3 tools/coupling.py hazel_core hazel_gain hazel_trimcap`, unless a row names another run.
 
 | Block | Script | Size | Own configuration and row |
@@ -22,9 +22,9 @@ join through the gain MRC.
 |---|---|---|---|---|---|---|
 | hazel_gain | sp with gp, sn with gn | feedback capacitance beyond C2 | -0.51 fF | -0.57 fF | 0.2 fF | met |
 | hazel_gain | sp with gp, sn with gn | largest bias or supply net | none | none | 0.1 fF | met |
-| hazel_core | gsp, gsn | feedback capacitance beyond C2 | 0.16 fF | 0.14 fF | 0.2 fF | met |
-| hazel_core | gsp, gsn | largest bias or supply net | 0.38 fF (vc) | 0.13 fF (vc) | 0.1 fF | over |
-| hazel_core | inp, inn | largest bias or supply net | 4.27 fF (vcm) | 4.24 fF (vcm) | 0.1 fF | over |
+| hazel_core | gsp, gsn | feedback capacitance beyond C2 | 0.16 fF | 0.16 fF | 0.2 fF | met |
+| hazel_core | gsp, gsn | largest bias or supply net | 0.095 fF (vc) | 0.096 fF (vc) | 0.1 fF | met |
+| hazel_core | inp, inn | largest bias or supply net | 0.65 fF (vc) | 0.64 fF (vc) | 0.1 fF | over |
 | hazel_trimcap | ina, inb | largest bias or supply net | none | none | 0.1 fF | met |
 | hazel_trimcap | ina, inb | top plates to vss | 24.1 fF | 18.9 fF | 60 fF | met |
 | every block | every summing node | clk and the demodulator's clock nets | none drawn | none drawn | 1 aF (CSA), 3 aF (gain) | not yet applicable |
@@ -52,8 +52,26 @@ at ff_hot rose from 51.66 to 51.78 (`signoff sim signoff/hazel.toml gainstage --
 
 ### Bias and supply coupling of the core
 
-The core was drawn before these budgets were set, and it is over them at both pairs of summing
-nodes. CORE_TEXT
+The core was drawn before these budgets were set. Its first extraction put 4.27 fF from vcm on inp,
+0.70 fF from vc and 0.42 fF from vdd, and 0.38 fF from vc on gsp. Its routing was then reworked with
+the devices left as they were. Bare vss tracks now separate vcm from the OTA gates in the CMFB row,
+the ports and bridges of vdd, ib_ota, cmfg and cmfb sit at the top edge so that their columns no
+longer cross the summing-node tracks, an M3 plate on vss takes the place of every other column where
+it crosses them, and the gain MRC's row has its tracks in the order gtn, gtp, vss, gsn, gsp. Every
+bias and supply net is now under 0.1 fF at gsp and gsn, and all but three at inp and inn. Those
+three come from the devices' own drawn geometry and can't be routed away:
+
+| Net | inp side | inn side | Where it comes from |
+|---|---|---|---|
+| vc | 0.65 fF | 0.64 fF | the CSA MRC's gates on each side of its inp or inn strip (W = 15 um, L = 0.25 um) |
+| vcm | 0.37 fF | 0.60 fF | the hold switch between each summing node and vcm (a 0.15 um gate), and the CMFB row's vcm gates 0.29 um from the OTA gates |
+| xota_cmsense | 0.25 fF | 0.25 fF | the CMFB sense devices, whose sources lie beside the OTA gates |
+
+They stay in signoff/pending. What the budget guards against is supply ripple at the outputs, and
+psrr_dc, which runs with 10 mV of 10 kHz on vdd, is met with these couplings in the netlist (HAZEL
+datasheet, Clock, supply and reference tolerance). Note that the vcm coupling differs by 0.23 fF
+between the sides, which turns ripple on vcm into a differential signal; ripple on vcm is kept to
+1.9 % of the supply's at ss_cold (Design failures, the supply row).
 
 ## Trim array
 
