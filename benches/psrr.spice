@@ -22,7 +22,7 @@ set num_threads=1
 
 * ripple in phase with the drive
 save v(outp) v(outn)
-tran 0.2u 3m 0 0.5u
+tran 0.2u 1.5m 0 0.5u
 linearize v(outp) v(outn)
 wrdata psrr_0.dat v(outp,outn)
 destroy all
@@ -31,7 +31,7 @@ destroy all
 alterparam ripple_deg = 90
 reset
 save v(outp) v(outn)
-tran 0.2u 3m 0 0.5u
+tran 0.2u 1.5m 0 0.5u
 linearize v(outp) v(outn)
 wrdata psrr_90.dat v(outp,outn)
 destroy all
@@ -40,7 +40,7 @@ destroy all
 alterparam ripple_mv = 0
 reset
 save v(outp) v(outn)
-tran 0.2u 3m 0 0.5u
+tran 0.2u 1.5m 0 0.5u
 linearize v(outp) v(outn)
 wrdata psrr_none.dat v(outp,outn)
 .endc

@@ -29,11 +29,11 @@ save v(outp) v(outn) v(xdut.gop) v(xdut.gon) v(xdut.rst)
 * A detector event in the linear range fails overload_false, and the run's
 * other figures then mean nothing, so the first event ends the run. Its raw
 * points are written as they are, because linearize would fill the rest of
-* the planned 3 ms.
+* the planned 1.5 ms.
 stop when v(xdut.rst) > 0.9
-tran 0.2u 3m 0 0.5u
+tran 0.2u 1.5m 0 0.5u
 let tend = time[length(time)-1]
-if tend < 2.999e-3
+if tend < 1.499e-3
   wrdata quadrature.dat v(outp,outn) v(xdut.gop,xdut.gon) v(xdut.rst)
 else
   linearize v(outp) v(outn) v(xdut.gop) v(xdut.gon) v(xdut.rst)
@@ -42,18 +42,18 @@ else
     let third = rate_given/3
     alterparam rate = $&third
     reset
-    tran 0.2u 3m 0 0.5u
+    tran 0.2u 1.5m 0 0.5u
     let tend = time[length(time)-1]
-    if tend < 2.999e-3
+    if tend < 1.499e-3
       wrdata quadrature_third.dat v(outp,outn) v(xdut.rst)
     else
       linearize v(outp) v(outn) v(xdut.rst)
       wrdata quadrature_third.dat v(outp,outn) v(xdut.rst)
       alterparam rate = 0
       reset
-      tran 0.2u 3m 0 0.5u
+      tran 0.2u 1.5m 0 0.5u
       let tend = time[length(time)-1]
-      if tend < 2.999e-3
+      if tend < 1.499e-3
         wrdata quadrature_zero.dat v(outp,outn) v(xdut.rst)
       else
         linearize v(outp) v(outn) v(xdut.rst)

@@ -19,7 +19,7 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.2u 15m 0 0.5u
+tran 0.2u 11m 0 0.5u
 linearize v(outp) v(outn)
 wrdata startup.dat v(outp,outn)
 .endc

@@ -516,5 +516,5 @@ ff_hot. Every one of the 180 operating points had the reset low. Its common-mode
 keeps 50.3 deg at ff_hot, and the loaded gain 51.60 against 51.5 there. One figure lost room:
 doubling C1 doubled the CSA's load, and psrr_dc at ss_cold rose from 0.032 to 0.049 mV against its
 0.05 mV. It is met, and the variants that put C1 and C2 back were the only ones that restored it
-(HAZEL datasheet, Clock, supply and reference tolerance). Where the ripple reaches the CSA's outputs
-has not been traced.
+(HAZEL datasheet, Clock, supply and reference tolerance). The path was traced when the blocks were
+drawn (below).

@@ -171,7 +171,7 @@ not committed). It places rows of devices inside guard rings in two stacks, with
 amplifier's OTA and both MRC pairs on the left, the control generator on the right and Cf0 with the
 generator's two MIM capacitors and the CSA's two common-mode Miller capacitors between them. Each row has its own M2 tracks, each stack a channel of M3
 columns, and every port is labelled on M3 at the bottom edge, which faces the pads. The core measures
-294 um by 245 um (72 124 um2). `signoff run signoff/core.toml` holds it to zero DRC errors in the
+294 um by 246 um (72 447 um2). `signoff run signoff/core.toml` holds it to zero DRC errors in the
 kit's KLayout deck and Magic's rules, an LVS match with spice/hazel_core.spice and its five leaf cells,
 a capacitance-only extraction, and the core-alone noise row. `layout/plot.py` writes the picture.
 
@@ -195,6 +195,11 @@ that joins them at the top level is about 1 um. The gain stage's summing nodes l
 columns, away from the divider taps and from ib_ota, which follows vdd. The tracks under the MRC row
 run n, p, csn, inp, vss, inn, csp. Extracted, the two halves' feedback parasitics differ by 1.0 fF
 (Design review of the plan, PR-4).
+The ports and bridges of vdd, ib_ota, cmfg and cmfb sit at the top edge, so their columns never
+cross the summing-node tracks, an M3 plate on vss takes the place of any other column where it
+crosses them, and bare vss tracks keep vcm from the OTA gates above the CMFB row. That keeps every
+bias and supply net under 0.1 fF at gsp and gsn and leaves only the devices' own couplings at inp and
+inn (Layout record).
 
 ### Gain stage
 
@@ -271,27 +276,38 @@ runs 1.5 ms and reads the window from 1.0 to 1.5 ms. Run to 3 ms, the output at 
 window was within 0.005 % of the one read from 2.5 to 3.0 ms over the 45 trim and drift conditions of
 the sign-off at 6ae0f5f, and within 0.003 % over the 41 chain runs of the sign-off at d03ff5c, whose
 zero-rate outputs moved by at most 0.6 uV and whose ibias figure by at most 0.003 percentage points
-(extracted core, worked from the runs' saved outputs). The quadrature, supply and start-up benches
-keep their lengths, because the quadrature leak and the supply row still move by up to 0.6 % and
-1 uV after 1.5 ms.
+(extracted core, worked from the runs' saved outputs). The quadrature and supply benches run 1.5 ms
+as well. From the saved 3 ms runs of the clean-clone sign-off at 55cfee5, the window from 1.0 to
+1.5 ms gave every psrr_dc figure within 0.2 uV of the last window, every quadrature leak within
+0.008 mV and every rate_err_pct within 0.011 percentage points. The start-up bench runs 11 ms, so
+that a part that settles by the row's 10 ms is still seen, with its final value read from 10.5 to
+11 ms; cut at 10 ms, the same runs moved t_ready by at most 0.008 ms.
+
+Every bench but the noise benches and the wake-up run solves with KLU (`.option klu` in the deck).
+On the extracted blocks it took about a fifth less CPU than Sparse 1.3 for a chain transient at tt
+and gave the same output to 4 nV (ngspice by hand on the signed-off tt deck of 4e00d35), and
+`signoff sim` of the start-up, overload, wake-up and trim benches at tt gave the same figures as the
+sign-off run at 4e00d35. It also found the operating point of one mismatch sample at tt for which
+Sparse 1.3 fell back to a transient that ended with the reset still high. KLU is not used for .noise,
+which it breaks, nor for the wake-up run, whose .ic of every node it refuses.
 
 | Bench | Kind | Figures | CPU at one corner |
 |---|---|---|---|
 | chain | transient, 1.5 ms | vout_mv | half a T |
 | trim | command: measure at code 53, guess, measure, solve, step, at 0 and 100 deg/s, each a run of the chain bench | sens_err_pct, code | 4 to 6 runs of about half a T |
 | drift | command: trim at 27 C and 1.8 V, hold, measure, runs as in trim | sens_drift_pct | 6 to 8 runs of about half a T |
-| quadrature | transient, 3 ms, quadrature of 1 or 10 times full scale; with a rate, again at a third of it and at zero; a detector event ends the run and is the only figure printed | quad_leak_mv, gain_dc_mv, trips, rate_err_pct | 44 s a run |
+| quadrature | transient, 1.5 ms, quadrature of 1 or 10 times full scale; with a rate, again at a third of it and at zero; a detector event ends the run and is the only figure printed | quad_leak_mv, gain_dc_mv, trips, rate_err_pct | about 22 s a run, half the 44 s timed at 3 ms |
 | phase | .ac | phase_deg | 2 s |
 | noise | .noise | noise_af, noise_chain_af | 4 s |
 | idd | transient, 1.5 ms, the supply and the macro's own vdd pin | idd_ua, idd_macro_ua | 18 s |
 | loops | .ac, Tian's two injections at each break, and a 20 nA common-mode step at the CSA outputs | pm_*_deg, cm_step_ratio | 16 s |
-| startup | supply ramp, 15 ms transient, the reference current at once or 2 ms later | t_ready_ms | 123 s |
+| startup | supply ramp, 11 ms transient, the reference current at once or 2 ms later | t_ready_ms | about 90 s, 11/15 of the 123 s timed at 15 ms |
 | wakeup | command: a powered-down run from the running state, then a wake-up run from its node voltages with the generator amplifiers' tails at either rail, pd falling at 0.1 ms, 3.6 ms | t_wake_ms | about 1.3 T |
 | overload | transient, 4.5 ms, 0.5 or 5 pC into inp and out of inn in 20 us at 1.5 ms | t_recover_ms | about 1.5 T |
 | overload_open | as overload with the detector's inputs on vcm, 12 ms | dev_end_pct, t_recover_ms | about 4 T |
 | gainstage | .ac in the chain | gain_cl, hp_pole_hz | 3 s |
 | mrc_drop | operating point, ngspice's device listing | mrc_drop_mv, input_cm_mv, sat_margin_mv | 3 s |
-| psrr | three 3 ms transients at zero rate: ripple at 0 deg, at 90 deg, none | psrr_dc_mv | 3 T |
+| psrr | three 1.5 ms transients at zero rate: ripple at 0 deg, at 90 deg, none | psrr_dc_mv | 3 T |
 | ibias | two 1.5 ms transients at +100 deg/s: ibias at 0.9 or 1.1 uA, and at 1.0 uA | ibias_dev_pct | 1 T |
 | clock_stopped | operating point with the clock held high | vout_stopped_mv | 3 s |
 | sensor_steady | the sensor model alone, 3 ms | ring_pct | 2 s |

@@ -376,7 +376,16 @@ DC output at zero rate against the quadrature amplitude, in multiples of the ful
 
 ![Amplifier core layout](core_layout.png)
 
-The amplifier core holds the OTA, both MRC pairs, the control generator, Cf0 and the CSA's hold and
-reset switches (its area is among the main figures). Every port is labelled on metal 3 at the bottom edge, which faces the pads. The trim array, gain stage,
-demodulator, low-pass, overload detector and bias are not drawn, and every run simulates them as
-schematics.
+![Gain stage layout](gain_layout.png)
+
+![Trim array layout](trim_layout.png)
+
+| Block | Contents | Size |
+|---|---|---|
+| hazel_core | OTA, both MRC pairs, control generator, Cf0, the CSA's hold and reset switches | 294 um x 246 um |
+| hazel_gain | C1 and C2 in one common-centroid array, the two-stage OTA with its CMFB, the output divider, the reset and power-down switches | 372 um x 245 um |
+| hazel_trimcap | the seven bits in one array with each bit centred, the bit switches and inverters | 99 um x 129 um |
+
+Every port is labelled on metal 3. The bias, demodulator, low-pass and overload detector are not
+drawn yet, and every run simulates them as schematics with estimated wire loads. The coupling of
+each drawn block into its summing nodes is listed against the plan's budgets in the Layout record.
