@@ -518,3 +518,31 @@ doubling C1 doubled the CSA's load, and psrr_dc at ss_cold rose from 0.032 to 0.
 0.05 mV. It is met, and the variants that put C1 and C2 back were the only ones that restored it
 (HAZEL datasheet, Clock, supply and reference tolerance). The path was traced when the blocks were
 drawn (below).
+
+
+The drawn gain stage and trim array were then driven past their benches on the extracted netlists.
+The gain stage's loops keep their margins (pm_gain and pm_gain_cm, Tian's injections at breaks that
+every path passes, and the common-mode step of the CSA's outputs), the supply and bias limits are
+the corners and ibias_range, and a charge event of 0.5 and 5 pC recovers as before (HAZEL datasheet,
+Overload recovery). On the draw of ``--seed 31``, which no bench uses (``signoff sim
+signoff/hazel.toml clock_stopped gainstage loops psrr --seed 31`` at the three corners, fcafb78), every
+loop kept at least 56.2 deg, the loaded gain stayed within 51.61 to 51.87, the high-pass corner at
+most 65.1 Hz over 30 samples, and the offset at the demodulator 1.98 mV rms at ss_cold and 2.90 mV rms
+at ff_hot against 3.3 mV. Two findings stand. At tt 2 of the 30 clock-stopped operating points fell
+back to a transient that ended with the reset high, so MD-12 still shows on a fresh draw even with KLU,
+which found the operating point that Sparse 1.3 had missed in the project's own draw. And the supply
+row over mismatch, which the project holds at tt only (psrr_dc_mc, at most 0.027 mV on this draw),
+reached 0.057 mV at ss_cold on this draw and 0.068 mV on the project's own seeds (``signoff sim
+signoff/hazel.toml psrr --corner tt,ss_cold,ff_hot`` at 4e00d35), over the 0.05 mV that psrr_dc holds
+at the nominal sample. The trim array's steps over
+`--seed 41` (`signoff sim signoff/trim.toml trim_steps --seed 41 --samples 30` at the three corners,
+f6d2e09) spread from 1.248 to 1.257 % against 1.3 %.
+
+The supply row was the one figure that the drawing broke. With both blocks extracted, psrr_dc at
+ss_cold went from 0.049 to 0.131 mV. An .ac run of the chain with the ripple source at 1 V traced it to
+the bias block: its pass switch from the ibias pin was barely on at ss_cold, so the pin followed the
+supply at 11 times the ripple, the reference source's 100 Mohm turned that into a ripple current that
+every mirror copied, and vcm carried 9.7 % of the supply. The CSA's outputs then carried 21 % of it in
+common mode, and the drawn blocks' small imbalances between the halves turned it into output. An lvt
+pass switch cut vcm's share to 1.9 % and psrr_dc to 0.030 mV (Design failures, Drawn gain stage and
+trim array).

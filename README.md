@@ -1,8 +1,8 @@
 # HAZEL
 
 HAZEL is a production-trimmed capacitive readout for the sense channel of a z-axis MEMS gyroscope, on
-SKY130 at about 103 uW from 1.8 V (57.0 uA at tt, extracted core, `signoff run signoff/hazel.toml` at
-173b915). It turns the sensor's 2.08 aF per deg/s sense capacitance into a
+SKY130 at about 103 uW from 1.8 V (57.0 uA at tt, extracted, `signoff run signoff/hazel.toml` at
+fcafb78). It turns the sensor's 2.08 aF per deg/s sense capacitance into a
 demodulated differential DC voltage of 20.0 mV per 100 deg/s. A continuous-time charge amplifier (CSA)
 converts charge to voltage. Its gigaohm DC feedback is a MOS resistive circuit (MRC) whose gate voltage
 comes from a replica-biased generator, so the resistance tracks a res_high_po resistor and the CSA's
@@ -58,48 +58,52 @@ doubled, and the pair and loads made larger. Row demod_offset holds the spread o
 
 ## Results
 
-`signoff run signoff/hazel.toml` at commit 173b915, in `.ci/run` on a clean clone, ended in SIGNOFF
-PASS with every row met, and the three planted circuit faults were caught. The offset at the
-demodulator's input, which had left duty_zero just over its limit at ff_hot in the run at d03ff5c, is
-now held by row demod_offset to 3.3 mV rms over 30 mismatch samples at every corner (2.1 to 2.5 mV).
-Every bench that works from ngspice's operating point stops without figures when that operating
-point has the overload reset high, which a mismatch draw that no bench uses (`--seed 23`, gain stage
-only, d03ff5c) had shown for 2 of 90 samples; taking the operating point from a transient instead is
-still open (Design review of the plan, MD-12).
-`signoff run signoff/core.toml` in the same CI run ended in SIGNOFF PASS. The
-amplifier core is simulated from its extracted layout (Magic, capacitance only, parallel fingers
-merged). The bias, trim array, gain stage, demodulator, low-pass and overload detector are
-schematics with junction areas and estimated wire loads. The headline figures of that run are below.
-The datasheet's table (HAZEL datasheet, Results over corners) gives every row at each corner with its
-source.
+`.ci/run` on a clean clone at commit fcafb78 ended with SIGNOFF PASS for all four configurations:
+the chain (signoff/hazel.toml, every row met and the three planted circuit faults caught), the
+amplifier core, the gain stage and the trim array (signoff/core.toml, gain.toml and trim.toml, each
+with zero DRC errors, an LVS match and its own row on its extracted layout). The chain runs on the
+extracted core, gain stage and trim array (Magic, capacitance only, parallel fingers merged). The
+bias, demodulator, low-pass and overload detector are schematics with junction areas and estimated
+wire loads. The headline figures of that run are below, and the datasheet's table (HAZEL datasheet,
+Results over corners) gives every row at each corner with its source.
 
 | Figure | Limit | Worst | Source |
 |---|---|---|---|
-| DC output at +100 deg/s before trim, code 53 | 14 to 26 mV | 16.14 mV (ss_cold) | extracted core |
-| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | -0.41 % (ss_cold) | extracted core |
-| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.51 % (ss_cold) | extracted core |
-| Input-referred noise at 10 kHz | 0.10 aF/rtHz | 0.061 aF/rtHz (ff_hot) | extracted core, .noise |
+| DC output at +100 deg/s before trim, code 63 | 14 to 26 mV | 16.05 mV (ss_cold) | extracted |
+| Sensitivity error after trim, 5 mismatch samples a corner | -1 to 1 % | -0.41 % (ss_cold) | extracted |
+| Trim code for a 1.66 and a 2.50 aF/(deg/s) sensor, 3 samples a corner | 6 to 121 | 11 (ss_cold), 115 (ff_hot) | extracted |
+| Sensitivity drift, code held, 1.7 to 1.9 V, -20 to 70 C | -3 to 3 % | 0.50 % (ss_cold) | extracted |
+| Input-referred noise at 10 kHz | 0.10 aF/rtHz | 0.061 aF/rtHz (ff_hot) | extracted, .noise |
 | SNR in 40 Hz at 100 deg/s | 43 dB | 50.6 dB (ff_hot) | model, noise estimate from .noise |
-| Model against transistors, code 53 | -2 to 2 % | 0.12 % (tt) | model against extracted core |
-| Supply current, clock running, tt | 60 uA | 57.0 uA | extracted core |
-| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.117 mV (ff_hot) | extracted core |
-| Offset at the demodulator's input, clock stopped, 30 samples a corner | 3.3 mV rms | 2.53 mV rms (ff_hot) | extracted core |
-| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.049 mV (ss_cold) | extracted core |
-| Output at ibias 0.9 and 1.1 uA against 1.0 uA | -3 to 3 % | -1.69 % (ff_hot, 0.9 uA) | extracted core |
-| CSA common-mode phase margin, broken at the sink gates | 45 deg | 69.8 deg (ss_cold) | extracted core |
-| Gain-stage common-mode phase margin | 45 deg | 50.3 deg (ff_hot) | extracted core |
-| Current into vdd with pd high | 0.1 uA at tt, 1 uA at every corner | 0.0022 uA (tt), 0.17 uA (ff_hot) | extracted core |
-| Wake-up from pd falling to within 1 % | 3 ms | 1.69 ms (ss_cold) | extracted core |
-| Start-up with the reference current 2 ms late | 10 ms | 3.64 ms (ss_cold) | extracted core |
-| Recovery from 0.5 and 5 pC to within 1 % | 3 ms | 0.58 ms (ss_cold, 5 pC) | extracted core |
-| Detector events at +300 deg/s with 10 times full-scale quadrature | 0 | 0 | extracted core |
-| Output at +300 deg/s against three times that at +100 deg/s | -1 to 1 % | 0.020 % (ss_cold) | extracted core |
+| Model against transistors, code 63 | -2 to 2 % | 0.11 % (tt) | model against extracted |
+| Supply current, clock running, tt | 60 uA | 57.0 uA | extracted |
+| Zero-rate output at 49 and 51 % clock duty, 5 samples a corner | -0.2 to 0.2 mV | 0.088 mV (ff_hot) | extracted |
+| Offset at the demodulator's input, clock stopped, 30 samples a corner | 3.3 mV rms | 2.06 mV rms (ff_hot) | extracted |
+| Zero-rate output change, 10 mV of 10 kHz on vdd at 0 and 90 deg | 0.05 mV | 0.030 mV (ss_cold) | extracted |
+| Output at ibias 0.9 and 1.1 uA against 1.0 uA | -3 to 3 % | -1.70 % (ff_hot, 0.9 uA) | extracted |
+| Gain stage's loaded gain at 10 kHz | 51.5 to 52.5 | 51.66 (ff_hot) | extracted |
+| Gain-stage common-mode phase margin | 45 deg | 56.2 deg (ff_hot) | extracted |
+| Current into vdd with pd high | 0.1 uA at tt, 1 uA at every corner | 0.0026 uA (tt), 0.21 uA (ff_hot) | extracted |
+| Wake-up from pd falling to within 1 % | 3 ms | 1.69 ms (ss_cold) | extracted |
+| Start-up with the reference current 2 ms late | 10 ms | 3.64 ms (ss_cold) | extracted |
+| Recovery from 0.5 and 5 pC to within 1 % | 3 ms | 0.58 ms (ss_cold, 5 pC) | extracted |
+| Detector events at +300 deg/s with 10 times full-scale quadrature | 0 | 0 | extracted |
+| Output at +300 deg/s against three times that at +100 deg/s | -1 to 1 % | 0.076 % (ss_cold) | extracted |
+
+The drawn blocks' own rows, in the same run:
+
+| Configuration | Row | Limit | Worst |
+|---|---|---|---|
+| signoff/core.toml | core_noise, input-referred noise with Cf0 as the only feedback, the real bias, trim array and gain stage around it | 0.10 aF/rtHz | 0.061 aF/rtHz (ff_hot) |
+| signoff/gain.toml | gain_block_loaded, the gain stage alone with its demodulator, low-pass and MRC | 51.5 to 52.5 | 51.68 (ff_hot) |
+| signoff/trim.toml | trim_step, the largest step between adjacent codes over Cf, 10 samples a corner | 1.3 % | 1.256 % (ff_hot) |
 
 Noise is input-referred from .noise at the charge amplifier's output, which is not clocked.
 
-The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS and extraction, and its noise
-row, with Cf0 as the only feedback capacitance, gives 0.045 to 0.057 aF/rtHz over the corners (limit
-0.10, extracted). Its planted layout fault, half of the replica row drawn at L = 0.30 um, is caught by LVS.
+The core's planted layout fault, half of the replica row drawn at L = 0.30 um, is caught by LVS. The
+gain stage and the trim array have no planted fault of their own yet. One budget of the plan is not
+met, and signoff/pending lists it: three nets still reach the core's summing nodes inp and inn with
+more than 0.1 fF, through the devices' own drawn geometry (Layout record).
 
 Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, res and cap high)
 and ff_hot (ff, 1.9 V, 70 C, res and cap low). The crossings that the specification's ranges allow
@@ -109,7 +113,8 @@ since. The crossings meet every row but one (the whole-stack MRC drop at
 ss with hot and high poly, 5.39 mV against 5 mV), and the other draws miss duty_zero (0.253 mV, seed
 11) and psrr_dc_mc (0.052 mV, seed 7), which the default seeds meet.
 The trim over 100 mismatch samples at tt (`make mc`) is recorded in Trim
-over 100 mismatch samples at tt, under doc/sweeps/.
+over 100 mismatch samples at tt, under doc/sweeps/, from a run at 75aa393 with Cf0 of 90 cells and
+the core alone drawn; it was not rerun since.
 
 ## Model
 
@@ -338,6 +343,12 @@ machine, took 1754 s of wall time on 8 cores (29 minutes) and ended green with S
 configurations: the chain's rows took 1582 s, 12 560 s of ngspice runs, a third of them in the trim
 bench and a sixth in the drift bench, and its faults 106 s. The same run at 05b7645, which changed
 only comments, documents and signoff/pending, took 1689 s and gave the same figures.
+With the gain stage and trim array drawn, `.ci/run` in a clean clone at 55cfee5 took 1892 s: the
+chain's rows 1730 s, its faults 117 s, and 13 700 s of CPU in all, with the four configurations run
+side by side. The drawn blocks add about 6 % of circuit equations to a chain transient, and every
+transient and operating-point bench then moved to KLU (Benches). Running the supply and quadrature
+benches for 1.5 ms and the start-up bench for 11 ms took the run at fcafb78, with an empty HOME and nothing else on the machine, to 1669 s: the chain's
+rows 1494 s, its faults 131 s, 11 960 s of CPU in all.
 
 ## Layout of the repository
 

@@ -3,8 +3,8 @@
 HAZEL reads the sense channel of a z-axis MEMS gyroscope. It takes the two sense electrodes of the
 element, converts their differential capacitance change of 2.08 aF per deg/s on a 10 kHz carrier into
 a demodulated differential DC voltage, and is trimmed in production to 20.0 mV per 100 deg/s. It is an
-analog macro for SKY130 with no logic. It draws about 57 uA from 1.8 V, and 2 nA in power-down (extracted core, `signoff run
-signoff/hazel.toml`, Main figures).
+analog macro for SKY130 with no logic. It draws about 57 uA from 1.8 V, and 3 nA in power-down (extracted core, gain stage
+and trim array, `signoff run signoff/hazel.toml`, Main figures).
 
 The chain is a continuous-time charge amplifier (CSA) with a trimmed MIM feedback array and a MOS
 resistive feedback held by a replica-biased generator, an AC-coupled gain stage of 52, a
@@ -12,14 +12,16 @@ transmission-gate demodulator clocked by the drive clock, and an RC low-pass.
 
 Every figure below says where it comes from:
 
-- **extracted**: a transistor run with the amplifier core from its extracted layout (Magic,
-  capacitance only) and the other blocks as schematics with junction areas and estimated wire loads.
+- **extracted**: a transistor run with the amplifier core, the gain stage and the trim array from
+  their extracted layouts (Magic, capacitance only) and the bias, demodulator, low-pass and overload
+  detector as schematics with junction areas and estimated wire loads. Runs named at a commit before
+  fcafb78 had the core alone extracted, and `make mc` and `make sweeps` also had Cf0 of 90 cells.
 - **schematic**: a transistor run with every block as a schematic, or a run of the low-pass alone,
   which is not drawn.
 - **model**: the Python model of the chain (hazel/model.py), with its parameters from block runs at
   the same corner.
 
-The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit 173b915 (in `.ci/run` on a clean clone),
+The runs are named by their command. `signoff run signoff/hazel.toml` is the run at commit fcafb78 (in `.ci/run` on a clean clone),
 and `make mc` and `make sweeps` are the runs at the commits recorded under doc/sweeps/, with every
 value they gave. The output low-pass figures come from the model bench inside that sign-off run.
 Noise comes from ngspice's .noise. The
@@ -43,20 +45,22 @@ otherwise.
 
 | Figure | Value | Source |
 |---|---|---|
-| Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.36 % over 100 mismatch samples | extracted, `make mc` |
-| Sensitivity before trim, code 53 | 19.07 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
-| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.51 % | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity after trim | 20.0 mV per 100 deg/s, within 0.36 % over 100 mismatch samples | extracted core, `make mc` at 75aa393 |
+| Sensitivity before trim, code 63 | 18.95 mV per 100 deg/s | extracted, `signoff run signoff/hazel.toml` |
+| Sensitivity change over 1.7 to 1.9 V and -20 to 70 C, code held, every process corner | within 0.50 % | extracted, `signoff run signoff/hazel.toml` |
 | Input-referred noise at 10 kHz, CSA output | 0.056 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
 | Input-referred noise at 10 kHz, gain-stage output | 0.061 aF/rtHz | extracted, .noise, `signoff run signoff/hazel.toml` |
-| Output noise density at baseband | 9.0 uV/rtHz (0.047 deg/s/rtHz at code 53) | model, estimate from .noise, `make sweeps` |
-| SNR in 40 Hz at 100 deg/s | 50.6 dB | model, `make sweeps` |
-| Phase at 10 kHz, CSA and gain stage | -1.52 deg | extracted, `signoff run signoff/hazel.toml` |
+| Output noise density at baseband | 9.0 uV/rtHz (0.047 deg/s/rtHz at code 53 of Cf0 of 90 cells) | model, estimate from .noise, `make sweeps` at 75aa393 |
+| SNR in 40 Hz at 100 deg/s | 51.2 dB (50.6 dB at ff_hot) | model, `signoff run signoff/hazel.toml` |
+| Phase at 10 kHz, CSA and gain stage | -1.68 deg | extracted, `signoff run signoff/hazel.toml` |
 | Supply current, clock running, with the 1 uA reference | 57.0 uA | extracted, `signoff run signoff/hazel.toml` |
-| Current into vdd with pd high | 0.0021 uA (0.17 uA at ff_hot) | extracted, `signoff run signoff/hazel.toml` |
-| Wake-up from pd falling to within 1 % | 1.15 to 1.69 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
-| Recovery from a 0.5 or 5 pC event to within 1 %, no host action | 0.38 to 0.58 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Current into vdd with pd high | 0.0026 uA (0.21 uA at ff_hot) | extracted, `signoff run signoff/hazel.toml` |
+| Wake-up from pd falling to within 1 % | 1.13 to 1.69 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Recovery from a 0.5 or 5 pC event to within 1 %, no host action | 0.35 to 0.58 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
 | Start-up from a supply ramp to within 1 % | 0.72 to 1.67 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
-| Core area (OTA, both MRC pairs, generator, Cf0, Miller capacitors, hold and reset switches) | 294 um x 245 um | drawn layout, `make gds` |
+| Core area (OTA, both MRC pairs, generator, Cf0, Miller capacitors, hold and reset switches) | 294 um x 246 um | drawn layout, `make gds` |
+| Gain stage area | 372 um x 245 um | drawn layout, `make gds` |
+| Trim array area | 99 um x 129 um | drawn layout, `make gds` |
 
 ## Pins
 
@@ -146,29 +150,32 @@ offset is four times the gain OTA's input offset and the MRC strings' leakage dr
 divider that feeds the MRC, so the gain OTA has a 1280 um2 input pair and large loads. Its spread
 over 30 mismatch samples is held to 3.3 mV rms at every corner (row demod_offset), which keeps
 3 sigma of the output at 1 % off duty inside 0.2 mV. The table gives what a wearable's clock, supply
-and reference do to the output, from `signoff run signoff/hazel.toml` at commit 173b915 (extracted
-core, other blocks schematic).
+and reference do to the output, from `signoff run signoff/hazel.toml` (extracted).
 
 | Condition | Output | Row |
 |---|---|---|
-| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.117 to +0.117 mV (limit plus or minus 0.2 mV) | duty_zero |
-| Clock stopped high, zero rate, 5 mismatch samples at each corner | -2.6 to +5.9 mV, the offset at the demodulator's input | clock_stopped (printed) |
-| The same over 30 mismatch samples at each corner | 2.11 mV rms at tt and ss_cold, 2.53 mV rms at ff_hot (limit 3.3 mV) | demod_offset |
-| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | 0.0076 mV at tt, 0.049 mV at ss_cold, 0.0095 mV at ff_hot, at most 0.018 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
-| ibias at 0.9 and 1.1 uA, +100 deg/s, code 53 | -1.69 to +1.48 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
+| Clock at 49 and 51 % duty, zero rate, 5 mismatch samples at each corner | -0.088 to +0.088 mV (limit plus or minus 0.2 mV) | duty_zero |
+| Clock stopped high, zero rate, 5 mismatch samples at each corner | -4.4 to +0.4 mV, the offset at the demodulator's input | clock_stopped (printed) |
+| The same over 30 mismatch samples at each corner | 1.85 mV rms at tt, 1.86 at ss_cold, 2.06 at ff_hot (limit 3.3 mV) | demod_offset |
+| 10 mV peak of 10 kHz on vdd at 0 and 90 deg from the clock, zero rate | 0.018 mV at tt, 0.030 mV at ss_cold, 0.019 mV at ff_hot, at most 0.036 mV over 5 samples at tt (limit 0.05 mV, root sum of squares of both phases) | psrr_dc, psrr_dc_mc |
+| ibias at 0.9 and 1.1 uA, +100 deg/s, code 63 | -1.70 to +1.53 % against 1.00 uA (limit plus or minus 3 %) | ibias_range |
 
-Over the draw of `--seed 23`, which no bench uses (`signoff sim signoff/hazel.toml clock_stopped
---seed 23 --samples 30` at the three corners), the offset at the demodulator was 6.9 to 8.2 mV rms at
-a1adce9 and 2.3 to 2.9 mV rms at 173b915, after the gain stage's divider went from 8 to 4 with C1 and
-C2 doubled (Design failures, Gain stage). Doubling C1 also
-doubled the CSA's load, and at ss_cold the in-phase response to supply ripple rose from 0.028 to
-0.045 mV, which leaves psrr_dc met there with little room; putting C1 and C2 back alone took it back
-to 0.028 mV (`signoff sim signoff/hazel.toml psrr --corner ss_cold` on working copies of the gain
-stage). A stopped clock shows up as a zero-rate output of a few millivolts, not as silence. The
+Over the draw of `--seed 31`, which no bench uses (`signoff sim signoff/hazel.toml clock_stopped
+gainstage psrr --seed 31` at the three corners, fcafb78), the offset at the demodulator was 1.98 mV
+rms at ss_cold and 2.90 mV rms at ff_hot. At tt 2 of its 30 operating points fell back to a
+transient that ended with the reset high and gave no figure (Design review of the plan, MD-12).
+On the draw of `--seed 23` it had been 6.9 to 8.2 mV rms at a1adce9 and 2.3 to 2.9 mV rms at
+173b915, after the gain stage's divider went from 8 to 4 with C1 and C2 doubled (Design failures,
+Gain stage). The supply row's in-phase part comes mostly from ripple on vcm, which the CSA's outputs
+carry in common mode and every imbalance between the two halves turns into a differential signal.
+With the gain stage and trim array drawn it reached 0.131 mV at ss_cold, until the bias block's pass
+switch from the ibias pin was made an lvt device: barely on at ss_cold, it had let the pin, and with
+it the reference current, follow the supply (Design failures, Drawn gain stage and trim array). A
+stopped clock shows up as a zero-rate output of a few millivolts, not as silence. The
 reference current sets vcm and so the detection bias VB, which is why the output follows it by about
 a seventh. The trim takes out the part present at test, and a later change of the reference current
 moves the sensitivity by that seventh of its own change. With 1.1 uA at ss_cold, where vcm is highest
-and the supply lowest, every biased transistor keeps at least 52.9 mV between vds and vdsat (row
+and the supply lowest, every biased transistor keeps at least 52.6 mV between vds and vdsat (row
 sat_margin, the least at the CSA's fold sinks). The lower units of the self-cascodes, the triode feet
 of the OTA's cascode-bias stacks and the sinks of its cascode-bias branches work in triode by design
 and are not counted.
@@ -187,13 +194,12 @@ slow start-up of the CSA's input common mode.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| Current into the vdd pin with pd high | 0.0022 uA | 0.0032 uA | 0.17 uA | idd_pd (0.1 uA at tt), idd_pd_corners (1 uA) |
+| Current into the vdd pin with pd high | 0.0026 uA | 0.0031 uA | 0.21 uA | idd_pd (0.1 uA at tt), idd_pd_corners (1 uA) |
 | Reference current in power-down | 1 uA into ibias, to vss through the vcm string | | | |
-| Wake-up from pd falling to the output within 1 % at +100 deg/s | 1.38 ms | 1.69 ms | 1.16 ms | wake_up (3 ms) |
-| Start-up with the reference current 2 ms after the supply ramp, from the ramp | 3.16 ms | 3.64 ms | 2.70 ms | startup_late_ibias (10 ms) |
+| Wake-up from pd falling to the output within 1 % at +100 deg/s | 1.38 ms | 1.69 ms | 1.13 ms | wake_up (3 ms) |
+| Start-up with the reference current 2 ms after the supply ramp, from the ramp | 3.15 ms | 3.64 ms | 2.69 ms | startup_late_ibias (10 ms) |
 
-Figures from `signoff run signoff/hazel.toml` at commit 173b915, extracted core, other blocks
-schematic.
+Figures from `signoff run signoff/hazel.toml` (extracted).
 
 pd is a static CMOS level. The hold timer keeps the reset asserted for about 60 us after pd falls,
 while the bias comes up, and the output then settles through the low-pass. The wake-up bench starts
@@ -214,13 +220,12 @@ low-pass. No action from the host is needed.
 
 | Event at +100 deg/s, into inp and out of inn within 20 us | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| 0.5 pC, output back within 1 % of its value before | 0.47 ms | 0.57 ms | 0.38 ms | overload (3 ms) |
-| 5 pC | 0.48 ms | 0.58 ms | 0.43 ms | overload (3 ms) |
-| 0.5 pC with the detector blind, error 10.5 ms after the event | +0.71 %, back within 1 % after 9.0 ms (its largest excursion 80 mV) | | | overload_open (printed) |
-| 5 pC with the detector blind | -5.6 %, not back within 1 % (its largest excursion 297 mV) | | | overload_open (printed) |
+| 0.5 pC, output back within 1 % of its value before | 0.47 ms | 0.57 ms | 0.35 ms | overload (3 ms) |
+| 5 pC | 0.47 ms | 0.58 ms | 0.44 ms | overload (3 ms) |
+| 0.5 pC with the detector blind, error 10.5 ms after the event | +0.71 %, back within 1 % after 9.1 ms (its largest excursion 79 mV) | | | overload_open (printed) |
+| 5 pC with the detector blind | -5.9 %, not back within 1 % (its largest excursion 255 mV) | | | overload_open (printed) |
 
-Figures from `signoff run signoff/hazel.toml` at commit 173b915, extracted core, other blocks
-schematic. The 60 us hold and the 0.7 V threshold are the detector's design figures (a 5 nA source
+Figures from `signoff run signoff/hazel.toml` (extracted). The 60 us hold and the 0.7 V threshold are the detector's design figures (a 5 nA source
 recharging a 1 pF hold node; the pair's degeneration against its tail current), not rows.
 
 ![Overload recovery](overload.png)
@@ -230,7 +235,7 @@ Output after the two events at tt, with the detector and with its inputs tied to
 
 The detector leaves the linear range alone. At +300 deg/s with ten times full-scale quadrature, the
 largest swing the chain is specified for, it did not trip at any corner (row overload_false), and the
-output's change from zero rate is three times that at +100 deg/s within 0.02 % (row quad_rate_linear,
+output's change from zero rate is three times that at +100 deg/s within 0.08 % (row quad_rate_linear,
 limit 1 %). The threshold follows the reference current and the poly, about 0.7 V differential at tt.
 A trip needs one side of the detector cut off while the other conducts, so both outputs high together,
 which the gain stage can reach only with its summing nodes above its input range, is not a trip. No
@@ -257,59 +262,61 @@ corners.
 ## Results over corners
 
 Every row of the specification and the project's own rows, from `signoff run signoff/hazel.toml` at
-commit 173b915, which ended in SIGNOFF PASS with every row met. The amplifier core is the extracted layout, the other
-blocks are schematics, and the model rows come from the model bench at each corner. Where a row runs
-over mismatch samples or conditions, the cell gives the range. A second row on the same figure with
-the same values (a stretch bar, the other side of a spread) is not repeated. The table was written by
-`python3 tools/sweeps.py corners` from that run's spec/values.csv.
+commit fcafb78, which ended in SIGNOFF PASS with every row met. The amplifier core, the gain stage and
+the trim array are their extracted layouts, the other blocks are schematics, and the model rows come
+from the model bench at each corner. Where a row runs over mismatch samples or conditions, the cell
+gives the range. A second row on the same figure with the same values (a stretch bar, the other side
+of a spread) is not repeated. The table was written by `python3 tools/sweeps.py corners` from that
+run's spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 19.07 |  |  | extracted |
-| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -2.885e-05 to 0.0001085 |  |  | extracted |
-| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 19.07 | 16.14 | 22.66 | extracted |
-| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | 1.288e-06 | 1.14e-06 | -1.527e-06 | extracted |
-| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.2128 to 0.0297 | -0.4066 to 0.3513 | 0.0173 to 0.2469 | extracted |
-| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2878 to 0.1445 | -0.2073 to 0.3875 | -0.2825 to 0.2129 | extracted |
-| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3379 to 0.4762 | -0.3937 to 0.5051 | -0.2711 to 0.3979 | extracted |
-| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.515 |  |  | extracted |
-| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.515 | -1.707 | -1.464 | extracted |
-| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05599 | 0.05026 | 0.06071 | extracted |
-| mean supply current from a transient, clock running, transistors | at most 60 | uA | 56.98 |  |  | extracted |
-| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 51.2 | 51.94 | 50.64 | model |
-| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1151 | 0.0974 | -0.053 | model |
-| phase margin of the charge amplifier's differential loop | at least 45 | deg | 104.8 | 107.3 | 102.6 | extracted |
-| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 71.73 | 69.77 | 79.76 | extracted |
-| phase margin of the gain stage's differential loop | at least 45 | deg | 99.46 | 104.5 | 95.42 | extracted |
-| phase margin of the gain stage's common-mode loop | at least 45 | deg | 58.29 | 64.13 | 50.3 | extracted |
-| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.2 | 58.41 | 68.05 | extracted |
-| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.19 | 1.673 | 0.717 | extracted |
-| start-up as the locked row, with the reference current arriving 2 ms after the supply ramp | at most 10 | ms | 3.158 | 3.64 | 2.699 | extracted |
-| output error 10.5 ms after the event with the overload detector blind (printed) | printed | % | -5.55 to 0.706 |  |  | extracted |
+| DC output (outp - outn) at +100 deg/s, nominal code, transistors | at least 18, at most 22 | mV | 18.95 |  |  | extracted |
+| DC output at zero rate over mismatch, nominal code, transistors | at least -0.2, at most 0.2 | mV | -0.0001022 to 2.959e-05 |  |  | extracted |
+| DC output at +100 deg/s before trim, every corner, transistors | at least 14, at most 26 | mV | 18.95 | 16.05 | 22.48 | extracted |
+| DC output at zero rate, every corner, transistors | at least -0.2, at most 0.2 | mV | 7.438e-07 | -5.679e-06 | 1.727e-06 | extracted |
+| sensitivity error after trim at 27 C and 1.8 V, every process corner over mismatch, transistors | at least -1, at most 1 | % | -0.2876 to 0.2859 | -0.4127 to 0.2382 | -0.2807 to 0.0661 | extracted |
+| sensitivity error after trim for a sensor of 1.66 and 2.50 aF/(deg/s), transistors | at least -1, at most 1 | % | -0.2798 to 0.2546 | -0.4333 to 0.2819 | -0.1925 to 0.3526 | extracted |
+| sensitivity change with the code found at 27 C and 1.8 V held, over supply and temperature, transistors | at least -3, at most 3 | % | -0.3274 to 0.4742 | -0.3562 to 0.5003 | -0.2636 to 0.3875 | extracted |
+| phase at 10 kHz at the typical corner, extracted core, gain stage schematic | printed | deg | -1.68 |  |  | extracted |
+| largest phase at 10 kHz over the corners; judged by the goal phase_above_typ | at most 180 (stretch) | deg | -1.68 | -1.834 | -1.667 | extracted |
+| input-referred noise at 10 kHz, extracted core, worst corner | at most 0.1 | aF/rtHz | 0.05573 | 0.04992 | 0.06051 | extracted |
+| mean supply current from a transient, clock running, transistors | at most 60 | uA | 56.99 |  |  | extracted |
+| SNR in 40 Hz at a 100 deg/s input, model | at least 43 | dB | 51.2 | 51.95 | 50.64 | model |
+| model sensitivity against the transistor chain at the same corner and code | at least -2, at most 2 | % | 0.1083 | 0.0944 | -0.0566 | model |
+| phase margin of the charge amplifier's differential loop | at least 45 | deg | 104.7 | 107.2 | 102.6 | extracted |
+| phase margin of the charge amplifier's common-mode loop | at least 45 | deg | 70.97 | 68.92 | 79.83 | extracted |
+| phase margin of the gain stage's differential loop | at least 45 | deg | 96.71 | 101.7 | 92.89 | extracted |
+| phase margin of the gain stage's common-mode loop | at least 45 | deg | 64.02 | 69.12 | 56.21 | extracted |
+| phase margin of the MRC control generator's replica loop | at least 45 | deg | 63.23 | 58.35 | 68.08 | extracted |
+| time from the supply ramp until the output at +100 deg/s stays within 1% of its final value | at most 10 | ms | 1.187 | 1.669 | 0.715 | extracted |
+| trim code found for a sensor of 1.66 and 2.50 aF/(deg/s) at 27 C and 1.8 V, over mismatch | at least 6, at most 121 |  | 27 to 84 | 11 to 59 | 47 to 115 | extracted |
+| start-up as the locked row, with the reference current arriving 2 ms after the supply ramp | at most 10 | ms | 3.152 | 3.636 | 2.69 | extracted |
+| output error 10.5 ms after the event with the overload detector blind (printed) | printed | % | -5.917 to 0.7057 |  |  | extracted |
 | detector events at +300 deg/s with 10 times full-scale quadrature | at most 0 |  | 0 | 0 | 0 | extracted |
-| output change from zero rate at +300 deg/s against three times that at +100 deg/s, all with 10 times full-scale quadrature | at least -1, at most 1 | % | 0.01831 | 0.01951 | 0.007697 | extracted |
-| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.007614 | 0.04926 | 0.00948 | extracted |
-| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.007697 to 0.01766 |  |  | extracted |
-| time from a charge event into inp and out of inn until the output is back within 1 % of its value before | at most 3 | ms | 0.474 to 0.4764 | 0.572 to 0.5766 | 0.3848 to 0.4314 | extracted |
-| time from pd falling until the output at +100 deg/s stays within 1 % of its final value | at most 3 | ms | 1.379 to 1.384 | 1.686 to 1.687 | 1.147 to 1.156 | extracted |
-| DC output at +100 deg/s and code 53 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.49 to 1.457 | -1.518 to 1.481 | -1.685 to 1.447 | extracted |
-| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -4.702 | -4.652 | -5.322 | extracted |
-| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.4971 | -0.4781 | -0.5725 | extracted |
-| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.09786 to 0.09797 | -0.0967 to 0.09882 | -0.1171 to 0.1171 | extracted |
-| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.001003 | 0.01172 | 0.003768 | extracted |
-| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.7 | 69.22 | 57.07 | extracted |
+| output change from zero rate at +300 deg/s against three times that at +100 deg/s, all with 10 times full-scale quadrature | at least -1, at most 1 | % | 0.015 | 0.07592 | 0.01222 | extracted |
+| root sum of squares of the zero-rate output's changes with 10 mV of 10 kHz on vdd at 0 and 90 deg | at most 0.05 | mV | 0.01812 | 0.03023 | 0.01846 | extracted |
+| as psrr_dc, over mismatch at the typical corner | at most 0.05 | mV | 0.01614 to 0.0355 |  |  | extracted |
+| time from a charge event into inp and out of inn until the output is back within 1 % of its value before | at most 3 | ms | 0.474 to 0.4744 | 0.5718 to 0.577 | 0.348 to 0.4406 | extracted |
+| time from pd falling until the output at +100 deg/s stays within 1 % of its final value | at most 3 | ms | 1.378 to 1.384 | 1.685 to 1.686 | 1.128 to 1.132 | extracted |
+| DC output at +100 deg/s and code 63 with ibias at 0.9 and 1.1 uA against 1.00 uA | at least -3, at most 3 | % | -1.501 to 1.466 | -1.552 to 1.525 | -1.704 to 1.462 | extracted |
+| DC output with a quadrature input of 10 times full scale and no rate | at least -10.5, at most 10.5 | mV | -5.208 | -4.976 | -6.057 | extracted |
+| DC output with a quadrature input of full scale and no rate, 3 deg as at 10 times | at least -1.05, at most 1.05 | mV | -0.5475 | -0.5111 | -0.6437 | extracted |
+| DC output at zero rate with the clock at 49 and 51 % duty, over mismatch | at least -0.2, at most 0.2 | mV | -0.07166 to 0.07166 | -0.07011 to 0.07174 | -0.08765 to 0.08753 | extracted |
+| second swing of the CSA outputs' common mode after a 20 nA step, over the first | printed |  | 0.002603 | 0.02192 | 0.004751 | extracted |
+| phase margin of the control generator's vcm buffer | at least 45 | deg | 62.74 | 69.31 | 57.1 | extracted |
 | change of the sensor's demodulated amplitude from the first to the last 0.5 ms window | at most 0.05 | % | 4.203e-06 |  |  | sensor model alone |
-| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06054 | 0.05562 | 0.0645 | extracted |
-| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.76 | 51.78 | 51.6 | extracted |
-| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 25.66 to 45.4 | 16.6 to 33.26 | 39.4 to 64.52 | extracted |
-| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.04403 | 0.01756 | 2.594 | extracted |
-| least vds - vdsat of a biased transistor at the operating point, ss_cold with ibias 1.1 uA | at least 50 | mV |  | 52.87 |  | extracted |
-| current into the macro's vdd pin with pd high, from a transient | at most 0.1 | uA | 0.002158 |  |  | extracted |
-| current into the macro's vdd pin with pd high, every corner | at most 1 | uA | 0.002158 | 0.003212 | 0.1742 | extracted |
-| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -0.3129 to 4.896 | -0.3793 to 4.882 | -2.606 to 5.855 | extracted |
-| standard deviation over 30 mismatch samples of the DC output with the clock stopped high | at most 3.3 | mV | 2.11 | 2.106 | 2.533 | extracted |
+| input-referred noise at 10 kHz from .noise at the gain stage's output | at most 0.1 (stretch) | aF/rtHz | 0.06056 | 0.05557 | 0.06454 | extracted |
+| closed-loop gain at 10 kHz of the gain stage loaded by the demodulator and low-pass | at least 51.5, at most 52.5 |  | 51.82 | 51.83 | 51.66 | extracted |
+| high-pass corner of the gain stage, 3 dB below its gain at 10 kHz, over mismatch | at most 100 | Hz | 21.41 to 42.4 | 13.59 to 31.19 | 33.11 to 60.01 | extracted |
+| largest voltage across an MRC device at the operating point | at most 5 | mV | 0.04414 | 0.01777 | 2.601 | extracted |
+| least vds - vdsat of a biased transistor at the operating point, ss_cold with ibias 1.1 uA | at least 50 | mV |  | 52.63 |  | extracted |
+| current into the macro's vdd pin with pd high, from a transient | at most 0.1 | uA | 0.002633 |  |  | extracted |
+| current into the macro's vdd pin with pd high, every corner | at most 1 | uA | 0.002633 | 0.003129 | 0.2101 | extracted |
+| DC output at zero rate with the clock stopped high, over mismatch (printed) | printed | mV | -3.581 to -0.494 | -3.539 to -0.5159 | -4.376 to 0.3676 | extracted |
+| standard deviation over 30 mismatch samples of the DC output with the clock stopped high | at most 3.3 | mV | 1.854 | 1.857 | 2.063 | extracted |
 
-The phase at 10 kHz spreads +0.05 and -0.19 deg about its typical value over the corners (limit plus
+The phase at 10 kHz spreads +0.01 and -0.15 deg about its typical value over the corners (limit plus
 or minus 3 deg). The same run applied the three planted circuit faults to copies and saw each
 caught: trim pins in reverse bit order fail the typical DC output, a demodulator switch on the
 wrong clock phase fails the model's agreement with the transistors, and the overload detector's
