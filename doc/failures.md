@@ -246,6 +246,18 @@ current into the reference, which every mirror copied and the vcm string turned 
 the pass switch is an lvt device (8 mV across it at 1 uA). vcm then carries 1.9 % of the supply,
 and psrr_dc is 0.018, 0.030 and 0.019 mV at tt, ss_cold and ff_hot (same runs on the fix).
 
+**The sign-off took 31.5 minutes with the blocks drawn.** `.ci/run` on a clean clone at 55cfee5
+took 1892 s, over the 30 minutes allowed: the drawn blocks add about 6 % of circuit equations to
+every chain transient, and the machine gave 13 700 s of CPU. Fix: every bench but the noise benches
+and the wake-up run solves with KLU, and the supply and quadrature benches run 1.5 ms and the
+start-up bench 11 ms, each justified from that run's saved outputs (README, Benches). The run at
+fcafb78 took 1669 s and the one at 163be97, with the same circuits, 1755 s.
+
+**KLU refused the wake-up run.** With `.option klu` the wake-up deck, which starts from an .ic of every
+node of the powered-down run, stopped with "out of memory" after KLU warned that it cannot create a
+matrix element for an .ic (`signoff sim signoff/hazel.toml trim wakeup --corner tt`, working copy of
+4e00d35). Fix: the wake-up deck keeps Sparse 1.3.
+
 ## Model and trim procedure
 
 **Model bench read no noise spectrum.** The block deck selected its .noise results with
