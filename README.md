@@ -9,7 +9,8 @@ comes from a replica-biased generator, so the resistance tracks a res_high_po re
 high-pass pole stays near 300 Hz over temperature. A 7-bit MIM array in the CSA feedback sets the gain in
 production, an AC-coupled gain stage of 52 follows, and a transmission-gate demodulator drives an RC
 low-pass. A pin pd powers the macro down to nanoamps with its nodes held, and a detector on the gain
-stage's outputs resets both stages after a shock, with no action from the host.
+stage's outputs resets both stages after a differential overload (charge into one input and out of the
+other), with no action from the host. A common-mode charge event is not detected.
 
 ```
           C(inp), C(inn)               Cf0 + trim, MRC          C1 = 104 Cu, C2 = 2 Cu, MRC from tap

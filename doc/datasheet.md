@@ -56,7 +56,7 @@ otherwise.
 | Supply current, clock running, with the 1 uA reference | 57.0 uA | extracted, `signoff run signoff/hazel.toml` |
 | Current into vdd with pd high | 0.0026 uA (0.21 uA at ff_hot) | extracted, `signoff run signoff/hazel.toml` |
 | Wake-up from pd falling to within 1 % | 1.13 to 1.69 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
-| Recovery from a 0.5 or 5 pC event to within 1 %, no host action | 0.35 to 0.58 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
+| Recovery from a differential 0.5 or 5 pC event (into inp, out of inn) to within 1 %, no host action | 0.35 to 0.58 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
 | Start-up from a supply ramp to within 1 % | 0.72 to 1.67 ms over the corners | extracted, `signoff run signoff/hazel.toml` |
 | Core area (OTA, both MRC pairs, generator, Cf0, Miller capacitors, hold and reset switches) | 294 um x 246 um | drawn layout, `make gds` |
 | Gain stage area | 372 um x 245 um | drawn layout, `make gds` |
@@ -238,8 +238,10 @@ largest swing the chain is specified for, it did not trip at any corner (row ove
 output's change from zero rate is three times that at +100 deg/s within 0.08 % (row quad_rate_linear,
 limit 1 %). The threshold follows the reference current and the poly, about 0.7 V differential at tt.
 A trip needs one side of the detector cut off while the other conducts, so both outputs high together,
-which the gain stage can reach only with its summing nodes above its input range, is not a trip. No
-bench run entered that state.
+which the gain stage can reach only with its summing nodes above its input range, is not a trip. A
+common-mode charge event (the same charge into both inputs) is not detected, and a 5 pC one can take
+longer than 3 ms to come back within 1 %. At tt and ss_cold the gain stage does not leave the state with
+both outputs high by itself, and a pd pulse brings it back.
 
 ## Trim procedure
 

@@ -445,3 +445,10 @@ fallback, a 10 us transient, ended before the hold timer had released the reset.
 started normally from a supply ramp. Partly fixed: every bench that works from the operating point
 stops without figures when the reset is high there, so such a sample fails its row visibly. Taking
 the operating point from a transient of the running chain is still open (Design review, MD-12).
+
+**The documents promised recovery from any shock.** The README and the datasheet said that the detector
+resets both stages after a shock, but the overload row applies differential events only. A 5 pC
+common-mode event railed the CSA's outputs together, left both gain-stage outputs at vdd, never tripped
+the detector and took more than 3 ms to come back within 1 % at tt and ss_cold (decks of the shipped
+top level outside the project's benches, not part of the sign-off). No requirement bounds a
+common-mode event. Fix: the documents promise recovery from a differential overload only.
