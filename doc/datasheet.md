@@ -240,7 +240,8 @@ limit 1 %). The threshold follows the reference current and the poly, about 0.7 
 A trip needs one side of the detector cut off while the other conducts, so both outputs high together,
 which the gain stage can reach only with its summing nodes above its input range, is not a trip. A
 common-mode charge event (the same charge into both inputs) is not detected, and a 5 pC one can take
-longer than 3 ms to come back within 1 %. At tt and ss_cold the gain stage does not leave the state with
+longer than 3 ms to come back within 1 % (extracted blocks at tt and ss_cold, top-level decks outside the
+sign-off, Design failures). At tt and ss_cold the gain stage does not leave the state with
 both outputs high by itself, and a pd pulse brings it back.
 
 ## Trim procedure
